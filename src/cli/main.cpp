@@ -1,0 +1,111 @@
+// viaretarget: the command line.
+//   viaretarget write CELL.lay [--out DIR] [--rules FILE] [--templates DIR]
+//   viaretarget rules [--rules FILE]
+//   viaretarget version
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "io/error.hpp"
+#include "io/gds.hpp"
+#include "io/lay.hpp"
+#include "io/lef.hpp"
+#include "io/output.hpp"
+#include "io/rules.hpp"
+
+#ifndef VR_VERSION
+#error "VR_VERSION must be defined by the build"
+#endif
+
+namespace {
+
+const char* kUsage =
+    "usage: viaretarget write CELL.lay [--out DIR] [--rules FILE] [--templates DIR] | "
+    "viaretarget rules [--rules FILE] | viaretarget version";
+
+struct UsageError {
+    std::string what;
+};
+
+// Splits args into positionals and --options (each taking one value).
+void parseArgs(const std::vector<std::string>& args, const std::vector<std::string>& allowed,
+               std::vector<std::string>& positional, std::map<std::string, std::string>& options) {
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        const std::string& a = args[i];
+        if (a.size() > 1 && a[0] == '-') {
+            bool ok = false;
+            for (const std::string& o : allowed) ok = ok || a == o;
+            if (!ok) throw UsageError{"unknown option '" + a + "'"};
+            if (i + 1 >= args.size()) throw UsageError{"option " + a + " needs a value"};
+            if (options.count(a)) throw UsageError{"option " + a + " given twice"};
+            options[a] = args[++i];
+        } else {
+            positional.push_back(a);
+        }
+    }
+}
+
+std::string option(const std::map<std::string, std::string>& options, const std::string& name,
+                   const std::string& fallback) {
+    auto it = options.find(name);
+    return it == options.end() ? fallback : it->second;
+}
+
+int cmdWrite(const std::vector<std::string>& args) {
+    std::vector<std::string> pos;
+    std::map<std::string, std::string> opt;
+    parseArgs(args, {"--out", "--rules", "--templates"}, pos, opt);
+    if (pos.size() != 1) throw UsageError{"write takes one CELL.lay"};
+    const std::string layPath = pos[0];
+    const std::string outDir = option(opt, "--out", "build");
+    const vr::Rules rules = vr::readRules(option(opt, "--rules", "tech/sky130A.rules"));
+    const vr::Cell cell = vr::readLay(layPath, option(opt, "--templates", "tech/templates"));
+    const std::string command = "viaretarget write " + std::filesystem::path(layPath).filename().string();
+    const std::string gds = vr::writeGds(cell, rules);
+    const std::string lef = vr::writeLef(cell, command);
+    const std::string base = outDir + "/" + cell.lib;
+    vr::writeFiles({{base + "/gds/" + cell.name + ".gds", gds}, {base + "/lef/" + cell.name + ".lef", lef}});
+    return 0;
+}
+
+int cmdRules(const std::vector<std::string>& args) {
+    std::vector<std::string> pos;
+    std::map<std::string, std::string> opt;
+    parseArgs(args, {"--rules"}, pos, opt);
+    if (!pos.empty()) throw UsageError{"rules takes no argument '" + pos[0] + "'"};
+    const vr::Rules rules = vr::readRules(option(opt, "--rules", "tech/sky130A.rules"));
+    for (const vr::LayerRow& r : rules.layers())
+        std::cout << "layer " << r.name << " " << r.purpose << " " << r.gdsLayer << " " << r.gdsDatatype << " "
+                  << r.source << "\n";
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        if (args.empty()) throw UsageError{"no command"};
+        const std::string cmd = args[0];
+        std::vector<std::string> rest(args.begin() + 1, args.end());
+        if (cmd == "write") return cmdWrite(rest);
+        if (cmd == "rules") return cmdRules(rest);
+        if (cmd == "version") {
+            if (!rest.empty()) throw UsageError{"version takes no argument"};
+            std::cout << "viaretarget " << VR_VERSION << "\n";
+            return 0;
+        }
+        throw UsageError{"unknown command '" + cmd + "'"};
+    } catch (const UsageError& e) {
+        std::cerr << "viaretarget: " << e.what << " (" << kUsage << ")\n";
+        return 2;
+    } catch (const vr::InputError& e) {
+        std::cerr << "viaretarget: " << e.what() << "\n";
+        return 2;
+    } catch (const std::exception& e) {
+        std::cerr << "viaretarget: internal error: " << e.what() << "\n";
+        return 2;
+    }
+}

@@ -1,0 +1,40 @@
+"""Verilog models of the cells, run in Icarus with a bench from tests/cases/models."""
+import os
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+MODELS = [
+    ("cells/th22/vr_sh__th22_1.v", "tests/cases/models/tb_th22.v"),
+]
+
+
+def run_bench(model, bench, tmp_path):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp must be on PATH"
+    exe = tmp_path / "sim.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(exe), os.path.join(ROOT, model),
+                    os.path.join(ROOT, bench)], check=True)
+    return subprocess.run([vvp, "-n", str(exe)], check=True, capture_output=True, text=True).stdout
+
+
+def test_models_hold_state_and_start_at_x(tmp_path):
+    for model, bench in MODELS:
+        out = run_bench(model, bench, tmp_path)
+        lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+        assert lines == ["PASS"], f"{model}: {out}"
+
+
+def test_bench_catches_a_model_that_starts_at_zero(tmp_path):
+    """The same bench on a model with an initial value of 0 must fail."""
+    model, bench = MODELS[0]
+    with open(os.path.join(ROOT, model)) as f:
+        text = f.read()
+    bad = text.replace("output reg  Z\n", "output reg  Z = 1'b0\n")
+    assert bad != text
+    p = tmp_path / "bad_model.v"
+    p.write_text(bad)
+    out = run_bench(str(p), bench, tmp_path)
+    assert "FAIL power-up" in out, out
