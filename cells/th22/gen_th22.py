@@ -37,18 +37,19 @@ YP = (2.485 - WP, 2.485)          # P diffusion (poly end cap 0.13 stays 0.105 i
 CT = 0.17              # licon and mcon size
 
 # gate left edges (um)
+S = 0.065                           # shift of everything right of B: room for B's pin on track x 1.15
 G = {
     "A": 0.45, "B": 0.95,           # set chain
-    "Zg": 1.71, "A2": 2.21, "B2": 2.71,   # hold chain
-    "Xg": 3.70,                     # output inverter
+    "Zg": 1.71 + S, "A2": 2.21 + S, "B2": 2.71 + S,   # hold chain
+    "Xg": 3.70 + S,                 # output inverter
 }
-MAIN = (0.165, 3.145)               # main diffusion strip x range
-INV = (3.415, 4.34)                 # inverter strip x range
+MAIN = (0.165, 3.145 + S)           # main diffusion strip x range
+INV = (3.415 + S, 4.34 + S)         # inverter strip x range
 
 # licon x of each diffusion contact
 DC = {
-    "d0": 0.225, "d2": 1.28, "d3": 1.95, "d4": 2.45, "d5": 2.915,
-    "d6": 3.475, "d7": 4.11,
+    "d0": 0.225, "d2": 1.28 + S, "d3": 1.95 + S, "d4": 2.45 + S, "d5": 2.915 + S,
+    "d6": 3.475 + S, "d7": 4.11 + S,
 }
 YN_CT = (0.36, 0.53)                # N diffusion contact row
 YN_MC = (0.425, 0.595)              # mcon on an N pad: met1 0.14 from the VGND rail (met1.2)
@@ -203,11 +204,14 @@ def build():
     c.rect("met1", gc("B"), L2[0] + 0.015, gc("B2") + 0.07, L2[1] - 0.015, "B")
     c.rect("met1", gc("B2") - 0.07, L1[0] - 0.03, gc("B2") + 0.07, L2[1] - 0.015, "B")
 
-    c.comment("pins")
+    c.comment("pins: li1 stripes, each over three li1 track points (x 0.23 + 0.46 i, y 0.17 + 0.34 j)")
     xa = gc("A") - CT / 2
-    c.pin("A", "li1", xa, L1[0] - 0.08, xa + CT, L1[1] + 0.08, "input", "signal")
-    c.pin("B", "li1", x, L1[0] - 0.08, x + CT, L2[1], "input", "signal")
-    c.pin("Z", "li1", DC["d7"], L0[0], DC["d7"] + CT, L2[1], "output", "signal")
+    c.rect("li1", 0.60, L0[0], 0.77, L2[1], "A")
+    c.pin("A", "li1", 0.60, L0[0], 0.77, L2[1], "input", "signal")
+    c.rect("li1", x, L1[0] - 0.08, 1.175, L2[1], "B")
+    c.pin("B", "li1", x, L1[0] - 0.08, 1.175, L2[1], "input", "signal")
+    c.rect("li1", DC["d7"], L0[0], 4.40, L2[1], "Z")
+    c.pin("Z", "li1", DC["d7"], L0[0], 4.40, L2[1], "output", "signal")
     return c
 
 
