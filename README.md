@@ -62,8 +62,20 @@ and `signoff run` compares them with the lock.
 
 ## Budget
 
-Stage times of `.ci/run` on a clean clone (see the run named under the table;
-the budget for the whole run is 60 minutes on 2 cores).
+Stage times of `.ci/run` on a clean clone (run named under the table; the
+budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 
 | stage | seconds |
 |---|---|
+| install (apt; every package already present) | 0 |
+| install (python; klayout and pytest already present) | 1 |
+| build: the tool and the unit tests, ccache empty | 20 |
+| cells: write every cell | 0 |
+| unit tests (ctest) | 0 |
+| Python tests (pytest) | 4 |
+| `signoff run signoff/vr_sh.toml` | 13 |
+| whole `.ci/run` | 39 |
+
+Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
+cf0dc79, 2 cores. No Liberty, sizing, block or `vr_dh` stage exists yet;
+their times join the table as they are built.
