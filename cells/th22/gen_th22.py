@@ -37,19 +37,19 @@ YP = (2.485 - WP, 2.485)          # P diffusion (poly end cap 0.13 stays 0.105 i
 CT = 0.17              # licon and mcon size
 
 # gate left edges (um)
-S = 0.065                           # shift of everything right of B: room for B's pin on track x 1.15
 G = {
     "A": 0.45, "B": 0.95,           # set chain
-    "Zg": 1.71 + S, "A2": 2.21 + S, "B2": 2.71 + S,   # hold chain
-    "Xg": 3.70 + S,                 # output inverter
+    "Zg": 1.775, "A2": 2.275, "B2": 2.775,   # hold chain
+    "Xg": 3.765,                    # output inverter
 }
-MAIN = (0.165, 3.145 + S)           # main diffusion strip x range
-INV = (3.415 + S, 4.34 + S)         # inverter strip x range
+MAIN = (0.165, 3.21)                # main diffusion strip x range
+INV = (3.48, 4.405)                 # inverter strip x range
 
-# licon x of each diffusion contact
+# licon x of each diffusion contact; X (d2) sits 0.17 right of B's pin and
+# 0.17 left of Zg's gate-contact li1 (li.3)
 DC = {
-    "d0": 0.225, "d2": 1.28 + S, "d3": 1.95 + S, "d4": 2.45 + S, "d5": 2.915 + S,
-    "d6": 3.475 + S, "d7": 4.11 + S,
+    "d0": 0.225, "d2": 1.345, "d3": 2.015, "d4": 2.515, "d5": 2.98,
+    "d6": 3.54, "d7": 4.175,
 }
 YN_CT = (0.36, 0.53)                # N diffusion contact row
 YN_MC = (0.425, 0.595)              # mcon on an N pad: met1 0.14 from the VGND rail (met1.2)
@@ -194,8 +194,7 @@ def build():
     c.rect("met1", gc("A"), L1[0] + 0.015, gc("A2"), L1[1] - 0.015, "A")
 
     c.comment("B: met1 above A, from B (set, contact raised to L2) to B (hold)")
-    x = gc("B") - CT / 2
-    c.rect("li1", x, L1[0] - 0.08, x + CT, L2[1], "B")
+    x = gc("B") - CT / 2             # B's pin (below) carries the li1 from L1 up to L2
     c.rect("mcon", x, L2[0], x + CT, L2[1], "B")
     c.rect("met1", x - 0.06, L2[0] - 0.03, x + CT + 0.06, L2[1] + 0.03, "B")
     x2 = gc("B2") - CT / 2
@@ -205,13 +204,10 @@ def build():
     c.rect("met1", gc("B2") - 0.07, L1[0] - 0.03, gc("B2") + 0.07, L2[1] - 0.015, "B")
 
     c.comment("pins: li1 stripes, each over three li1 track points (x 0.23 + 0.46 i, y 0.17 + 0.34 j)")
-    xa = gc("A") - CT / 2
-    c.rect("li1", 0.60, L0[0], 0.77, L2[1], "A")
-    c.pin("A", "li1", 0.60, L0[0], 0.77, L2[1], "input", "signal")
-    c.rect("li1", x, L1[0] - 0.08, 1.175, L2[1], "B")
-    c.pin("B", "li1", x, L1[0] - 0.08, 1.175, L2[1], "input", "signal")
-    c.rect("li1", DC["d7"], L0[0], 4.40, L2[1], "Z")
-    c.pin("Z", "li1", DC["d7"], L0[0], 4.40, L2[1], "output", "signal")
+    c.comment("(the writer draws each pin box on li1 too)")
+    c.pin("A", "li1", 0.60, L0[0], 0.77, L2[1], "input", "signal")            # track x 0.69
+    c.pin("B", "li1", x, L1[0] - 0.08, 1.175, L2[1], "input", "signal")       # track x 1.15
+    c.pin("Z", "li1", DC["d7"], L0[0], 4.40, L2[1], "output", "signal")       # track x 4.37
     return c
 
 
