@@ -1,16 +1,10 @@
-# viaretarget: build the tool, write every cell, test, sign off.
-#   make          build the tool and write every cell (the main job)
-#   make test     unit tests, Python tests, then signoff run signoff/vr_sh.toml
-#   make lay      regenerate the source layouts from their generators
-# Stage times are printed as "stage NAME: N s".
-
 SHELL := /bin/bash
 ROOT := $(CURDIR)
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-# ccache under build/, paths relative to the project's root, so that a copy of
-# the project (signoff's fault runs) reuses the cache.
+# ccache under build/ with paths relative to the root, so that signoff's copy
+# of the project for a fault reuses the cache
 export CCACHE_DIR := $(ROOT)/build/ccache
 export CCACHE_BASEDIR := $(ROOT)
 export CCACHE_NOHASHDIR := 1
@@ -18,20 +12,21 @@ export CCACHE_NOHASHDIR := 1
 BUILD := build/cmake
 TOOL := $(BUILD)/viaretarget
 
-# The source cells: CELL.lay -> build/vr_sh/gds/CELL.gds and build/vr_sh/lef/CELL.lef
-LAYS := cells/th22/th22.lay
-VR_SH_CELLS := vr_sh__th22_1
-GDS := $(VR_SH_CELLS:%=build/vr_sh/gds/%.gds)
+# CELLS
+GENERATORS := cells/th22/gen_th22.py cells/tap/gen_tap.py
+LAYS := cells/th22/th22.lay cells/tap/tap.lay
+CELLS := vr_sh/vr_sh__th22_1 vr_dh/vr_dh__tap_1
+SITES := tech/templates/dh1.tmpl
+GDS := $(foreach c,$(CELLS),build/$(dir $(c))gds/$(notdir $(c)).gds)
 
 STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all tool cells test test-unit test-python signoff-vr_sh lay clean
+.PHONY: all tool cells test test-unit test-python check-template signoff-vr_sh signoff-vr_dh lay clean
 .DELETE_ON_ERROR:
 
 all: tool cells
 
-# A CMake cache made under another path (a copy of the project) is deleted,
-# so the build folder is made afresh there.
+# a CMake cache made under another path (a copy of the project) is deleted
 $(BUILD)/CMakeCache.txt: CMakeLists.txt
 	@if [ -f $@ ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $@; then \
 	  echo "build: $(BUILD) was configured for another path; removing it"; rm -rf $(BUILD); fi
@@ -41,12 +36,17 @@ tool: $(BUILD)/CMakeCache.txt
 	@$(call STAGE,build) cmake --build $(BUILD) -j $(JOBS) >/dev/null
 
 cells: tool
-	@$(call STAGE,cells) for lay in $(LAYS); do $(TOOL) write $$lay || exit 2; done; echo "cells: wrote $(words $(LAYS)) cell(s)"
+	@$(call STAGE,cells) for lay in $(LAYS); do $(TOOL) write $$lay || exit 2; done; \
+	  for t in $(SITES); do $(TOOL) site $$t --out build/vr_dh/lef/$$(sed -n 's/^site \([^ ]*\) .*/\1/p' $$t).lef || exit 2; done; \
+	  echo "cells: wrote $(words $(LAYS)) cell(s)"
 
 lay:
-	python3 cells/th22/gen_th22.py
+	for g in $(GENERATORS); do python3 $$g || exit 2; done
 
-test: test-unit test-python signoff-vr_sh
+check-template: cells
+	@$(call STAGE,check-template) $(PYTHON) checks/template.py $(GDS)
+
+test: test-unit test-python check-template signoff-vr_sh signoff-vr_dh
 
 test-unit: tool
 	@$(call STAGE,unit) ctest --test-dir $(BUILD) --output-on-failure
@@ -56,6 +56,9 @@ test-python: all
 
 signoff-vr_sh: all
 	@$(call STAGE,signoff vr_sh) signoff run signoff/vr_sh.toml -j $(JOBS)
+
+signoff-vr_dh: all
+	@$(call STAGE,signoff vr_dh) signoff run signoff/vr_dh.toml -j $(JOBS)
 
 clean:
 	rm -rf build

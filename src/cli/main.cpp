@@ -1,7 +1,3 @@
-// viaretarget: the command line.
-//   viaretarget write CELL.lay [--out DIR] [--rules FILE] [--templates DIR]
-//   viaretarget rules [--rules FILE]
-//   viaretarget version
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -12,6 +8,7 @@
 #include "io/gds.hpp"
 #include "io/lay.hpp"
 #include "io/lef.hpp"
+#include "io/mag.hpp"
 #include "io/output.hpp"
 #include "io/rules.hpp"
 
@@ -23,6 +20,7 @@ namespace {
 
 const char* kUsage =
     "usage: viaretarget write CELL.lay [--out DIR] [--rules FILE] [--templates DIR] | "
+    "viaretarget site TEMPLATE.tmpl [--out FILE] | "
     "viaretarget rules [--rules FILE] | viaretarget version";
 
 struct UsageError {
@@ -61,12 +59,27 @@ int cmdWrite(const std::vector<std::string>& args) {
     const std::string layPath = pos[0];
     const std::string outDir = option(opt, "--out", "build");
     const vr::Rules rules = vr::readRules(option(opt, "--rules", "tech/sky130A.rules"));
-    const vr::Cell cell = vr::readLay(layPath, option(opt, "--templates", "tech/templates"));
+    const vr::Cell cell = vr::drawTemplate(vr::readLay(layPath, option(opt, "--templates", "tech/templates")));
     const std::string command = "viaretarget write " + std::filesystem::path(layPath).filename().string();
     const std::string gds = vr::writeGds(cell, rules);
     const std::string lef = vr::writeLef(cell, command);
+    const std::string mag = vr::writeMag(cell, rules);
     const std::string base = outDir + "/" + cell.lib;
-    vr::writeFiles({{base + "/gds/" + cell.name + ".gds", gds}, {base + "/lef/" + cell.name + ".lef", lef}});
+    vr::writeFiles({{base + "/gds/" + cell.name + ".gds", gds},
+                    {base + "/lef/" + cell.name + ".lef", lef},
+                    {base + "/mag/" + cell.name + ".mag", mag}});
+    return 0;
+}
+
+int cmdSite(const std::vector<std::string>& args) {
+    std::vector<std::string> pos;
+    std::map<std::string, std::string> opt;
+    parseArgs(args, {"--out"}, pos, opt);
+    if (pos.size() != 1) throw UsageError{"site takes one TEMPLATE.tmpl"};
+    const vr::Template t = vr::readTemplate(pos[0]);
+    const std::string command = "viaretarget site " + std::filesystem::path(pos[0]).filename().string();
+    const std::string out = option(opt, "--out", "build/lef/" + t.siteName + ".lef");
+    vr::writeFiles({{out, vr::writeSiteLef(t, command)}});
     return 0;
 }
 
@@ -79,6 +92,7 @@ int cmdRules(const std::vector<std::string>& args) {
     for (const vr::LayerRow& r : rules.layers())
         std::cout << "layer " << r.name << " " << r.purpose << " " << r.gdsLayer << " " << r.gdsDatatype << " "
                   << r.source << "\n";
+    for (const vr::RuleRow& r : rules.rules()) std::cout << vr::formatRuleRow(r) << "\n";
     return 0;
 }
 
@@ -92,6 +106,7 @@ int main(int argc, char** argv) {
         std::vector<std::string> rest(args.begin() + 1, args.end());
         if (cmd == "write") return cmdWrite(rest);
         if (cmd == "rules") return cmdRules(rest);
+        if (cmd == "site") return cmdSite(rest);
         if (cmd == "version") {
             if (!rest.empty()) throw UsageError{"version takes no argument"};
             std::cout << "viaretarget " << VR_VERSION << "\n";

@@ -108,10 +108,9 @@ void text(Stream& s, GdsLayer l, const Box& b, const std::string& name) {
 }  // namespace
 
 std::string writeGds(const Cell& cell, const Rules& rules) {
-    // Look every layer up first, so a missing row fails before any output.
+    // every layer looked up before any output
     std::vector<GdsLayer> rectLayers;
     for (const LayRect& r : cell.rects) rectLayers.push_back(rules.gds(r.rect.layer, "drawing"));
-    GdsLayer boundaryLayer = rules.gds("boundary", "drawing");
 
     Stream s;
     s.int2(HEADER, {600});
@@ -121,7 +120,6 @@ std::string writeGds(const Cell& cell, const Rules& rules) {
     s.int2(BGNSTR, kTimes);
     s.ascii(STRNAME, cell.name);
     for (std::size_t i = 0; i < cell.rects.size(); ++i) boundary(s, rectLayers[i], cell.rects[i].rect.box);
-    boundary(s, boundaryLayer, Box{Coord::fromSteps(0), Coord::fromSteps(0), cell.outline.x2, cell.outline.y2});
     for (const LayPin& p : cell.pins) {
         boundary(s, rules.gds(p.layer, "drawing"), p.box);
         boundary(s, rules.gds(p.layer, "pin"), p.box);

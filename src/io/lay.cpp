@@ -9,10 +9,15 @@
 namespace vr {
 
 const std::vector<std::string>& layLayers() {
-    static const std::vector<std::string> layers = {"diff", "tap",  "poly", "licon1", "li1",  "mcon", "met1",
-                                                    "nwell", "nsdm", "psdm", "lvtn",  "hvtp", "npc",  "areaid.sc"};
+    static const std::vector<std::string> layers = {"diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "npc"};
     return layers;
 }
+
+namespace {
+
+const std::vector<std::string> kTemplateLayers = {"boundary", "areaid.sc", "nwell", "pwell", "nsdm", "psdm", "lvtn", "hvtp"};
+
+}  // namespace
 
 namespace {
 
@@ -47,18 +52,28 @@ Cell readLay(const std::string& path, const std::string& templatesDir) {
         const auto& f = r.fields;
         auto fail = [&](const std::string& what) { throw InputError(path, r.line, what); };
         if (kind == "cell") {
+            const char* form = "expected 'cell NAME template TEMPLATE width W [class=welltap]'";
             if (haveCell) fail("second cell record");
-            if (f.size() != 4 || f[2] != "template") fail("expected 'cell NAME template TEMPLATE'");
+            if ((f.size() != 6 && f.size() != 7) || f[2] != "template" || f[4] != "width") fail(form);
             if (!isCellName(f[1])) fail("bad cell name '" + f[1] + "' (expected LIB__GATE_DRIVE in lower case)");
             if (!isName(f[3])) fail("bad template name '" + f[3] + "'");
             cell.name = f[1];
             cell.lib = f[1].substr(0, f[1].find("__"));
             cell.templateName = f[3];
+            cell.outline.x2 = parseCoord(path, r.line, f[5]);
+            if (cell.outline.x2.steps() <= 0) fail("cell width " + cell.outline.x2.um() + " is not positive");
+            if (f.size() == 7) {
+                std::string cls;
+                if (!keyValue(f[6], "class", cls) || cls != "welltap") fail(form);
+                cell.cellClass = CellClass::Welltap;
+            }
             cell.cellLine = r.line;
             haveCell = true;
         } else if (kind == "rect") {
             if (!haveCell) fail("rect before the cell record");
             if (f.size() != 6 && f.size() != 7) fail("expected 'rect LAYER X1 Y1 X2 Y2 [net=NET]'");
+            if (std::find(kTemplateLayers.begin(), kTemplateLayers.end(), f[1]) != kTemplateLayers.end())
+                fail("layer " + f[1] + " is drawn from the template, not in a .lay");
             if (!isLayLayer(f[1])) fail("unknown layer '" + f[1] + "'");
             LayRect lr;
             lr.line = r.line;
@@ -69,12 +84,6 @@ Cell readLay(const std::string& path, const std::string& templatesDir) {
                 if (!keyValue(f[6], "net", net)) fail("expected 'net=NET', got '" + f[6] + "'");
                 if (!isName(net)) fail("bad net name '" + net + "'");
                 lr.rect.net = net;
-            }
-            if (lr.rect.layer == "areaid.sc") {
-                if (cell.outlineLine != 0)
-                    fail("second areaid.sc rect (the first is at line " + std::to_string(cell.outlineLine) + ")");
-                cell.outline = lr.rect.box;
-                cell.outlineLine = r.line;
             }
             cell.rects.push_back(lr);
         } else if (kind == "pin") {
@@ -102,7 +111,7 @@ Cell readLay(const std::string& path, const std::string& templatesDir) {
     }
     if (!haveCell) throw InputError(path, std::max(file.lineCount, 1), "no cell record");
 
-    // The template, named by the cell record.
+    // template
     std::string tmplPath = templatesDir + "/" + cell.templateName + ".tmpl";
     try {
         cell.tmpl = readTemplate(tmplPath);
@@ -111,25 +120,68 @@ Cell readLay(const std::string& path, const std::string& templatesDir) {
             throw InputError(path, cell.cellLine, "template " + cell.templateName + ": " + e.what());
         throw;
     }
-    for (const LayPin& p : cell.pins)
+    for (const LayPin& p : cell.pins) {
         for (const BodyPort& b : cell.tmpl.body)
             if (p.name == b.name)
                 throw InputError(path, p.line, "pin " + p.name + " is a body port of template " + cell.templateName);
+        for (const TemplateRail& rail : cell.tmpl.rails)
+            if (!rail.use.empty() && p.name == rail.net)
+                throw InputError(path, p.line, "pin " + p.name + " is a rail of template " + cell.templateName);
+    }
 
-    // The outline: one areaid.sc rect from (0,0) to (W,H), H the site height,
-    // W a whole number of site widths.
-    if (cell.outlineLine == 0) throw InputError(path, cell.cellLine, "no areaid.sc rect (the cell outline)");
-    const Box& o = cell.outline;
-    auto failOutline = [&](const std::string& what) { throw InputError(path, cell.outlineLine, what); };
-    if (o.x1.steps() != 0 || o.y1.steps() != 0)
-        failOutline("areaid.sc rect starts at (" + o.x1.um() + ", " + o.y1.um() + "), not at (0, 0)");
-    if (o.y2 != cell.tmpl.siteHeight)
-        failOutline("cell height " + o.y2.um() + " is not the " + cell.tmpl.siteName + " site height " +
-                    cell.tmpl.siteHeight.um() + " of template " + cell.templateName);
-    if (o.x2.steps() % cell.tmpl.siteWidth.steps() != 0)
-        failOutline("cell width " + o.x2.um() + " is not a whole number of " + cell.tmpl.siteName + " sites (" +
-                    cell.tmpl.siteWidth.um() + ") of template " + cell.templateName);
+    // outline: H the site height, W a whole number of sites
+    cell.outline.y2 = cell.tmpl.siteHeight;
+    if (cell.outline.x2.steps() % cell.tmpl.siteWidth.steps() != 0)
+        throw InputError(path, cell.cellLine,
+                         "cell width " + cell.outline.x2.um() + " is not a whole number of " + cell.tmpl.siteName +
+                             " sites (" + cell.tmpl.siteWidth.um() + ") of template " + cell.templateName);
     return cell;
+}
+
+Cell drawTemplate(const Cell& cell) {
+    const Template& t = cell.tmpl;
+    const Coord zero = Coord::fromSteps(0);
+    const Coord width = cell.outline.x2;
+    Cell out = cell;
+    auto add = [&](const std::string& layer, Box box, std::optional<std::string> net) {
+        LayRect r;
+        r.rect.layer = layer;
+        r.rect.box = box;
+        r.rect.net = std::move(net);
+        out.rects.push_back(r);
+    };
+
+    // OUTLINE
+    for (const std::string& layer : t.outline) add(layer, cell.outline, std::nullopt);
+
+    // RAILS
+    for (const TemplateRail& rail : t.rails) {
+        Box box{zero, rail.y1, width, rail.y2};
+        if (rail.use.empty()) {
+            add(rail.layer, box, rail.net);
+            continue;
+        }
+        LayPin pin;
+        pin.name = rail.net;
+        pin.layer = rail.layer;
+        pin.box = box;
+        pin.dir = "inout";
+        pin.use = rail.use;
+        out.pins.push_back(pin);
+    }
+    for (const TemplateVias& v : t.vias)
+        for (Coord x = v.x0; x + v.size <= width; x = x + v.pitch) add(v.layer, Box{x, v.y1, x + v.size, v.y2}, v.net);
+
+    // WELLS, IMPLANTS, LVTN
+    for (const TemplateBand& b : t.bands)
+        if (appliesTo(b.cells, cell.cellClass))
+            add(b.layer, Box{zero - b.side, b.y1, width + b.side, b.y2}, b.net);
+
+    // BODY PORTS
+    out.tmpl.body.clear();
+    for (const BodyPort& b : t.body)
+        if (appliesTo(b.cells, cell.cellClass)) out.tmpl.body.push_back(b);
+    return out;
 }
 
 }  // namespace vr

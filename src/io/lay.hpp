@@ -1,7 +1,3 @@
-// The source layout format .lay:
-//   cell NAME template TEMPLATE
-//   rect LAYER X1 Y1 X2 Y2 [net=NET]
-//   pin NAME LAYER X1 Y1 X2 Y2 dir=input|output|inout use=signal|power|ground
 #pragma once
 
 #include <string>
@@ -31,19 +27,24 @@ struct Cell {
     std::string name;          // e.g. vr_sh__th22_1
     std::string lib;           // the part of the name before "__", e.g. vr_sh
     std::string templateName;  // e.g. hd1
+    CellClass cellClass = CellClass::Logic;
     int cellLine = 0;
     std::vector<LayRect> rects;
     std::vector<LayPin> pins;
-    Box outline;               // the areaid.sc rect, 0..W x 0..H
-    int outlineLine = 0;
-    Template tmpl;             // tech/templates/TEMPLATE.tmpl, read and checked
+    Box outline;               // 0..W x 0..H, H the template's site height
+    Template tmpl;             // tech/templates/TEMPLATE.tmpl
 };
 
-// The kit's layer names a .lay may use.
+// The kit's layer names a .lay may use; wells, implants, lvtn and the outline
+// are the template's.
 const std::vector<std::string>& layLayers();
 
-// Reads a .lay file and its template from `templatesDir`, checks the outline
-// against the template's site; throws InputError naming file and line.
+// Reads a .lay file and its template from `templatesDir`; throws InputError
+// naming file and line.
 Cell readLay(const std::string& path, const std::string& templatesDir);
+
+// The cell with the template's shapes added: outline, rails and their pins,
+// vias, bands and the body ports that apply to the cell's class.
+Cell drawTemplate(const Cell& cell);
 
 }  // namespace vr

@@ -1,4 +1,3 @@
-"""Source cells: each committed .lay is its generator's output."""
 import os
 import subprocess
 import sys
@@ -7,6 +6,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 
 GENERATED = [
     ("cells/th22/gen_th22.py", "cells/th22/th22.lay"),
+    ("cells/tap/gen_tap.py", "cells/tap/tap.lay"),
 ]
 
 

@@ -1,8 +1,4 @@
-"""Tests of tech/gen_rules.py against the kit under $PDK_ROOT.
-
-Modified inputs are made at test time from the kit's files, in tmp_path.
-"""
-
+import decimal
 import hashlib
 import os
 import re
@@ -116,11 +112,35 @@ def layer_rows(path):
     rows = {}
     for line in read_lines(path)[1:]:
         w = line.split()
-        if not w or w[0].startswith("#"):
+        if not w or w[0].startswith("#") or w[0] == "rule":
             continue
         assert w[0] == "layer" and len(w) == 6, line
         rows[(w[1], w[2])] = (int(w[3]), int(w[4]), w[5])
     return rows
+
+
+def rule_rows(path):
+    """[(id, kind, layers, classes, value, source line)] of a rules file."""
+    rows = []
+    for line in read_lines(path)[1:]:
+        w = line.split()
+        if not w or w[0] != "rule":
+            continue
+        assert len(w) == 7, line
+        base, no = w[6].split(":")
+        assert base == "sky130A.tech", line
+        classes = () if w[4] == "-" else tuple(w[4].split(","))
+        rows.append((w[1], w[2], w[3], classes, decimal.Decimal(w[5]),
+                     int(no)))
+    return rows
+
+
+def rule_value(rows, rid, kind, layers, cls=None):
+    """Value of the one row of (rid, kind, layers) listing CLS (or none)."""
+    found = [r for r in rows if r[:3] == (rid, kind, layers)
+             and ((cls in r[3]) if cls else not r[3])]
+    assert len(found) == 1, (rid, kind, layers, cls, found)
+    return found[0][4]
 
 
 def assert_failed(res, out, *words):
@@ -135,7 +155,7 @@ def assert_failed(res, out, *words):
     assert not [f for f in os.listdir(folder) if f.endswith(".tmp")]
 
 
-# ---------------------------------------------------------------- the kit
+# THE KIT
 
 def test_committed_rules_equal_fresh_run(kit, tmp_path):
     out = str(tmp_path / "sky130A.rules")
@@ -187,7 +207,90 @@ def test_rows_with_agreeing_map(kit, tmp_path):
         assert tech_lines[int(no) - 1].split() == ["calma", str(l), str(d)]
 
 
-# ---------------------------------------------------------------- failures
+def kit_rules(kit, tmp_path, tech=None):
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech or kit[0], "--map", kit[1], "--out", out)
+    assert res.returncode == 0, res.stderr
+    return rule_rows(out)
+
+
+def logical_line(lines, no):
+    """Tech file line NO (1-based) with its continuation lines."""
+    text = ""
+    i = no - 1
+    while True:
+        s = lines[i].rstrip("\n")
+        if not s.rstrip().endswith("\\"):
+            return text + s
+        text += s.rstrip()[:-1] + " "
+        i += 1
+
+
+def test_licon11_by_device_class(kit, tmp_path):
+    rows = kit_rules(kit, tmp_path)
+    key = ("licon.11", "spacing", "licon1,gate")
+    assert rule_value(rows, *key, "nfetlvt") == decimal.Decimal("0.055")
+    assert rule_value(rows, *key, "nfet") == decimal.Decimal("0.055")
+    assert rule_value(rows, *key, "scnfet") == decimal.Decimal("0.050")
+    assert rule_value(rows, *key, "scpfet") == decimal.Decimal("0.050")
+    # no SRAM (0.04), SONOS (0.075) or MV row
+    assert sorted(r[3] for r in rows if r[0] == "licon.11") == [
+        ("nfet", "nfetlvt", "pfet"), ("scnfet", "scpfet")]
+
+
+@pytest.mark.parametrize("rid,kind,layers,cls,value", [
+    ("poly.2", "spacing", "poly,poly", None, "0.21"),
+    ("li.3", "spacing", "li1,li1", None, "0.17"),
+    ("diff/tap.2", "width", "gate", "nfetlvt", "0.42"),
+    ("diff/tap.2", "width", "gate", "scnfet", "0.36"),
+    ("lvtn.4b", "enclosure", "gate,lvtn", "nfetlvt", "0.18"),
+    ("licon.15", "enclosure", "licon1,npc", None, "0.1"),
+    ("met1.6", "area", "met1", None, "0.083"),
+])
+def test_kit_rule_values(kit, tmp_path, rid, kind, layers, cls, value):
+    rows = kit_rules(kit, tmp_path)
+    assert rule_value(rows, rid, kind, layers, cls) == decimal.Decimal(value)
+
+
+def test_rule_rows_name_their_tech_lines(kit, tmp_path):
+    rows = kit_rules(kit, tmp_path)
+    lines = read_lines(kit[0])
+    drc = next(i for i, s in enumerate(lines) if s.strip() == "drc") + 1
+    kit_layers = set(l for l, _ in EXPECTED) | {"gate"}
+    for rid, kind, layers, classes, value, no in rows:
+        text = logical_line(lines, no)
+        words = text.split()
+        scale = 1000000 if kind == "area" else 1000
+        assert str(int(value * scale)) in words, (rid, text)
+        if no > drc:
+            assert "(%s)" % rid in "".join(text.split()), (rid, text)
+        else:
+            assert words[0] in ("grow", "bridge"), (rid, text)
+        assert set(layers.split(",")) <= kit_layers
+        assert set(classes) <= {"nfet", "nfetlvt", "pfet", "scnfet", "scpfet"}
+        if kind != "area":
+            assert value > 0 and (value * 1000) % 5 == 0, (rid, value)
+
+
+def test_drc_scalefactor_is_read(kit, tmp_path):
+    lines = read_lines(kit[0])
+    start = next(i for i, s in enumerate(lines) if s.strip() == "drc")
+    i = next(i for i in range(start, len(lines))
+             if lines[i].split()[:1] == ["scalefactor"])
+    assert lines[i].split() == ["scalefactor", "10"]
+    lines[i] = " scalefactor 5\n"
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    rows = kit_rules(kit, tmp_path, tech)
+    assert rule_value(rows, "poly.2", "spacing", "poly,poly") == \
+        decimal.Decimal("0.42")
+    assert rule_value(rows, "li.6", "area", "li1") == \
+        decimal.Decimal("0.2244")
+    # cifoutput values are in nm there and stay as they are
+    assert rule_value(rows, "npc.1", "width", "npc") == \
+        decimal.Decimal("0.27")
+
+
+# FAILURES
 
 @pytest.mark.parametrize("cif,name", [
     ("LI", "li1"), ("SUBPIN", "pwell"), ("STDCELL", "areaid.sc"),
@@ -303,3 +406,145 @@ def test_error_leaves_old_output(kit, tmp_path):
     assert res.returncode == 2
     assert out.read_text() == "old\n"
     assert not [f for f in os.listdir(tmp_path) if f.endswith(".tmp")]
+
+
+def drc_index(lines, text):
+    """Index of the first drc section line containing TEXT."""
+    start = next(i for i, s in enumerate(lines) if s.strip() == "drc")
+    return next(i for i in range(start, len(lines)) if text in lines[i])
+
+
+POLY2 = "spacing allpoly,polyfill allpoly,polyfill 210"
+POLY1A = "width allpoly,polyfill 150"
+LICON11 = "spacing ndc,pdc nfet,nfetlvt,pfet,pfethvt,pfetlvt,pfetmvt 55"
+
+
+@pytest.mark.parametrize("rid", ["poly.2", "licon.11", "li.6", "mcon.1"])
+def test_missing_wanted_rule_fails(kit, tmp_path, rid):
+    lines = [s.replace("(%s)" % rid, "(%sx)" % rid)
+             for s in read_lines(kit[0])]
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, "wanted rule %s:" % rid, tech)
+
+
+@pytest.mark.parametrize("cif,op,rid", [
+    ("LVTN", "bridge", "lvtn.1a"), ("LVTN", "grow", "lvtn.4b"),
+    ("NPC", "grow", "licon.15"),
+])
+def test_missing_wanted_cif_rule_fails(kit, tmp_path, cif, op, rid):
+    lines = read_lines(kit[0])
+    start, stop = block_range(lines, cif)
+    lines[start:stop] = [s for s in lines[start:stop]
+                         if s.split()[:1] != [op]]
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, "wanted rule %s:" % rid, tech)
+
+
+def test_wanted_rule_outside_the_full_variant_fails(kit, tmp_path):
+    lines = read_lines(kit[0])
+    i = drc_index(lines, POLY2)
+    lines[i:i + 1] = [" variants (fast)\n", lines[i],
+                      " variants (fast),(full)\n"]
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, "wanted rule poly.2:", tech)
+
+
+@pytest.mark.parametrize("find,old,new", [
+    (POLY2, " 210 ", " 21O "),
+    (POLY2, "allpoly,polyfill allpoly,polyfill", "allpoly,polyfill"),
+    (POLY2, "allpoly,polyfill 210", "allpoly,polyfil 210"),
+    (LICON11, " 55 ", " 5.5 "),
+    (LICON11, " 55 touching_illegal", " 55 touching"),
+    ("(licon.11)\"", "(licon.11)\"", "(licon.11)"),
+    ("scalefactor 10 \n", "10", "ten"),
+])
+def test_garbled_rule_line_fails(kit, tmp_path, find, old, new):
+    lines = read_lines(kit[0])
+    i = drc_index(lines, find)
+    assert old in lines[i]
+    lines[i] = lines[i].replace(old, new)
+    # a message line reports the line its rule starts on
+    while i > 0 and lines[i - 1].rstrip().endswith("\\"):
+        i -= 1
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, "%s:%d:" % (tech, i + 1))
+
+
+@pytest.mark.parametrize("cif,old,new", [
+    ("LVTN", "grow 180", "grow 18O"),
+    ("LVTN", "bridge\t380 380", "bridge\t380"),
+    ("NPC", "grow 100", "grow 10.0"),
+    ("NPC", "grow 100", "grow 102"),
+])
+def test_garbled_cif_rule_fails(kit, tmp_path, cif, old, new):
+    lines = read_lines(kit[0])
+    start, stop = block_range(lines, cif)
+    i = next(i for i in range(start, stop) if old in lines[i])
+    lines[i] = lines[i].replace(old, new)
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, "%s:%d:" % (tech, i + 1))
+
+
+def test_missing_drc_scalefactor_fails(kit, tmp_path):
+    lines = read_lines(kit[0])
+    i = drc_index(lines, "scalefactor 10 \n")
+    del lines[i]
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, tech, "scalefactor")
+
+
+@pytest.mark.parametrize("where_", ["after", "before"])
+def test_same_rule_two_values_fails(kit, tmp_path, where_):
+    lines = read_lines(kit[0])
+    i = drc_index(lines, POLY2)
+    extra = ' spacing *poly *poly 200 touching_ok "poly spacing < %d ' \
+            '(poly.2)"\n'
+    lines.insert(i + 1 if where_ == "after" else i, extra)
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, "%s:%d:" % (tech, i + 2), "line %d" % (i + 1),
+                  "poly.2")
+
+
+@pytest.mark.parametrize("where_", ["after", "before"])
+def test_same_rule_same_value_collapses(kit, tmp_path, where_):
+    lines = read_lines(kit[0])
+    i = drc_index(lines, POLY1A)
+    extra = ' width *poly 150 "poly width < %d (poly.1a)"\n'
+    lines.insert(i + 1 if where_ == "after" else i, extra)
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    rows = [r for r in kit_rules(kit, tmp_path, tech) if r[0] == "poly.1a"]
+    assert rows == [("poly.1a", "width", "poly", (), decimal.Decimal("0.15"),
+                     i + 1)]
+
+
+@pytest.mark.parametrize("new", [" scalefactor 10 nanometres\n",
+                                 " scalefactor 0 nanometers\n", None])
+def test_garbled_cif_scalefactor_fails(kit, tmp_path, new):
+    lines = read_lines(kit[0])
+    lo, hi = gdsii_style_range(lines)
+    i = next(i for i in range(lo, hi)
+             if lines[i].split()[:1] == ["scalefactor"])
+    if new is None:
+        del lines[i]
+        words = ("scalefactor", "gdsii")
+    else:
+        lines[i] = new
+        words = ("%s:%d:" % (tmp_path / "sky130A.tech", i + 1),)
+    tech = write_lines(tmp_path / "sky130A.tech", lines)
+    out = str(tmp_path / "sky130A.rules")
+    res = run_gen("--tech", tech, "--map", kit[1], "--out", out)
+    assert_failed(res, out, tech, *words)

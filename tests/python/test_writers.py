@@ -1,11 +1,3 @@
-"""The GDS and LEF writers, judged from their output files.
-
-Runs the built `viaretarget write` (build/cmake/viaretarget) on test .lay files
-and reads the GDS back with klayout.db and the LEF as text. The inputs (.lay,
-template, rules) are parsed here on their own, not by the program.
-Run: $PYTHON_EXE -m pytest tests/python/test_writers.py
-"""
-
 import os
 import pathlib
 import re
@@ -51,7 +43,7 @@ def read_lay(path):
     cell, rects, pins = None, [], []
     for _, f in records(path):
         if f[0] == "cell":
-            cell = {"name": f[1], "template": f[3]}
+            cell = {"name": f[1], "template": f[3], "width": nm(f[5]), "class": f[6] if len(f) > 6 else "logic"}
         elif f[0] == "rect":
             rects.append({"layer": f[1], "box": tuple(nm(v) for v in f[2:6])})
         elif f[0] == "pin":
@@ -62,15 +54,34 @@ def read_lay(path):
     return cell, rects, pins
 
 
-def read_template(path):
-    site, body = None, []
+def read_template(path, cell_class="logic", width=None):
+    """The site, body ports and the shapes the writer draws from the template
+    into a cell of this class and width: (layer, box) drawn, (layer, box, net) pins."""
+    site, body, drawn, pins = None, [], [], []
+    applies = lambda f: all(not k.startswith("for=") or k == "for=" + cell_class for k in f)
     for _, f in records(path):
         if f[0] == "site":
             site = {"name": f[1], "width": nm(f[2]), "height": nm(f[3])}
-        elif f[0] == "body":
+        elif f[0] == "body" and applies(f):
             body.append({"name": f[1], "layer": f[2], "box": tuple(nm(v) for v in f[3:7])})
+        elif f[0] == "outline":
+            drawn.append((f[1], (0, 0, width, site["height"])))
+        elif f[0] == "rail":
+            box = (0, nm(f[3]), width, nm(f[4]))
+            if len(f) > 5:
+                pins.append({"name": f[1], "layer": f[2], "box": box})
+            else:
+                drawn.append((f[2], box))
+        elif f[0] == "vias":
+            x, pitch, size = nm(f[3]), nm(f[4]), nm(f[5])
+            while x + size <= width:
+                drawn.append((f[1], (x, nm(f[6]), x + size, nm(f[7]))))
+                x += pitch
+        elif f[0] == "band" and applies(f):
+            side = nm(f[4])
+            drawn.append((f[1], (-side, nm(f[2]), width + side, nm(f[3]))))
     assert site, f"{path}: no site record"
-    return site, body
+    return site, body, drawn, pins
 
 
 def read_rules(path):
@@ -154,8 +165,11 @@ def written(tmp_path, rules_path):
     lib = cell["name"].split("__")[0]
     gds = tmp_path / lib / "gds" / (cell["name"] + ".gds")
     lef = tmp_path / lib / "lef" / (cell["name"] + ".lef")
-    assert files_under(tmp_path) == sorted([gds, lef])
-    site, body = read_template(TEMPLATES / (cell["template"] + ".tmpl"))
+    mag = tmp_path / lib / "mag" / (cell["name"] + ".mag")
+    assert files_under(tmp_path) == sorted([gds, lef, mag])
+    site, body, drawn, rail_pins = read_template(TEMPLATES / (cell["template"] + ".tmpl"), cell["class"], cell["width"])
+    rects += [{"layer": layer, "box": box} for layer, box in drawn]
+    pins += rail_pins
     return {"cell": cell, "rects": rects, "pins": pins, "site": site, "body": body,
             "rules_path": rules_path, "rules": read_rules(rules_path), "gds": gds, "lef": lef}
 
@@ -169,7 +183,7 @@ def test_gds_units_grid_layers_and_texts(written):
     top = layout.top_cell()
 
     rules = written["rules"]
-    expected = {rules[("boundary", "drawing")]}
+    expected = set()
     for r in written["rects"]:
         expected.add(rules[(r["layer"], "drawing")])
     for p in written["pins"]:
@@ -206,9 +220,10 @@ def test_gds_units_grid_layers_and_texts(written):
         assert p["box"] in boxes.get(rules[(p["layer"], "pin")], []), f"no pin box for {p['name']}"
         x, y = centre_on_grid(p["box"])
         assert (p["name"], x, y) in texts.get(rules[(p["layer"], "label")], []), f"no text {p['name']}"
-    # The boundary covers the areaid.sc outline.
-    outline = [r["box"] for r in written["rects"] if r["layer"] == "areaid.sc"]
-    assert boxes[rules[("boundary", "drawing")]] == outline
+    # each drawn rect on its layer
+    for r in written["rects"]:
+        assert r["box"] in boxes.get(rules[(r["layer"], "drawing")], []), f"no {r['layer']} rect {r['box']}"
+    assert boxes[rules[("boundary", "drawing")]] == [(0, 0, written["cell"]["width"], written["site"]["height"])]
 
 
 def test_gds_is_byte_reproducible(written, tmp_path):
@@ -256,8 +271,9 @@ BAD = [
     ("unknown_layer.lay", 4),
     ("off_grid.lay", 4),
     ("pin_on_poly.lay", 4),
-    ("short_site.lay", 3),
-    ("no_outline.lay", 2),
+    ("short_site.lay", 2),
+    ("no_width.lay", 2),
+    ("template_layer.lay", 4),
     ("missing_template.lay", 2),
 ]
 
@@ -307,9 +323,18 @@ def test_version():
 def test_rules_command_prints_the_layer_rows(rules_path):
     result = run("rules", "--rules", rules_path)
     assert result.returncode == 0, result.stderr
-    printed = {}
+    printed, printed_rules = {}, []
     for line in result.stdout.splitlines():
         f = line.split()
+        if f[0] == "rule":
+            assert not line.startswith(" ") and "  " not in line, line
+            printed_rules.append(f)
+            continue
         assert f[0] == "layer" and len(f) == 6, line
+        assert not printed_rules, f"layer row after the rule rows: {line}"
         printed[(f[1], f[2])] = (int(f[3]), int(f[4]))
     assert printed == read_rules(rules_path)
+    # the file's values are written as the tool prints them (0.055, 0.056100)
+    rule_rows = [f for _, f in records(rules_path) if f[0] == "rule"]
+    assert len(rule_rows) >= 14
+    assert printed_rules == rule_rows

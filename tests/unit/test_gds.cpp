@@ -1,4 +1,3 @@
-// The GDS writer: 8-byte reals, record structure, grid, reproducible bytes.
 #include <cstdint>
 #include <map>
 
@@ -49,7 +48,7 @@ int main(int argc, char** argv) {
     CHECK(vr::gdsReal8(-1.0) == 0xC110000000000000ULL);
 
     vr::Rules rules = vr::readRules(src + "/tests/cases/rules/test.rules");
-    vr::Cell cell = vr::readLay(src + "/tests/cases/lay/clean.lay", src + "/tech/templates");
+    vr::Cell cell = vr::drawTemplate(vr::readLay(src + "/tests/cases/lay/clean.lay", src + "/tech/templates"));
     std::string gds = vr::writeGds(cell, rules);
     CHECK(gds == vr::writeGds(cell, rules));
 
@@ -73,8 +72,8 @@ int main(int argc, char** argv) {
         }
         if (r.type == 0x19) ++strings[r.data.substr(0, r.data.find('\0'))];
     }
-    // 30 rects + boundary + 4 pins x 2 boxes + 2 body boxes; 4 pin texts + 2 body texts.
-    CHECK(boundaries == 30 + 1 + 8 + 2);
+    // 18 own rects + 13 of the template + 4 pins x 2 boxes + 2 body boxes; 4 pin texts + 2 body texts
+    CHECK(boundaries == 18 + 13 + 8 + 2);
     CHECK(texts == 6);
     CHECK(onGrid);
     CHECK(closed);
