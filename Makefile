@@ -26,13 +26,12 @@ STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start ))
 
 all: tool cells
 
-# a CMake cache made under another path (a copy of the project) is deleted
-$(BUILD)/CMakeCache.txt: CMakeLists.txt
-	@if [ -f $@ ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $@; then \
+# A build folder configured under another path (signoff's copy of the project
+# for a fault) is removed on every run: its timestamps say nothing about it.
+tool:
+	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $(BUILD)/CMakeCache.txt; then \
 	  echo "build: $(BUILD) was configured for another path; removing it"; rm -rf $(BUILD); fi
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
-
-tool: $(BUILD)/CMakeCache.txt
+	@[ -f $(BUILD)/CMakeCache.txt ] || cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	@$(call STAGE,build) cmake --build $(BUILD) -j $(JOBS) >/dev/null
 
 cells: tool
