@@ -92,7 +92,10 @@ WANTED_DRC_IDS = (
 # ids (sky130A.lydrc: nsdm.1 width; sky130A_mr.drc: nsdm.1 spacing, nsdm.2
 # width), so the implants keep the nsd/psd ids of Magic's own messages
 # (nsd.10b, psd.5a) with .1 the width and .2 the spacing, as the cell
-# exclusion list of sky130A_mr.drc names them.
+# exclusion list of sky130A_mr.drc names them.  nsd.5a and psd.5a here are
+# the implant's enclosure of diff and tap (the 0.125 of the bloat-or lines);
+# Magic's drc section gives the same ids to butted-junction rules, which are
+# not wanted.
 WANTED_CIF_RULES = (
     ("lvtn.4b", "enclosure", ("gate", "lvtn"), "layer", "LVTN", "nfetlvt",
      "grow", 0, 0),
@@ -108,6 +111,14 @@ WANTED_CIF_RULES = (
      "bridge", 0, 1),
     ("psd.2", "spacing", ("psdm", "psdm"), "templayer", "extendPSDM",
      "basePSDM", "bridge", 0, 0),
+    ("nsd.5a", "enclosure", ("diff", "nsdm"), "templayer", "baseNSDM",
+     "ndiffres", "bloat-or", 1, 2),
+    ("nsd.5a", "enclosure", ("tap", "nsdm"), "templayer", "baseNSDM",
+     "ndiffres", "bloat-or", 0, 2),
+    ("psd.5a", "enclosure", ("diff", "psdm"), "templayer", "basePSDM",
+     "pdiffres", "bloat-or", 1, 2),
+    ("psd.5a", "enclosure", ("tap", "psdm"), "templayer", "basePSDM",
+     "pdiffres", "bloat-or", 0, 2),
     ("licon.15", "enclosure", ("licon1", "npc"), "layer", "NPC", "pc",
      "grow", 0, 0),
     ("npc.1", "width", ("npc",), "layer", "NPC", "pc", "bridge", 0, 1),

@@ -265,11 +265,19 @@ def test_rule_rows_name_their_tech_lines(kit, tmp_path):
         if no > drc:
             assert "(%s)" % rid in "".join(text.split()), (rid, text)
         else:
-            assert words[0] in ("grow", "bridge"), (rid, text)
+            assert words[0] in ("grow", "bridge", "bloat-or"), (rid, text)
         assert set(layers.split(",")) <= kit_layers
         assert set(classes) <= {"nfet", "nfetlvt", "pfet", "scnfet", "scpfet"}
         if kind != "area":
             assert value > 0 and (value * 1000) % 5 == 0, (rid, value)
+
+
+def test_implant_encloses_diff_and_tap(kit, tmp_path):
+    rows = kit_rules(kit, tmp_path)
+    for implant in ("nsdm", "psdm"):
+        for inner in ("diff", "tap"):
+            rid = implant[0] + "sd.5a"
+            assert rule_value(rows, rid, "enclosure", inner + "," + implant) == decimal.Decimal("0.125")
 
 
 def test_drc_scalefactor_is_read(kit, tmp_path):
