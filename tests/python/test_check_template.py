@@ -8,6 +8,8 @@ import sys
 import klayout.db as db
 import pytest
 
+from records import nm, records
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOOL = ROOT / "build" / "cmake" / "viaretarget"
 CHECK = ROOT / "checks" / "template.py"
@@ -26,22 +28,6 @@ STEP = 5  # nm, one grid step
 
 
 # INPUTS READ HERE
-
-def nm(text):
-    m = re.fullmatch(r"(-?)(\d+)(?:\.(\d{1,3}))?", text)
-    assert m, f"not a length: {text!r}"
-    value = int(m.group(2)) * 1000 + int((m.group(3) or "").ljust(3, "0"))
-    return -value if m.group(1) else value
-
-
-def records(path):
-    out = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if fields:
-            out.append((number, fields))
-    return out
-
 
 def template(key):
     return records(TEMPLATES / (CELLS[key][2] + ".tmpl"))

@@ -6,6 +6,8 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from records import nm, records
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BINARY = ROOT / "build" / "cmake" / "viaretarget"
 CASES = ROOT / "tests" / "cases"
@@ -19,24 +21,6 @@ RULES = {
 # The kit cell whose LEF gives how far each supply and body pin reaches past
 # the cell outline (rails centred on the edges, the well's overhang).
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
-
-
-def nm(text):
-    """Integer nm from a decimal um string, without floating point."""
-    m = re.fullmatch(r"(-?)(\d+)(?:\.(\d{1,3}))?", text)
-    assert m, f"not a decimal with at most three decimals: {text!r}"
-    value = int(m.group(2)) * 1000 + int((m.group(3) or "").ljust(3, "0"))
-    return -value if m.group(1) else value
-
-
-def records(path):
-    """(line, fields) of a '#'-commented, blank-separated text file."""
-    out = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if fields:
-            out.append((number, fields))
-    return out
 
 
 def read_lay(path):
