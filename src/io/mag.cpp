@@ -5,11 +5,11 @@
 #include <map>
 #include <set>
 #include <sstream>
-#include <tuple>
 #include <vector>
 
 #include <boost/polygon/polygon.hpp>
 
+#include "geom/merge.hpp"
 #include "io/error.hpp"
 
 namespace vr {
@@ -19,7 +19,6 @@ namespace {
 namespace gtl = boost::polygon;
 using namespace boost::polygon::operators;
 using Int = long long;
-using Region = gtl::polygon_90_set_data<Int>;
 
 // One 5 nm grid step is one Magic internal unit at magscale 1 2.
 // pwell as Magic's cifinput style sky130 paints it (grow 130, grow 420, shrink 420)
@@ -32,12 +31,6 @@ const std::vector<std::string> kLayers = {"diff", "tap",  "poly", "licon1", "li1
 
 const std::vector<std::pair<std::string, std::string>> kMaskHints = {
     {"hvtp", "HVTP"}, {"lvtn", "LVTN"}, {"npc", "NPC"}, {"nsdm", "NSDM"}, {"psdm", "PSDM"}, {"areaid.sc", "STDCELL"}};
-
-Region region(const Box& b) {
-    Region r;
-    r.insert(gtl::rectangle_data<Int>(b.x1.steps(), b.y1.steps(), b.x2.steps(), b.y2.steps()));
-    return r;
-}
 
 Region both(Region a, const Region& b) {
     a &= b;
@@ -54,20 +47,6 @@ Region either(Region a, const Region& b) {
     return a;
 }
 
-// Horizontal slices sorted by (y1, x1, y2, x2).
-std::vector<Box> boxes(const Region& r) {
-    std::vector<gtl::rectangle_data<Int>> out;
-    r.get_rectangles(out);
-    std::vector<Box> result;
-    for (const auto& b : out)
-        result.push_back(Box{Coord::fromSteps(gtl::xl(b)), Coord::fromSteps(gtl::yl(b)), Coord::fromSteps(gtl::xh(b)),
-                             Coord::fromSteps(gtl::yh(b))});
-    std::sort(result.begin(), result.end(), [](const Box& a, const Box& b) {
-        return std::make_tuple(a.y1, a.x1, a.y2, a.x2) < std::make_tuple(b.y1, b.x1, b.y2, b.x2);
-    });
-    return result;
-}
-
 std::string um(const Box& b) { return b.x1.um() + " " + b.y1.um() + " " + b.x2.um() + " " + b.y2.um(); }
 
 std::string steps(const Box& b) {
@@ -81,12 +60,12 @@ public:
         for (const LayRect& r : cell.rects) {
             if (std::find(kLayers.begin(), kLayers.end(), r.rect.layer) == kLayers.end())
                 fail(r.line, r.rect.layer + " " + um(r.rect.box) + " has no Magic type");
-            layers_[r.rect.layer] |= region(r.rect.box);
+            layers_[r.rect.layer] |= regionOf(r.rect.box);
         }
         for (const LayPin& p : cell.pins) {
             if (p.layer != "li1" && p.layer != "met1")
                 fail(p.line, "pin " + p.name + " on " + p.layer + " has no Magic label type");
-            layers_[p.layer] |= region(p.box);
+            layers_[p.layer] |= regionOf(p.box);
         }
     }
 
@@ -103,7 +82,7 @@ public:
     // Each shape on `layer` (rect or pin) lies inside `allowed`.
     void inside(const std::string& layer, const Region& allowed, const std::string& what) const {
         each(layer, [&](const Box& b, int line) {
-            std::vector<Box> rest = boxes(without(region(b), allowed));
+            std::vector<Box> rest = boxesOf(without(regionOf(b), allowed));
             if (!rest.empty()) fail(line, layer + " " + um(rest.front()) + " " + what);
         });
     }
@@ -111,7 +90,7 @@ public:
     // No shape on `layer` touches `forbidden`.
     void apart(const std::string& layer, const Region& forbidden, const std::string& what) const {
         each(layer, [&](const Box& b, int line) {
-            std::vector<Box> common = boxes(both(region(b), forbidden));
+            std::vector<Box> common = boxesOf(both(regionOf(b), forbidden));
             if (!common.empty()) fail(line, layer + " " + um(common.front()) + " " + what);
         });
     }
@@ -130,7 +109,7 @@ public:
                 continue;
             Box b{Coord::fromSteps(gtl::xl(e)), Coord::fromSteps(gtl::yl(e)), Coord::fromSteps(gtl::xh(e)),
                   Coord::fromSteps(gtl::yh(e))};
-            fail(lineOf(layer, region(b)), layer + " " + um(b) + " is not one " + size.um() + " um square cut");
+            fail(lineOf(layer, regionOf(b)), layer + " " + um(b) + " is not one " + size.um() + " um square cut");
         }
     }
 
@@ -146,7 +125,7 @@ private:
     int lineOf(const std::string& layer, const Region& area) const {
         int line = 0;
         each(layer, [&](const Box& b, int l) {
-            if (line == 0 && !boxes(both(region(b), area)).empty()) line = l;
+            if (line == 0 && !boxesOf(both(regionOf(b), area)).empty()) line = l;
         });
         return line;
     }
@@ -176,9 +155,9 @@ std::string writeMag(const Cell& cell, const Rules& rules) {
     Region pwellPins;
     for (const BodyPort& b : cell.tmpl.body) {
         if (b.layer == "nwell")
-            nwell |= region(b.box);
+            nwell |= regionOf(b.box);
         else if (b.layer == "pwell")
-            pwellPins |= region(b.box);
+            pwellPins |= regionOf(b.box);
         else
             throw InputError(cell.tmpl.path, b.line,
                              "body port " + b.name + " on " + b.layer + " has no Magic well type");
@@ -220,7 +199,7 @@ std::string writeMag(const Cell& cell, const Rules& rules) {
     s.cuts("mcon", rules.value("mcon.1", RuleKind::Size, {"mcon"}));
 
     // OUTLINE
-    const std::vector<Box> bound = boxes(s["boundary"]);
+    const std::vector<Box> bound = boxesOf(s["boundary"]);
     if (bound.size() != 1 || steps(bound.front()) != steps(cell.outline))
         s.fail(0, "boundary does not draw the outline " + um(cell.outline) + " alone, so FIXED_BBOX cannot hold it");
 
@@ -295,7 +274,7 @@ std::string writeMag(const Cell& cell, const Rules& rules) {
     out << "magscale 1 2\n";
     out << "timestamp 0\n";
     for (const auto& [type, area] : paint) {
-        const std::vector<Box> rects = boxes(area);
+        const std::vector<Box> rects = boxesOf(area);
         if (rects.empty()) continue;
         out << "<< " << type << " >>\n";
         for (const Box& b : rects) out << "rect " << steps(b) << "\n";
@@ -308,7 +287,7 @@ std::string writeMag(const Cell& cell, const Rules& rules) {
     out << "<< properties >>\n";
     out << "string FIXED_BBOX " << steps(cell.outline) << "\n";
     for (const auto& [layer, hint] : kMaskHints) {
-        const std::vector<Box> rects = boxes(s[layer]);
+        const std::vector<Box> rects = boxesOf(s[layer]);
         if (rects.empty()) continue;
         out << "string MASKHINTS_" << hint;
         for (const Box& b : rects) out << " " << steps(b);
