@@ -15,16 +15,22 @@ TOOL := $(BUILD)/viaretarget
 # CELLS
 GENERATORS := cells/th22/gen_th22.py cells/tap/gen_tap.py
 LAYS := cells/th22/th22.lay cells/tap/tap.lay
-CELLS := vr_sh/vr_sh__th22_1 vr_dh/vr_dh__tap_1
 SITES := tech/templates/dh1.tmpl
+# retargeted cells: NAME:TEMPLATE:SOURCE.lay:SOURCE.cdl
+RETARGETS := vr_dh__th22_1:dh1:cells/th22/th22.lay:cells/th22/th22.cdl
+TABLE := sizing/table.tsv
+CELLS := vr_sh/vr_sh__th22_1 vr_dh/vr_dh__tap_1 $(foreach r,$(RETARGETS),vr_dh/$(word 1,$(subst :, ,$(r))))
 GDS := $(foreach c,$(CELLS),build/$(dir $(c))gds/$(notdir $(c)).gds)
 
 STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all tool cells test test-unit test-python check-template signoff-vr_sh signoff-vr_dh lay clean
+.PHONY: all install tool cells retarget test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean
 .DELETE_ON_ERROR:
 
-all: tool cells
+all: install tool cells retarget
+
+install:
+	@scripts/install.sh
 
 # A build folder configured under another path (signoff's copy of the project
 # for a fault) is removed on every run: its timestamps say nothing about it.
@@ -42,10 +48,17 @@ cells: tool
 lay:
 	for g in $(GENERATORS); do python3 $$g || exit 2; done
 
-check-template: cells
+retarget: tool
+	@$(call STAGE,retarget) for r in $(RETARGETS); do set -- $$(echo $$r | tr : ' '); \
+	  $(TOOL) retarget $$3 $$4 --name $$1 --template $$2 --table $(TABLE) || exit 2; done
+
+check-template: cells retarget
 	@$(call STAGE,check-template) $(PYTHON) checks/template.py $(GDS)
 
-test: test-unit test-python check-template signoff-vr_sh signoff-vr_dh
+check-sizes: cells retarget
+	@$(call STAGE,check-sizes) $(PYTHON) checks/sizes.py --table $(TABLE) $(GDS)
+
+test: test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh
 
 test-unit: tool
 	@$(call STAGE,unit) ctest --test-dir $(BUILD) --output-on-failure

@@ -86,6 +86,7 @@ FORMS = {
                   ("layer", "coord", "coord", "layer", "length"), ("rule", "net")),
     "body": ("body PORT LAYER X1 Y1 X2 Y2 [for=logic|welltap]",
              ("name", "layer", "coord", "coord", "coord", "coord"), ("for",)),
+    "row": ("row n|p Y1 Y2", ("name", "coord", "coord"), ()),
 }
 LAYERS = {
     "tracks": ("li1",),
@@ -194,7 +195,10 @@ def parse_record(path, line, fields):
         raise InputError(path, line, f"net= on layer {parsed[3]} ({' or '.join(CONDUCTORS)})")
 
     # order
-    pairs = {"rail": [(2, 3)], "vias": [(5, 6)], "band": [(1, 2)], "neighbour": [(1, 2)], "body": [(2, 4), (3, 5)]}
+    if kind == "row" and parsed[0] not in ("n", "p"):
+        raise InputError(path, line, f"row type '{parsed[0]}' (n or p)")
+    pairs = {"rail": [(2, 3)], "vias": [(5, 6)], "band": [(1, 2)], "neighbour": [(1, 2)], "body": [(2, 4), (3, 5)],
+             "row": [(1, 2)]}
     for a, b in pairs.get(kind, []):
         if parsed[a] >= parsed[b]:
             raise InputError(path, line, f"{values[a]} is not less than {values[b]}")

@@ -1,20 +1,161 @@
-Second review of the plan: cases
-================================
+Design reviews of the plan
+==========================
 
-Four cases were found by reading the plan beside the specification. Each held
-for the plan. The table gives the failing case, its severity, the fix and the
-test or run that covers it. A part that is not built yet keeps its row in
-``signoff/pending`` until that test or run exists.
+The plan was reviewed twice before any code. In the first review three
+reviewers each hunted one kind of failure (O for ordinary operation, L for
+limits, errors and mode changes, B for budgets) and stopped at five serious
+faults. O3 and L3 are the same fault and share a row. The first review gave no
+finer grade than serious. The second review found four cases (1 to 4) by
+reading the plan beside the specification and graded them high or medium.
+
+The plan was changed as the fix column says. The last column names the test
+or run that covers each case and its state in this tree. A part that is not
+built yet keeps its row in ``signoff/pending`` until that test or run exists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 34 24
+   :widths: 5 30 8 30 27
 
-   * - #
+   * - id
      - failing case
      - severity
-     - fix
+     - fix or reason for none
      - test or run, state
+   * - O1
+     - licon.11 differs by device class. Magic's rules ask 0.055 for
+       ``nfet_01v8_lvt`` and 0.05 for the kit's standard-cell devices, and a
+       rule table with one value per id would give lvt gates 0.05.
+     - serious
+     - Rule table rows carry Magic's device class, and ``nfetlvt`` gets 0.055.
+     - Partly built. The rule rows carry the device class, and
+       ``tests/python/test_gen_rules.py`` checks that licon.11 is 0.055 for
+       ``nfetlvt`` and 0.05 for ``scnfet``. The drc run of ``signoff run`` on
+       every lvt cell is not built yet. No lvt cell exists, so no drc run has
+       judged one (``brief:cell:vr_dh__th22_1``).
+   * - O2
+     - Rows 5.44 um high have no tap for the cell checks of signoff. With no
+       tap, nwell.4 and LU.2/LU.3 fail on an own site, and the kit's
+       single-height tap fails abutment.
+     - serious
+     - ``vr_dh__tap_1`` is drawn here, signed off and named ``library.tap``.
+       Blocks keep the kit's taps from ``tapcell``.
+     - Partly built. ``vr_dh__tap_1`` (drawn by ``cells/tap/gen_tap.py``) is
+       ``library.tap`` in ``signoff/vr_dh.toml`` and passes drc, lvs,
+       abutment, lef and pex there. The routed block with the kit's taps is
+       not built yet (``brief:block:ncl_add2``).
+   * - O3 / L3
+     - The two LVS faults were planted where other parts stop or undo them.
+       ``recognise`` stops on a TH23w2 with A and B swapped, and the spacing
+       arcs of the compactor move apart two nets on one channel track.
+     - serious
+     - The A/B swap is planted in the label writer and the channel merge in
+       the compactor. The swapped ``.lay`` stays as a case that ``recognise``
+       must refuse.
+     - ``[[fault]]`` entries with ``fails = "lvs"`` in the label writer and
+       the compactor, and a TH23w2 ``.lay`` in ``tests/cases/`` with A and B
+       swapped that ``recognise`` refuses. Not built yet
+       (``brief:fault:channel-merge``, ``brief:fault:label-swap``,
+       ``brief:case:th23w2-swap``).
+   * - O4
+     - The sizing loop could not get grid points through ``size`` or
+       ``signoff extract``. ``size`` needs a table row that only the loop
+       makes, and ``signoff extract`` refused a cell not in
+       ``library.cells``.
+     - serious
+     - Each grid point gets its own cell name and table, and the loop writes
+       a generated configuration for it under ``build/sizing/``.
+       ``sizing/table.tsv`` stays committed for ``make``.
+     - A loop test on two grid points of INV through extraction, each with
+       its own cell name, table and generated configuration. Not built yet
+       (``brief:study:grid-0v5``).
+   * - L1
+     - lvtn comes too close to the hvtp of the kit's taps and fill.
+       ``tapvpwrvgnd_1`` and ``fill_1`` carry hvtp at y 1.25..2.72, and
+       lvtn.9 asks 0.38.
+     - serious
+     - ``dh1.tmpl`` ends the lvtn bands at y 0.87, starts them at 4.57 and
+       records the kit's hvtp beside the cell (``neighbour hvtp``). No kit
+       logic cell goes in the block.
+     - Partly built. ``checks/template.py`` holds every written cell to the
+       band edges and to the recorded hvtp, tested by
+       ``tests/python/test_check_template.py``. A row of ``vr_dh`` cells
+       between kit taps and fill in the routed block is not built yet
+       (``brief:block:ncl_add2``).
+   * - L2
+     - Folding was defined only as same-column pairs across halves. W = 1.5
+       of ``nfet_01v8_lvt`` in ``dh1`` then needs four fingers of 0.375,
+       which have no model.
+     - serious
+     - n side-by-side fingers, with the least n that meets
+       ``Wmin*n <= W <= Fmax*n``. A W with no such n is a one-line error,
+       and the grid lists buildable widths only.
+     - Unit tests for W = 1.5 (3 fingers), for W just under the ``Wmin*n``
+       boundaries and for an unbuildable W, which must fail naming the
+       device. Not built yet (``brief:tool:fold``).
+   * - L4
+     - Grid points shared a cell name, a file and a deck. Two points overwrite
+       one extracted netlist, and one out-of-bin instance in a shared deck
+       loses every point.
+     - serious
+     - Each point has its own name and table, and extraction copies into the
+       worker's folder. A failed shared deck reruns point by point.
+     - A sweep with one unbuildable point, in which the others are measured
+       and that one is out with its reason. Not built yet
+       (``brief:study:grid-0v5``).
+   * - L5
+     - The first release could never be cut, because locked vmin rows of
+       next-release cells stay pending and no release is cut while the list
+       holds a row.
+     - serious
+     - The first release is a milestone with none of its items pending. The
+       release itself waits for an empty list.
+     - A milestone bar that no pending row names a first-release cell, the
+       adder or its faults. Not built yet, because the first-release cells
+       are not built.
+   * - B1
+     - Characterisation in every CI run does not fit. At 7 x 7 a library has
+       4,557 points a corner, about 40 CPU-minutes at ss -40 C alone.
+     - serious
+     - One table per pin and edge at the slowest side state, 5 x 5 at 0.5 V,
+       and one ngspice process per cell and corner. Liberty is made by
+       ``make views`` and held in CI by the ``arcs`` check of signoff.
+     - The characteriser prints its point count and time per cell. Not built
+       yet, because there is no characteriser (``vr_sh:liberty``,
+       ``vr_sh:arcs``).
+   * - B2
+     - The lowest-supply bench grows without bound. Delay grows about 1.3 x
+       per 10 mV, and a fixed window for 0.3 V costs hours over ten cells.
+     - serious
+     - The bench descends from 0.50 V and stops at the first failure. Its
+       window is a fixed count times the previous delay.
+     - A bench test in which a cell that fails at 0.45 V reports 0.46 V and
+       no supply below it is run. Not built yet (``brief:study:vmin``).
+   * - B3
+     - Every fault copy rebuilt the tool from scratch and retargeted every
+       cell.
+     - serious
+     - ccache under ``build/ccache`` with ``CCACHE_BASEDIR`` at the project
+       root, and a CMake cache made under another path is deleted (both in
+       the Makefile). Each ``[[fault]]`` has ``build = "make cells"``.
+     - signoff keeps the "stage build" line of each fault in its build log.
+       Built for the one fault planted so far (``middle_rail_shift``), whose
+       build time stands in the budget table of the README.
+   * - B4
+     - ngspice used two threads by default.
+     - serious
+     - ``set num_threads=1`` in every ``.spiceinit`` and in
+       ``[spice] init``.
+     - Partly built. ``[spice] init = ["set num_threads=1"]`` stands in
+       ``signoff/vr_sh.toml`` and ``signoff/vr_dh.toml``. The test that every
+       ``.spiceinit`` the project writes holds it is not built yet, because
+       the project writes no ``.spiceinit`` yet.
+   * - B5
+     - The stages added up past the budget.
+     - serious
+     - ``.ci/run`` prints the time of each stage and must finish within
+       60 minutes on 2 cores.
+     - Built. ``.ci/run`` prints stage times, and the budget table of the
+       README names the run and holds the first figures.
    * - 1
      - The adder's acknowledge loop has no reset. A stray DATA rail that
        powers up high while the acknowledge asks for DATA is held by the
@@ -28,7 +169,7 @@ test or run that covers it. A part that is not built yet keeps its row in
        The bench asserts reset first with every input NULL and the external
        acknowledge low, and only then runs the 32 words.
      - ``tests/python/test_models.py`` fails a model that starts at 0. The
-       block is not built (``brief:block:ncl_add2:reset``).
+       block is not built yet (``brief:block:ncl_add2:reset``).
    * - 2
      - The plan compares ``vr_dh`` only with ``vr_sh``, which the project
        also draws. The requirements ask for area, delay and energy against the
@@ -38,7 +179,7 @@ test or run that covers it. A part that is not built yet keeps its row in
        ``vr_sh`` cell beside the same function built from
        ``sky130_fd_sc_hd`` cells (for TH22, ``maj3`` with its output fed back),
        at one stated supply, load and input slew for both.
-     - Not built (``brief:study:kit-comparison``).
+     - Not built yet (``brief:study:kit-comparison``).
    * - 3
      - The adder need use only the first-release cells, so the six later
        cells could pass their cell checks and ship without ever being placed
@@ -47,7 +188,7 @@ test or run that covers it. A part that is not built yet keeps its row in
      - The final adder instantiates every gate and drive of ``vr_dh`` (TH23 for
        the carry, TH12, TH24comp, TH33 and TH44 in the completion tree, TH22
        drive 2 on the acknowledge).
-     - Not built; one ``brief:block:ncl_add2:<cell>`` row per cell.
+     - Not built yet, with one ``brief:block:ncl_add2:<cell>`` row per cell.
    * - 4
      - ``dh1`` has no li1 rail under the middle VPWR rail, while the kit's
        fill and tap cells carry a VPWR li1 rail at y 2.635..2.805 to their
@@ -65,4 +206,4 @@ test or run that covers it. A part that is not built yet keeps its row in
      - ``checks/template.py`` holds every written cell to it, with cases in
        ``tests/python/test_check_template.py`` 0.005 inside the limit at each
        edge, at the limit, and for VPWR li1. The compact X arc is not built
-       (``brief:template:dh1:li1-side``).
+       yet (``brief:template:dh1:li1-side``).

@@ -88,7 +88,8 @@ WANTED_DRC_IDS = (
 # The ids follow the kit's KLayout decks (libs.tech/klayout/drc): lvtn.1a
 # and lvtn.2 as in sky130A_mr.drc, lvtn.4b as in sky130A.lydrc, npc.1 and
 # npc.2 as in both.  Both decks call the NPC enclosure of a poly licon
-# licon.15 (sky130A.lydrc), not npc.5.  The decks disagree on the implant
+# licon.15 (sky130A.lydrc), not npc.5, and the NPC spacing to a diffusion
+# licon licon.4 (sky130A_mr.drc).  The decks disagree on the implant
 # ids (sky130A.lydrc: nsdm.1 width; sky130A_mr.drc: nsdm.1 spacing, nsdm.2
 # width), so the implants keep the nsd/psd ids of Magic's own messages
 # (nsd.10b, psd.5a) with .1 the width and .2 the spacing, as the cell
@@ -123,6 +124,8 @@ WANTED_CIF_RULES = (
      "grow", 0, 0),
     ("npc.1", "width", ("npc",), "layer", "NPC", "pc", "bridge", 0, 1),
     ("npc.2", "spacing", ("npc", "npc"), "layer", "NPC", "pc", "bridge", 0, 0),
+    ("licon.4", "spacing", ("licon1", "npc"), "templayer", "diffcutarea", "ndc",
+     "grow", 0, 0),
 )
 
 # Magic types (any of their names) and the kit layer they draw; `*T` in a

@@ -1,9 +1,13 @@
+#include <chrono>
+#include <cstdio>
 #include <filesystem>
 #include <iostream>
 #include <map>
 #include <string>
 #include <vector>
 
+#include "compact/graph.hpp"
+#include "geom/coord.hpp"
 #include "io/error.hpp"
 #include "io/gds.hpp"
 #include "io/lay.hpp"
@@ -11,6 +15,7 @@
 #include "io/mag.hpp"
 #include "io/output.hpp"
 #include "io/rules.hpp"
+#include "retarget/retarget.hpp"
 
 #ifndef VR_VERSION
 #error "VR_VERSION must be defined by the build"
@@ -19,7 +24,8 @@
 namespace {
 
 const char* kUsage =
-    "usage: viaretarget write CELL.lay [--out DIR] [--rules FILE] [--templates DIR] | "
+    "usage: viaretarget retarget CELL.lay CELL.cdl --name NAME --template T [--table FILE] [--out DIR] "
+    "[--rules FILE] [--templates DIR] [--verbose] | viaretarget write CELL.lay [--out DIR] [--rules FILE] [--templates DIR] | "
     "viaretarget site TEMPLATE.tmpl [--out FILE] | "
     "viaretarget rules [--rules FILE] | viaretarget version";
 
@@ -71,6 +77,47 @@ int cmdWrite(const std::vector<std::string>& args) {
     return 0;
 }
 
+int cmdRetarget(const std::vector<std::string>& args) {
+    std::vector<std::string> pos;
+    std::map<std::string, std::string> opt;
+    std::vector<std::string> rest;
+    bool verbose = false;
+    for (const std::string& a : args) {
+        if (a == "--verbose") verbose = true;
+        else rest.push_back(a);
+    }
+    parseArgs(rest, {"--name", "--template", "--table", "--out", "--rules", "--templates"}, pos, opt);
+    if (pos.size() != 2) throw UsageError{"retarget takes CELL.lay and CELL.cdl"};
+    if (!opt.count("--name") || !opt.count("--template")) throw UsageError{"retarget needs --name and --template"};
+    const auto start = std::chrono::steady_clock::now();
+    vr::RetargetOptions o;
+    o.lay = pos[0];
+    o.cdl = pos[1];
+    o.name = opt["--name"];
+    o.templateName = opt["--template"];
+    o.verbose = verbose;
+    o.table = option(opt, "--table", o.table);
+    o.out = option(opt, "--out", o.out);
+    o.rules = option(opt, "--rules", o.rules);
+    o.templates = option(opt, "--templates", o.templates);
+    o.command = "viaretarget retarget " + std::filesystem::path(o.lay).filename().string() + " --name " + o.name +
+                " --template " + o.templateName;
+    vr::RetargetResult r;
+    try {
+        r = vr::retarget(o);
+    } catch (const vr::CompactError& e) {
+        std::cerr << "viaretarget: " << o.lay << ": " << e.what() << "\n";
+        return 2;
+    }
+    vr::writeFiles(r.files);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    char line[64];
+    std::snprintf(line, sizeof line, "%.3f", seconds);
+    std::cout << o.name << ": " << vr::formatNmAsUm(r.width) << " um wide, " << r.plansTried << " plans tried, "
+              << r.plan << ", " << line << " s\n";
+    return 0;
+}
+
 int cmdSite(const std::vector<std::string>& args) {
     std::vector<std::string> pos;
     std::map<std::string, std::string> opt;
@@ -105,6 +152,7 @@ int main(int argc, char** argv) {
         const std::string cmd = args[0];
         std::vector<std::string> rest(args.begin() + 1, args.end());
         if (cmd == "write") return cmdWrite(rest);
+        if (cmd == "retarget") return cmdRetarget(rest);
         if (cmd == "rules") return cmdRules(rest);
         if (cmd == "site") return cmdSite(rest);
         if (cmd == "version") {

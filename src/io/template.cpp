@@ -188,6 +188,18 @@ Template readTemplate(const std::string& path) {
             n.net = net();
             n.line = r.line;
             t.neighbours.push_back(n);
+        } else if (kind == "row") {
+            expect(3, {}, "row n|p Y1 Y2");
+            TemplateRow row;
+            row.type = f.positional[0];
+            if (!oneOf(row.type, {"n", "p"})) fail("row type '" + row.type + "' (n or p)");
+            for (const TemplateRow& o : t.rows)
+                if (o.type == row.type) fail("second row of type " + row.type);
+            row.y1 = coord(f.positional[1]);
+            row.y2 = coord(f.positional[2]);
+            ordered(row.y1, row.y2);
+            row.line = r.line;
+            t.rows.push_back(row);
         } else if (kind == "body") {
             expect(6, {"for"}, "body PORT LAYER X1 Y1 X2 Y2 [for=logic|welltap]");
             BodyPort b;
@@ -213,7 +225,16 @@ Template readTemplate(const std::string& path) {
     if (t.outline.empty()) throw InputError(path, last, "no outline record");
     if (std::none_of(t.rails.begin(), t.rails.end(), [](const TemplateRail& r) { return !r.use.empty(); }))
         throw InputError(path, last, "no rail with use=ground or use=power");
+    for (const char* type : {"n", "p"})
+        if (std::none_of(t.rows.begin(), t.rows.end(), [&](const TemplateRow& r) { return r.type == type; }))
+            throw InputError(path, last, std::string("no row of type ") + type);
     return t;
+}
+
+const TemplateRow& Template::row(const std::string& type) const {
+    for (const TemplateRow& r : rows)
+        if (r.type == type) return r;
+    throw InputError(path, 0, "no row of type " + type);
 }
 
 }  // namespace vr

@@ -52,6 +52,14 @@ struct TemplateNeighbour {
     int line = 0;
 };
 
+// The y range of one device row of the bottom half (the top half of a
+// double-height template is its mirror): diffusion of type `type` lies within.
+struct TemplateRow {
+    std::string type;  // n or p
+    Coord y1, y2;
+    int line = 0;
+};
+
 struct BodyPort {
     std::string name;   // VNB, VPB
     std::string layer;  // pwell or nwell
@@ -74,7 +82,10 @@ struct Template {
     std::vector<TemplateVias> vias;
     std::vector<TemplateBand> bands;
     std::vector<TemplateNeighbour> neighbours;
+    std::vector<TemplateRow> rows;
     std::vector<BodyPort> body;
+    // One row of each type per half; two halves when the site is twice the first rail pitch.
+    const TemplateRow& row(const std::string& type) const;
 };
 
 bool appliesTo(CellClass record, CellClass cell);

@@ -1,0 +1,887 @@
+#include "retarget/layout.hpp"
+
+#include <algorithm>
+#include <map>
+#include <optional>
+#include <set>
+
+#include "compact/graph.hpp"
+#include "io/error.hpp"
+
+namespace vr {
+
+namespace {
+
+constexpr std::int64_t kPitch = 4000;   // abstract x of one slot
+constexpr std::int64_t kLevel0 = 100000;  // abstract y of channel level 0
+constexpr std::int64_t kLevelPitch = 10000;
+constexpr std::int64_t kPRow = 200000;  // abstract y of the P row's outer edge
+constexpr std::int64_t kMiddle = 300000;  // abstract y of the middle
+
+std::int64_t slotX(long position) { return (position + 2) * kPitch; }
+
+std::string deviceClass(const std::string& model) {
+    if (model == "nfet_01v8_lvt") return "nfetlvt";
+    if (model == "nfet_01v8") return "nfet";
+    if (model == "pfet_01v8") return "pfet";
+    return model;
+}
+
+}  // namespace
+
+// GENERATE
+
+Layout generate(const Plan& plan, const Routing& routing, const std::vector<std::string>& pins,
+                const std::string& ground, const std::string& power, const Rules& rules, const Template& t) {
+    Layout out;
+    out.pinNets = pins;
+    std::vector<Shape>& shapes = out.shapes;
+    const std::int64_t contact = rules.value("licon.1", RuleKind::Size, {"licon1"}).nm();
+    const std::int64_t via = rules.value("mcon.1", RuleKind::Size, {"mcon"}).nm();
+    const std::int64_t li1 = rules.value("li.1", RuleKind::Width, {"li1"}).nm();
+    const std::int64_t half = contact / 2;
+    const std::int64_t middle = t.siteHeight.nm() / 2;
+    (void)via;
+
+    auto add = [&](Shape s) {
+        shapes.push_back(s);
+        return static_cast<int>(shapes.size()) - 1;
+    };
+    auto box = [](Shape& s, std::int64_t x1, std::int64_t y1, std::int64_t x2, std::int64_t y2) {
+        s.a[0] = x1;
+        s.a[1] = y1;
+        s.a[2] = x2;
+        s.a[3] = y2;
+    };
+    int stripBase = 0, columnBase = 0;
+    // level y of a trunk
+    auto levelY = [](int level) { return kLevel0 + kLevelPitch * level; };
+
+    for (int h = 0; h < 2; ++h) {
+        const std::vector<Slot>& slots = plan.half[h].slots;
+        if (slots.empty()) continue;
+        const Channel& ch = routing.channel[h];
+        std::map<std::pair<std::string, long>, int> trunkLevel;  // (net, position) -> level of the trunk there
+        for (const Trunk& tr : ch.trunks)
+            for (const Terminal& term : tr.terminals) trunkLevel[{tr.net, term.position}] = tr.level;
+
+        // DIFFUSION
+        // strip heights: N aligned at its outer (lower) edge, P at its outer (upper) edge
+        std::map<std::pair<int, int>, std::int64_t> stripMax;  // (strip, row) -> tallest W
+        for (const Slot& s : slots)
+            if (s.gate)
+                for (int row : {kN, kP})
+                    if (s.device[row] >= 0) {
+                        auto& m = stripMax[{s.strip, row}];
+                        m = std::max(m, s.width[row].nm());
+                    }
+        auto rowSpan = [&](int row, std::int64_t height, int strip) {
+            if (row == kN) return std::make_pair(std::int64_t(1000), std::int64_t(1000) + height);
+            const std::int64_t top = kPRow + stripMax[{strip, kP}];
+            return std::make_pair(top - height, top);
+        };
+        for (std::size_t i = 0; i < slots.size(); ++i) {
+            const Slot& s = slots[i];
+            const std::int64_t cx = slotX(s.position);
+            for (int row : {kN, kP}) {
+                const int strip = stripBase + s.strip * 2 + row;
+                if (s.gate) {
+                    if (s.device[row] < 0) continue;
+                    Shape d;
+                    d.kind = Kind::Diff;
+                    d.layer = "diff";
+                    d.half = h;
+                    d.strip = strip;
+                    d.pType = row == kP;
+                    auto [y1, y2] = rowSpan(row, s.width[row].nm(), s.strip);
+                    const std::int64_t l2 = s.length.nm() / 2;
+                    box(d, cx - l2, y1, cx + s.length.nm() - l2, y2);
+                    d.h = s.width[row].nm();
+                    d.w = s.length.nm();
+                    d.cls = deviceClass(s.model[row]);
+                    d.label = "gate diffusion";
+                    add(d);
+                    continue;
+                }
+                if (!s.net[row]) continue;
+                // region: from the gate on its left (or its own end) to the gate on its right
+                auto hasGate = [&](std::size_t j) {
+                    return j < slots.size() && slots[j].gate && slots[j].strip == s.strip && slots[j].device[row] >= 0;
+                };
+                const bool left = i > 0 && hasGate(i - 1);
+                const bool right = hasGate(i + 1);
+                std::int64_t height = 0;
+                if (left) height = std::max(height, slots[i - 1].width[row].nm());
+                if (right) height = std::max(height, slots[i + 1].width[row].nm());
+                if (height == 0) continue;
+                Shape d;
+                d.kind = Kind::Diff;
+                d.layer = "diff";
+                d.half = h;
+                d.strip = strip;
+                d.pType = row == kP;
+                d.net = *s.net[row];
+                auto [y1, y2] = rowSpan(row, height, s.strip);
+                const Slot& g = left ? slots[i - 1] : slots[i + 1];
+                const std::int64_t l2 = g.length.nm() / 2;
+                box(d, left ? slotX(slots[i - 1].position) + slots[i - 1].length.nm() - l2 : cx - 1000, y1,
+                    right ? slotX(slots[i + 1].position) - l2 : cx + 1000, y2);
+                d.label = std::string(row == kN ? "N" : "P") + " diffusion " + d.net;
+                d.end = !left || !right;
+                d.cls = deviceClass(g.model[row]);
+                add(d);
+                if (!s.contacted[row]) continue;
+
+                // diffusion contact, its li1 pad
+                const std::int64_t cy = (y1 + y2) / 2;
+                Shape c;
+                c.kind = Kind::DiffContact;
+                c.layer = "licon1";
+                c.net = d.net;
+                c.half = h;
+                c.pType = row == kP;
+                c.cls = d.cls;
+                box(c, cx - half, cy - half, cx + half, cy + half);
+                c.w = c.h = contact;
+                c.label = "contact " + d.net;
+                add(c);
+                Shape pad;
+                pad.kind = Kind::Li1;
+                pad.layer = "li1";
+                pad.net = d.net;
+                pad.half = h;
+                box(pad, cx - half, cy - half - 80, cx + half, cy + half + 80);
+                pad.w = li1;
+                pad.label = "li1 pad " + d.net;
+                add(pad);
+
+                if (row == kN && d.net == ground) {
+                    Shape stub = pad;
+                    stub.a[1] = -85;
+                    stub.fixedY1 = true;
+                    stub.y1At = 0;
+                    stub.label = "li1 to the rail " + d.net;
+                    add(stub);
+                } else if (row == kP && d.net == power) {
+                    Shape m;
+                    m.kind = Kind::Mcon;
+                    m.layer = "mcon";
+                    m.net = d.net;
+                    m.half = h;
+                    box(m, cx - half, cy - half, cx + half, cy + half);
+                    m.w = m.h = contact;
+                    m.label = "mcon " + d.net;
+                    add(m);
+                    Shape drop;
+                    drop.kind = Kind::Met1;
+                    drop.layer = "met1";
+                    drop.net = d.net;
+                    drop.half = h;
+                    box(drop, cx - half - 30, cy - half - 60, cx + half + 30, kMiddle);
+                    drop.fixedY2 = true;
+                    drop.y2At = middle;
+                    drop.label = "met1 to the rail " + d.net;
+                    add(drop);
+                } else {
+                    auto it = trunkLevel.find({d.net, s.position});
+                    if (it == trunkLevel.end()) continue;
+                    const std::int64_t ly = levelY(it->second);
+                    Shape stub = pad;
+                    if (row == kN) stub.a[3] = ly + 85;
+                    else stub.a[1] = ly - 85;
+                    stub.label = "li1 stub " + d.net;
+                    add(stub);
+                }
+            }
+        }
+
+        // MET1 BRIDGES over a row
+        for (const Bridge& b : routing.bridges) {
+            if (b.half != h) continue;
+            std::int64_t x1 = 0, x2 = 0, cy = 0;
+            bool first = true;
+            const std::size_t count = shapes.size();
+            for (std::size_t i = 0; i < count; ++i) {
+                const Shape& c = shapes[i];
+                if (c.half != h || c.kind != Kind::DiffContact || c.net != b.net || c.pType != (b.row == kP)) continue;
+                Shape m;
+                m.kind = Kind::Mcon;
+                m.layer = "mcon";
+                m.net = b.net;
+                m.half = h;
+                box(m, c.a[0], c.a[1], c.a[2], c.a[3]);
+                m.w = m.h = contact;
+                m.label = "mcon " + b.net;
+                add(m);
+                x1 = first ? c.a[0] : std::min(x1, c.a[0]);
+                x2 = first ? c.a[2] : std::max(x2, c.a[2]);
+                cy = (c.a[1] + c.a[3]) / 2;
+                first = false;
+            }
+            Shape m;
+            m.kind = Kind::Met1;
+            m.layer = "met1";
+            m.net = b.net;
+            m.half = h;
+            m.bridge = true;
+            box(m, x1 - 60, cy - half - 30, x2 + 60, cy + half + 30);
+            m.label = "met1 over the row " + b.net;
+            add(m);
+        }
+
+        // POLY COLUMNS AND GATE CONTACTS
+        std::map<long, int> npcChannel;
+        for (const Slot& s : slots) {
+            if (!s.gate) continue;
+            const std::int64_t cx = slotX(s.position);
+            Shape p;
+            p.kind = Kind::Poly;
+            p.layer = "poly";
+            p.net = s.gateNet;
+            p.half = h;
+            p.column = columnBase + static_cast<int>(s.position + 1000);
+            std::int64_t y1 = kMiddle, y2 = -1;
+            for (int row : {kN, kP})
+                if (s.device[row] >= 0) {
+                    auto [a, b] = rowSpan(row, s.width[row].nm(), s.strip);
+                    y1 = std::min(y1, a - 130);
+                    y2 = std::max(y2, b + 130);
+                    p.gates.push_back(stripBase + s.strip * 2 + row);
+                }
+            auto it = trunkLevel.find({s.gateNet, s.position});
+            std::int64_t ly = 0;
+            if (it != trunkLevel.end()) {
+                ly = levelY(it->second);
+                y1 = std::min(y1, ly - half - 80);
+                y2 = std::max(y2, ly + half + 80);
+            }
+            bool shared = false;
+            for (const Slot& o : plan.half[1 - h].slots)
+                shared = shared || (o.gate && o.position == s.position && o.gateNet == s.gateNet);
+            if (shared) {
+                y2 = kMiddle;
+                p.fixedY2 = true;
+                p.y2At = middle;
+            }
+            const std::int64_t l2 = s.length.nm() / 2;
+            box(p, cx - l2, y1, cx + s.length.nm() - l2, y2);
+            p.w = s.length.nm();
+            p.label = "poly " + s.gateNet;
+            add(p);
+            if (it == trunkLevel.end()) continue;
+            Shape pad;
+            pad.kind = Kind::PolyPad;
+            pad.layer = "poly";
+            pad.net = s.gateNet;
+            pad.half = h;
+            box(pad, cx - half - 50, ly - half - 80, cx + half + 50, ly + half + 80);
+            pad.label = "poly pad " + s.gateNet;
+            add(pad);
+            Shape c;
+            c.kind = Kind::GateContact;
+            c.layer = "licon1";
+            c.net = s.gateNet;
+            c.half = h;
+            box(c, cx - half, ly - half, cx + half, ly + half);
+            c.w = c.h = contact;
+            c.label = "gate contact " + s.gateNet;
+            add(c);
+            Shape li;
+            li.kind = Kind::Li1;
+            li.layer = "li1";
+            li.net = s.gateNet;
+            li.half = h;
+            box(li, cx - half - 80, ly - half, cx + half + 80, ly + half);
+            li.h = li1;
+            li.label = "li1 on gate contact " + s.gateNet;
+            add(li);
+            npcChannel[s.position] = 1;
+        }
+
+        // NPC over the channel's gate contacts
+        {
+            std::int64_t x1 = 0, x2 = 0, y1 = 0, y2 = 0;
+            bool any = false;
+            for (const Shape& s : shapes)
+                if (s.half == h && s.kind == Kind::GateContact) {
+                    if (!any) {
+                        x1 = s.a[0], y1 = s.a[1], x2 = s.a[2], y2 = s.a[3];
+                        any = true;
+                    }
+                    x1 = std::min(x1, s.a[0]);
+                    y1 = std::min(y1, s.a[1]);
+                    x2 = std::max(x2, s.a[2]);
+                    y2 = std::max(y2, s.a[3]);
+                }
+            if (any) {
+                Shape n;
+                n.kind = Kind::Npc;
+                n.layer = "npc";
+                n.half = h;
+                box(n, x1 - 100, y1 - 100, x2 + 100, y2 + 100);
+                n.label = "npc";
+                add(n);
+            }
+        }
+
+        // TRUNKS AND RISERS
+        for (const Trunk& tr : ch.trunks) {
+            const std::int64_t ly = levelY(tr.level);
+            Shape s;
+            s.kind = Kind::Li1;
+            s.layer = "li1";
+            s.net = tr.net;
+            s.half = h;
+            s.h = li1;
+            s.pin = tr.pin;
+            box(s, slotX(tr.left) - 85, ly - 85, slotX(tr.right) + 85, ly + 85);
+            s.label = "li1 trunk " + tr.net;
+            add(s);
+            if (tr.riser) {
+                Shape r;
+                r.kind = Kind::Li1;
+                r.layer = "li1";
+                r.net = tr.net;
+                r.half = h;
+                r.w = li1;
+                const std::int64_t cx = slotX(tr.riserPosition);
+                box(r, cx - 85, ly - 85, cx + 85, kMiddle + 85);
+                r.fixedY2 = true;
+                r.y2At = middle + 85;
+                r.label = "li1 riser " + tr.net;
+                add(r);
+            }
+        }
+        int strips = 0;
+        for (const Slot& s : slots) strips = std::max(strips, s.strip + 1);
+        stripBase += strips * 2;
+        columnBase += 100000;
+    }
+
+    // MIDDLE
+    for (const Middle::Run& run : routing.middle.runs) {
+        Shape m;
+        m.kind = Kind::Li1;
+        m.layer = "li1";
+        m.net = run.net;
+        m.half = 2;
+        m.h = li1;
+        box(m, slotX(run.left) - 85, kMiddle - 85, slotX(run.right) + 85, kMiddle + 85);
+        m.fixedY1 = m.fixedY2 = true;
+        m.y1At = middle - 85;
+        m.y2At = middle + 85;
+        m.label = "li1 under the middle rail " + run.net;
+        shapes.push_back(m);
+    }
+    return out;
+}
+
+// COMPACT
+
+namespace {
+
+struct Rule {
+    std::int64_t value = 0;
+    std::string id;
+};
+
+std::int64_t halfUp(std::int64_t v) { return ((v + 1) / 2 + 4) / 5 * 5; }
+
+class Arcs {
+public:
+    Arcs(const Rules& rules, const Template& t) : rules_(rules), t_(t) {}
+
+    std::optional<Rule> spacing(const Shape& a, const Shape& b) const {
+        auto rule = [&](const char* id, std::vector<std::string> layers, const std::string& cls = "") {
+            return Rule{rules_.value(id, RuleKind::Spacing, layers, cls).nm(), id};
+        };
+        const std::string& la = a.layer;
+        const std::string& lb = b.layer;
+        auto is = [&](const char* x, const char* y) { return (la == x && lb == y) || (la == y && lb == x); };
+        if (la == lb) {
+            if (la == "diff") return rule("diff/tap.3", {"diff", "diff"});
+            if (la == "poly") return rule("poly.2", {"poly", "poly"});
+            if (la == "licon1") return rule("licon.2", {"licon1", "licon1"});
+            if (la == "li1") return rule("li.3", {"li1", "li1"});
+            if (la == "mcon") return rule("mcon.2", {"mcon", "mcon"});
+            if (la == "met1") return rule("met1.2", {"met1", "met1"});
+            if (la == "npc") return rule("npc.2", {"npc", "npc"});
+            return std::nullopt;
+        }
+        if (is("poly", "diff")) {
+            const Shape& p = la == "poly" ? a : b;
+            const Shape& d = la == "poly" ? b : a;
+            if (p.kind == Kind::Poly && std::find(p.gates.begin(), p.gates.end(), d.strip) != p.gates.end())
+                return std::nullopt;
+            return rule("poly.4", {"poly", "diff"});
+        }
+        if (is("licon1", "diff")) {
+            const Shape& c = la == "licon1" ? a : b;
+            const Shape& d = la == "licon1" ? b : a;
+            if (c.kind != Kind::GateContact) return std::nullopt;
+            Rule r = rule("licon.14", {"licon1", "diff"});
+            if (d.pType) {
+                Rule p = rule("licon.9+psdm.5a", {"licon1", "diff"});
+                if (p.value > r.value) r = p;
+            }
+            return r;
+        }
+        if (is("licon1", "npc")) {
+            const Shape& c = la == "licon1" ? a : b;
+            if (c.kind != Kind::DiffContact) return std::nullopt;
+            return rule("licon.4", {"licon1", "npc"});
+        }
+        if (is("licon1", "poly")) {
+            const Shape& c = la == "licon1" ? a : b;
+            if (c.kind != Kind::DiffContact) return std::nullopt;
+            return rule("licon.11", {"licon1", "gate"}, c.cls);
+        }
+        return std::nullopt;
+    }
+
+    // inner within outer: the enclosure all round, and in `dir` (0 x, 1 y) the greater one-direction value
+    std::optional<std::pair<Rule, Rule>> enclosure(const Shape& inner, const Shape& outer) const {
+        auto val = [&](const char* id, RuleKind k, std::vector<std::string> layers) {
+            return Rule{rules_.value(id, k, layers).nm(), id};
+        };
+        const std::string& i = inner.layer;
+        const std::string& o = outer.layer;
+        if (i == "licon1" && o == "diff")
+            return std::make_pair(val("licon.5a", RuleKind::Enclosure, {"licon1", "diff"}),
+                                  val("licon.5c", RuleKind::Enclosure1, {"licon1", "diff"}));
+        if (i == "licon1" && o == "poly")
+            return std::make_pair(val("licon.8", RuleKind::Enclosure, {"licon1", "poly"}),
+                                  val("licon.8a", RuleKind::Enclosure1, {"licon1", "poly"}));
+        if (i == "licon1" && o == "li1")
+            return std::make_pair(Rule{0, "li.5"}, val("li.5", RuleKind::Enclosure1, {"licon1", "li1"}));
+        if (i == "licon1" && o == "npc") {
+            Rule r = val("licon.15", RuleKind::Enclosure, {"licon1", "npc"});
+            return std::make_pair(r, r);
+        }
+        if (i == "mcon" && o == "met1")
+            return std::make_pair(val("met1.4", RuleKind::Enclosure, {"mcon", "met1"}),
+                                  val("met1.5", RuleKind::Enclosure1, {"mcon", "met1"}));
+        if (i == "mcon" && o == "li1") return std::make_pair(Rule{0, "mcon in li1"}, Rule{0, "mcon in li1"});
+        return std::nullopt;
+    }
+
+    std::int64_t width(const Shape& s) const {
+        const std::string& l = s.layer;
+        if (l == "diff") return rules_.value("diff/tap.1", RuleKind::Width, {"diff"}).nm();
+        if (l == "poly") return rules_.value("poly.1a", RuleKind::Width, {"poly"}).nm();
+        if (l == "li1") return rules_.value("li.1", RuleKind::Width, {"li1"}).nm();
+        if (l == "met1") return rules_.value("met1.1", RuleKind::Width, {"met1"}).nm();
+        if (l == "npc") return rules_.value("npc.1", RuleKind::Width, {"npc"}).nm();
+        return 0;
+    }
+
+    // clearance from the cell's side edges: half the layer's spacing, so that
+    // any neighbour drawn the same way keeps the rule
+    std::int64_t sideClearance(const Shape& s, std::int64_t y1, std::int64_t y2) const {
+        std::int64_t c = 0;
+        Shape same = s;
+        if (auto r = spacing(s, same)) c = halfUp(r->value);
+        for (const TemplateNeighbour& n : t_.neighbours) {
+            if (n.layer != s.layer || n.neighbourLayer != s.layer) continue;
+            if (n.net && *n.net == s.net) continue;
+            if (y2 > n.y1.nm() - n.space.nm() && y1 < n.y2.nm() + n.space.nm()) c = std::max(c, n.space.nm());
+        }
+        return c;
+    }
+
+    std::int64_t polyExtension(const std::string& cls) const {
+        return rules_.value("poly.8", RuleKind::Extension, {"poly", "gate"}, cls).nm();
+    }
+
+    // diffusion past the gate at a strip's end; Magic's rule names no nfetlvt
+    // class, so the greatest value of the rule stands for it
+    std::int64_t diffExtension() const {
+        std::int64_t v = 0;
+        for (const RuleRow& r : rules_.rules())
+            if (r.id == "poly.7" && r.kind == RuleKind::Extension) v = std::max(v, r.value.nm());
+        return v;
+    }
+
+private:
+    const Rules& rules_;
+    const Template& t_;
+};
+
+bool touchOrOverlap(std::int64_t a1, std::int64_t a2, std::int64_t b1, std::int64_t b2) { return a1 <= b2 && b1 <= a2; }
+bool overlap(std::int64_t a1, std::int64_t a2, std::int64_t b1, std::int64_t b2) { return a1 < b2 && b1 < a2; }
+
+std::int64_t gap(std::int64_t a1, std::int64_t a2, std::int64_t b1, std::int64_t b2) {
+    if (a2 <= b1) return b1 - a2;
+    if (b2 <= a1) return a1 - b2;
+    return -1;
+}
+
+// absolute y of a solved shape
+std::pair<std::int64_t, std::int64_t> absY(const Shape& s, std::int64_t height) {
+    if (s.half == 1) return {height - s.y2, height - s.y1};
+    return {s.y1, s.y2};
+}
+
+// One axis: 0 x, 1 y. For y, `graphHalf` picks the half (shapes of the middle are fixed there).
+struct AxisGraph {
+    ConstraintGraph g;
+    std::vector<int> n1, n2;  // nodes of each shape's low and high edge, -1 when not in this graph
+    int zero = -1, right = -1;
+};
+
+}  // namespace
+
+void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) {
+    std::vector<Shape>& shapes = layout.shapes;
+    const Arcs arcs(rules, t);
+    const std::int64_t height = t.siteHeight.nm();
+    const std::int64_t middle = height / 2;
+    const std::size_t n = shapes.size();
+
+    // near in the other axis: by the solved positions, by the abstract ones, or
+    // by abstract slots next to each other for the first pass
+    auto nearBy = [&](const Shape& a, const Shape& b, int axis, std::int64_t distance, int mode) {
+        const int lo = 1 - axis;  // the other axis
+        const std::int64_t aa1 = a.a[lo], aa2 = a.a[lo + 2], ba1 = b.a[lo], ba2 = b.a[lo + 2];
+        if (a.half == b.half || a.half == 2 || b.half == 2) {
+            if (overlap(aa1, aa2, ba1, ba2)) return true;
+        }
+        if (mode == 0) {  // abstract, x only: slots next to each other
+            std::int64_t gp = gap(aa1, aa2, ba1, ba2);
+            return gp < kPitch;
+        }
+        std::int64_t p1, p2, q1, q2;
+        if (lo == 0) {
+            p1 = a.x1, p2 = a.x2, q1 = b.x1, q2 = b.x2;
+        } else {
+            std::tie(p1, p2) = absY(a, height);
+            std::tie(q1, q2) = absY(b, height);
+        }
+        return gap(p1, p2, q1, q2) < distance;
+    };
+
+    // a third shape of the net touches both and covers their facing width, so
+    // the three are one polygon with no notch between the two
+    auto bridged = [&](std::size_t i, std::size_t j, int axis) {
+        const Shape& a = shapes[i];
+        const Shape& b = shapes[j];
+        const int o = 1 - axis;
+        const std::int64_t f1 = std::max(a.a[o], b.a[o]), f2 = std::min(a.a[o + 2], b.a[o + 2]);
+        for (std::size_t k = 0; k < n; ++k) {
+            const Shape& c = shapes[k];
+            if (k == i || k == j || c.layer != a.layer || c.net != a.net || c.half != a.half) continue;
+            auto touches = [&](const Shape& x) {
+                return touchOrOverlap(x.a[0], x.a[2], c.a[0], c.a[2]) && touchOrOverlap(x.a[1], x.a[3], c.a[1], c.a[3]);
+            };
+            if (touches(a) && touches(b) && c.a[o] <= f1 && f2 <= c.a[o + 2]) return true;
+        }
+        return false;
+    };
+
+    auto solveAxis = [&](int axis, int graphHalf, int nearMode, const std::vector<std::pair<int, std::int64_t>>& pinFixes,
+                         std::int64_t rightAt) {
+        AxisGraph ag;
+        ag.n1.assign(n, -1);
+        ag.n2.assign(n, -1);
+        ag.zero = ag.g.addFixed("origin", 0);
+        auto inGraph = [&](const Shape& s) {
+            if (axis == 0) return true;
+            return s.half == graphHalf || s.half == 2;
+        };
+        for (std::size_t i = 0; i < n; ++i) {
+            const Shape& s = shapes[i];
+            if (!inGraph(s)) continue;
+            const std::string nm = s.label + " #" + std::to_string(i);
+            if (axis == 1 && s.half == 2) {
+                ag.n1[i] = ag.g.addFixed(nm + " y1", s.y1At);
+                ag.n2[i] = ag.g.addFixed(nm + " y2", s.y2At);
+                continue;
+            }
+            ag.n1[i] = ag.g.addNode(nm + (axis == 0 ? " x1" : " y1"));
+            ag.n2[i] = ag.g.addNode(nm + (axis == 0 ? " x2" : " y2"));
+            if (axis == 1 && s.fixedY1) ag.g.addEqual(ag.zero, ag.n1[i], s.y1At, nm + " fixed y1");
+            if (axis == 1 && s.fixedY2) ag.g.addEqual(ag.zero, ag.n2[i], s.y2At, nm + " fixed y2");
+            const std::int64_t fixed = axis == 0 ? s.w : s.h;
+            if (fixed > 0) ag.g.addEqual(ag.n1[i], ag.n2[i], fixed, nm + (axis == 0 ? " L/size" : " W/size"));
+            else ag.g.addArc(ag.n1[i], ag.n2[i], std::max<std::int64_t>(arcs.width(s), 5), nm + " width");
+        }
+        if (axis == 0) {
+            ag.right = ag.g.addNode("right boundary");
+            if (rightAt > 0) ag.g.addArc(ag.zero, ag.right, rightAt, "right boundary on a site");
+        }
+
+        // FRAME
+        for (std::size_t i = 0; i < n; ++i) {
+            const Shape& s = shapes[i];
+            if (ag.n1[i] < 0 || (axis == 1 && s.half == 2)) continue;
+            const std::string nm = s.label + " #" + std::to_string(i);
+            if (axis == 0) {
+                auto [y1, y2] = absY(s, height);
+                if (s.half == 2) y1 = s.y1At, y2 = s.y2At;
+                const std::int64_t c = arcs.sideClearance(s, y1, y2);
+                ag.g.addArc(ag.zero, ag.n1[i], c, nm + " from the left edge");
+                ag.g.addArc(ag.n2[i], ag.right, c, nm + " from the right edge");
+                continue;
+            }
+            if (s.layer == "diff") {
+                const TemplateRow& row = t.row(s.pType ? "p" : "n");
+                ag.g.addArc(ag.zero, ag.n1[i], row.y1.nm(), nm + " in its row");
+                ag.g.addArc(ag.n2[i], ag.zero, -row.y2.nm(), nm + " in its row");
+                continue;
+            }
+            Shape same = s;
+            const std::int64_t c = arcs.spacing(s, same) ? halfUp(arcs.spacing(s, same)->value) : 0;
+            const bool railNet = s.layer == "li1" && s.fixedY1;
+            if (!railNet && s.layer != "licon1" && s.layer != "mcon") ag.g.addArc(ag.zero, ag.n1[i], c, nm + " from the cell edge");
+            if (!s.fixedY2) ag.g.addArc(ag.n2[i], ag.zero, -(middle - c), nm + " from the middle");
+        }
+        // template rails fixed in y: other nets keep their spacing from them
+        if (axis == 1) {
+            for (const TemplateRail& rail : t.rails) {
+                if (rail.layer != "li1" && rail.layer != "met1") continue;
+                if (rail.y1.nm() > middle) continue;  // the mirror of one below
+                const std::int64_t s = rail.layer == "li1" ? rules.value("li.3", RuleKind::Spacing, {"li1", "li1"}).nm()
+                                                           : rules.value("met1.2", RuleKind::Spacing, {"met1", "met1"}).nm();
+                for (std::size_t i = 0; i < n; ++i) {
+                    const Shape& sh = shapes[i];
+                    if (ag.n1[i] < 0 || sh.layer != rail.layer || sh.half == 2 || sh.net == rail.net) continue;
+                    const std::string nm = sh.label + " #" + std::to_string(i) + " " + (rail.layer == "li1" ? "li.3" : "met1.2") +
+                                           " from rail " + rail.net;
+                    if (rail.y2.nm() < middle) ag.g.addArc(ag.zero, ag.n1[i], rail.y2.nm() + s, nm);
+                    else ag.g.addArc(ag.n2[i], ag.zero, -(rail.y1.nm() - s), nm);
+                }
+            }
+        }
+
+        // PAIRS
+        const int lo = axis, hi = axis + 2;
+        for (std::size_t i = 0; i < n; ++i) {
+            if (ag.n1[i] < 0) continue;
+            for (std::size_t j = i + 1; j < n; ++j) {
+                if (ag.n1[j] < 0) continue;
+                const Shape& a = shapes[i];
+                const Shape& b = shapes[j];
+                if (axis == 1 && a.half == 2 && b.half == 2) continue;
+                if (axis == 0 && a.half != b.half && a.half != 2 && b.half != 2) {
+                    // halves meet only through shared poly columns
+                    if (a.kind == Kind::Poly && b.kind == Kind::Poly && a.column % 100000 == b.column % 100000 &&
+                        a.net == b.net && a.fixedY2 && b.fixedY2) {
+                        ag.g.addEqual(ag.n1[i], ag.n1[j], 0, a.label + " shared column");
+                        ag.g.addEqual(ag.n2[i], ag.n2[j], 0, a.label + " shared column");
+                    }
+                    continue;
+                }
+                const std::string tag = a.label + " #" + std::to_string(i) + " / " + b.label + " #" + std::to_string(j);
+                const bool connectA = touchOrOverlap(a.a[lo], a.a[hi], b.a[lo], b.a[hi]);
+                const bool connectB = touchOrOverlap(a.a[1 - axis], a.a[3 - axis], b.a[1 - axis], b.a[3 - axis]);
+                const bool inside = connectA && connectB;
+
+                // diffusion pieces of one strip touch: they are one strip
+                if (a.layer == "diff" && b.layer == "diff" && a.strip == b.strip) {
+                    const int ea[2] = {ag.n1[i], ag.n2[i]};
+                    const int eb[2] = {ag.n1[j], ag.n2[j]};
+                    for (int p = 0; p < 2; ++p)
+                        for (int q = 0; q < 2; ++q) {
+                            const std::int64_t va = a.a[lo + 2 * p], vb = b.a[lo + 2 * q];
+                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag + " one strip");
+                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag + " one strip");
+                            else ag.g.addEqual(ea[p], eb[q], 0, tag + " one strip");
+                        }
+                    continue;
+                }
+                if (a.layer == b.layer && inside) {
+                    if (a.net != b.net)
+                        throw CompactError("short on " + a.layer + " between " + a.net + " and " + b.net + ": " + tag);
+                    // keep the planned order of the edges
+                    const int ea[2] = {ag.n1[i], ag.n2[i]};
+                    const int eb[2] = {ag.n1[j], ag.n2[j]};
+                    for (int p = 0; p < 2; ++p)
+                        for (int q = 0; q < 2; ++q) {
+                            const std::int64_t va = a.a[lo + 2 * p], vb = b.a[lo + 2 * q];
+                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag + " connected");
+                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag + " connected");
+                            else ag.g.addEqual(ea[p], eb[q], 0, tag + " connected");
+                        }
+                    continue;
+                }
+                const bool crossing = overlap(a.a[0], a.a[2], b.a[0], b.a[2]) && overlap(a.a[1], a.a[3], b.a[1], b.a[3]);
+                if (a.layer != b.layer && crossing) {
+                    // enclosure, either way round
+                    const Shape* in = nullptr;
+                    const Shape* out = nullptr;
+                    std::size_t ii = 0, oi = 0;
+                    auto encloses = [&](const Shape& x, const Shape& y) {
+                        return arcs.enclosure(x, y) && y.kind != Kind::Poly;  // the pad, not the column, holds a gate contact
+                    };
+                    if (encloses(a, b)) in = &a, out = &b, ii = i, oi = j;
+                    else if (encloses(b, a)) in = &b, out = &a, ii = j, oi = i;
+                    if (in) {
+                        auto [all, one] = *arcs.enclosure(*in, *out);
+                        // the one-direction value: y for diffusion contacts and all but li1 over gate contacts
+                        const bool alongX = (in->kind == Kind::GateContact && out->layer == "li1") || out->bridge;
+                        const bool alongY = !alongX;
+                        const std::int64_t e = ((axis == 0 && alongX) || (axis == 1 && alongY)) ? std::max(all.value, one.value) : all.value;
+                        const std::string id = ((axis == 0 && alongX) || (axis == 1 && alongY)) && one.value > all.value ? one.id : all.id;
+                        ag.g.addArc(ag.n1[oi], ag.n1[ii], e, tag + " " + id);
+                        ag.g.addArc(ag.n2[ii], ag.n2[oi], e, tag + " " + id);
+                        continue;
+                    }
+                    // gate: poly over its diffusion
+                    const Shape* p = a.layer == "poly" ? &a : (b.layer == "poly" ? &b : nullptr);
+                    const Shape* d = a.layer == "diff" ? &a : (b.layer == "diff" ? &b : nullptr);
+                    if (p && d && p->kind == Kind::Poly) {
+                        const int pi = p == &a ? static_cast<int>(i) : static_cast<int>(j);
+                        const int di = d == &a ? static_cast<int>(i) : static_cast<int>(j);
+                        if (axis == 0) {
+                            ag.g.addEqual(ag.n1[pi], ag.n1[di], 0, tag + " gate");
+                            ag.g.addEqual(ag.n2[pi], ag.n2[di], 0, tag + " gate");
+                        } else {
+                            const std::int64_t e = arcs.polyExtension(d->cls);
+                            if (!p->fixedY2 || p->a[3] < d->a[3]) ag.g.addArc(ag.n2[di], ag.n2[pi], e, tag + " poly.8");
+                            ag.g.addArc(ag.n1[pi], ag.n1[di], e, tag + " poly.8");
+                        }
+                    }
+                    continue;
+                }
+                auto rule = arcs.spacing(a, b);
+                if (!rule) continue;
+                if (a.layer == b.layer && !a.net.empty() && a.net == b.net && bridged(i, j, axis)) continue;
+                if (!nearBy(a, b, axis, rule->value, nearMode)) continue;
+                if (a.a[hi] <= b.a[lo]) ag.g.addArc(ag.n2[i], ag.n1[j], rule->value, tag + " " + rule->id);
+                else if (b.a[hi] <= a.a[lo]) ag.g.addArc(ag.n2[j], ag.n1[i], rule->value, tag + " " + rule->id);
+            }
+        }
+        // strip ends: diffusion past the last gate
+        for (std::size_t i = 0; i < n; ++i) {
+            const Shape& s = shapes[i];
+            if (ag.n1[i] < 0 || axis != 0 || s.layer != "diff" || !s.end) continue;
+            ag.g.addArc(ag.n1[i], ag.n2[i], arcs.diffExtension(), s.label + " #" + std::to_string(i) + " poly.7");
+        }
+        // pins on their track
+        for (auto [i, at] : pinFixes) {
+            if (ag.n1[i] < 0) continue;
+            if (axis == 0) {
+                ag.g.addArc(ag.n1[i], ag.zero, -at, shapes[i].label + " pin on track x");
+                ag.g.addArc(ag.zero, ag.n2[i], at + t.tracks.xPitch.nm(), shapes[i].label + " pin on track x");
+            } else {
+                ag.g.addArc(ag.zero, ag.n2[i], at, shapes[i].label + " pin up to track y");
+            }
+        }
+        std::vector<std::int64_t> pos = ag.g.solve();
+        std::vector<int> low;
+        for (std::size_t i = 0; i < n; ++i)
+            if (ag.n1[i] >= 0 && (axis == 0 ? shapes[i].w : shapes[i].h) == 0) low.push_back(ag.n1[i]);
+        ag.g.raise(pos, low);
+        for (std::size_t i = 0; i < n; ++i) {
+            if (ag.n1[i] < 0) continue;
+            if (axis == 1 && shapes[i].half == 2) {
+                shapes[i].y1 = shapes[i].y1At;
+                shapes[i].y2 = shapes[i].y2At;
+                continue;
+            }
+            (axis == 0 ? shapes[i].x1 : shapes[i].y1) = pos[ag.n1[i]];
+            (axis == 0 ? shapes[i].x2 : shapes[i].y2) = pos[ag.n2[i]];
+        }
+        return axis == 0 ? pos[ag.right] : std::int64_t(0);
+    };
+
+    auto solveY = [&](int nearMode, const std::vector<std::pair<int, std::int64_t>>& pins) {
+        for (int h = 0; h < 2; ++h) solveAxis(1, h, nearMode, pins, 0);
+    };
+    const std::int64_t site = t.siteWidth.nm();
+    auto roundUp = [&](std::int64_t v) { return (v + site - 1) / site * site; };
+
+    // first y from abstract neighbours, then x, then y from the solved x
+    solveY(0, {});
+    std::int64_t right = solveAxis(0, 0, 1, {}, 0);
+    // pins snap up to their track one at a time, left to right, solving again after each
+    std::vector<std::pair<int, std::int64_t>> xPins;
+    std::vector<int> pinOrder;
+    for (std::size_t i = 0; i < n; ++i)
+        if (shapes[i].pin) pinOrder.push_back(static_cast<int>(i));
+    std::sort(pinOrder.begin(), pinOrder.end(), [&](int a, int b) { return shapes[a].x1 < shapes[b].x1; });
+    for (int i : pinOrder) {
+        const Shape& s = shapes[i];
+        const std::int64_t x0 = t.tracks.x0.nm(), p = t.tracks.xPitch.nm();
+        const std::int64_t first = s.x1 <= x0 ? x0 : x0 + (s.x1 - x0 + p - 1) / p * p;
+        xPins.push_back({i, first});
+        right = solveAxis(0, 0, 1, xPins, 0);
+    }
+    layout.width = roundUp(right);
+    solveAxis(0, 0, 1, xPins, layout.width);
+    if (xOnly) return;
+    solveY(1, {});
+    // a pin whose stripe covers no track y moves up until its top edge reaches one
+    std::vector<std::pair<int, std::int64_t>> yPins;
+    const std::int64_t y0 = t.tracks.y0.nm(), yp = t.tracks.yPitch.nm();
+    auto firstTrack = [&](std::int64_t y) { return y <= y0 ? y0 : y0 + (y - y0 + yp - 1) / yp * yp; };
+    for (int i : pinOrder) {
+        const Shape& s = shapes[i];
+        if (firstTrack(s.y1) <= s.y2) continue;
+        yPins.push_back({i, firstTrack(s.y2)});
+        solveY(1, yPins);
+    }
+    for (int i : pinOrder)
+        if (firstTrack(shapes[i].y1) > shapes[i].y2)
+            throw CompactError("pin " + shapes[i].net + " covers no track y");
+
+    // no two shapes of different nets on one layer touch or come closer than their spacing
+    for (std::size_t i = 0; i < n; ++i)
+        for (std::size_t j = i + 1; j < n; ++j) {
+            const Shape& a = shapes[i];
+            const Shape& b = shapes[j];
+            if (a.layer != b.layer || a.net == b.net || a.net.empty() || b.net.empty()) continue;
+            if (a.layer == "diff" && a.strip == b.strip) continue;  // parted by a gate
+            auto [ay1, ay2] = absY(a, height);
+            auto [by1, by2] = absY(b, height);
+            if (a.half == 2) ay1 = a.y1, ay2 = a.y2;
+            if (b.half == 2) by1 = b.y1, by2 = b.y2;
+            const std::int64_t gx = gap(a.x1, a.x2, b.x1, b.x2), gy = gap(ay1, ay2, by1, by2);
+            const std::int64_t g = std::max(gx, gy);
+            auto rule = arcs.spacing(a, b);
+            if (g < 0 || (rule && g < rule->value))
+                throw CompactError(a.layer + " of " + a.net + " (" + a.label + ") and of " + b.net + " (" + b.label + ") are " +
+                                   (g < 0 ? std::string("overlapping") : formatNmAsUm(g) + " apart") + " after compaction");
+        }
+    (void)middle;
+}
+
+// OUTPUT
+
+Cell toCell(const Layout& layout, const Cell& source, const std::string& name, const Template& t) {
+    Cell c;
+    c.path = source.path;
+    c.name = name;
+    c.lib = name.substr(0, name.find("__"));
+    c.templateName = t.name;
+    c.cellClass = CellClass::Logic;
+    c.tmpl = t;
+    c.outline.x2 = Coord::fromSteps(layout.width / Coord::kStepNm);
+    c.outline.y2 = t.siteHeight;
+    const std::int64_t height = t.siteHeight.nm();
+    auto coord = [](std::int64_t nm) { return Coord::fromSteps(nm / Coord::kStepNm); };
+    for (const Shape& s : layout.shapes) {
+        auto [y1, y2] = absY(s, height);
+        if (s.half == 2) y1 = s.y1, y2 = s.y2;
+        LayRect r;
+        r.rect.layer = s.layer;
+        r.rect.box = Box{coord(s.x1), coord(y1), coord(s.x2), coord(y2)};
+        if (!s.net.empty()) r.rect.net = s.net;
+        c.rects.push_back(r);
+    }
+    for (const LayPin& p : source.pins) {
+        if (p.use != "signal") continue;
+        const Shape* best = nullptr;
+        for (const Shape& s : layout.shapes)
+            if (s.pin && s.net == p.name) best = &s;
+        if (!best) throw InputError(source.path, p.line, name + ": pin " + p.name + " has no li1 stripe in the layout");
+        auto [y1, y2] = absY(*best, height);
+        LayPin q = p;
+        q.layer = "li1";
+        q.box = Box{coord(best->x1), coord(y1), coord(best->x2), coord(y2)};
+        c.pins.push_back(q);
+    }
+    return c;
+}
+
+}  // namespace vr

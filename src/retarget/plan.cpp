@@ -1,0 +1,496 @@
+#include "retarget/plan.hpp"
+
+#include <algorithm>
+#include <map>
+#include <tuple>
+#include <set>
+
+#include "io/error.hpp"
+
+namespace vr {
+
+// FOLD
+
+int fingerCount(Coord w, Coord wmin, Coord fmax, const std::string& device, const std::string& file, int line) {
+    for (long n = 1; n <= 64; ++n) {
+        if (wmin.steps() * n > w.steps()) break;
+        if (w.steps() <= fmax.steps() * n) return static_cast<int>(n);
+    }
+    throw InputError(file, line,
+                     "device " + device + ": W " + w.um() + " has no finger count n with " + wmin.um() + " * n <= W <= " +
+                         fmax.um() + " * n");
+}
+
+// STACKS
+
+namespace {
+
+std::string place(const Box& b) {
+    return "(" + formatNmAsUm((b.x1.nm() + b.x2.nm()) / 2) + ", " + formatNmAsUm((b.y1.nm() + b.y2.nm()) / 2) + ")";
+}
+
+bool overlapX(const Box& a, const Box& b) { return a.x1 < b.x2 && b.x1 < a.x2; }
+
+}  // namespace
+
+std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Subckt& schematic,
+                            const std::vector<Sized>& sizes) {
+    auto fail = [&](const Box& b, const std::string& what) {
+        throw InputError(source.path, 0, source.name + ": strip at " + place(b) + ": " + what);
+    };
+    std::vector<int> nStrips, pStrips;
+    for (std::size_t i = 0; i < rec.strips.size(); ++i)
+        (rec.strips[i].type == DeviceType::N ? nStrips : pStrips).push_back(static_cast<int>(i));
+    std::set<int> pairedP;
+    std::vector<Stack> stacks;
+    for (int ni : nStrips) {
+        const Strip& ns = rec.strips[ni];
+        int match = -1;
+        for (int pi : pStrips) {
+            const Strip& ps = rec.strips[pi];
+            if (ps.gates.size() != ns.gates.size() || pairedP.count(pi)) continue;
+            bool same = true;
+            for (std::size_t g = 0; g < ns.gates.size() && same; ++g) {
+                const Gate& a = rec.gates[ns.gates[g]];
+                const Gate& b = rec.gates[ps.gates[g]];
+                same = a.net == b.net && overlapX(a.box, b.box);
+            }
+            if (same) {
+                match = pi;
+                break;
+            }
+        }
+        if (match < 0) fail(ns.box, "no P strip shares its poly columns (unpaired strips are not built)");
+        pairedP.insert(match);
+        const Strip& ps = rec.strips[match];
+        Stack stack;
+        const std::size_t gates = ns.gates.size();
+        bool folded = false;
+        for (std::size_t g = 0; g < gates; ++g)
+            for (int row : {kN, kP}) {
+                int dev = rec.gates[(row == kN ? ns : ps).gates[g]].device;
+                folded = folded || sizes[dev].fingers > 1;
+            }
+        if (folded && gates > 1)
+            fail(ns.box, "a device with more than one finger shares its strip with other devices (not built)");
+        auto regionSlot = [&](std::size_t r) {
+            Slot s;
+            for (int row : {kN, kP}) {
+                const Region& reg = rec.regions[(row == kN ? ns : ps).regions[r]];
+                s.net[row] = reg.net;
+                s.contacted[row] = reg.contacted;
+            }
+            return s;
+        };
+        if (!folded) {
+            for (std::size_t g = 0; g < gates; ++g) {
+                stack.slots.push_back(regionSlot(g));
+                Slot c;
+                c.gate = true;
+                c.gateNet = rec.gates[ns.gates[g]].net;
+                for (int row : {kN, kP}) {
+                    int dev = rec.gates[(row == kN ? ns : ps).gates[g]].device;
+                    c.device[row] = dev;
+                    c.width[row] = sizes[dev].widths[0];
+                    c.model[row] = sizes[dev].model;
+                }
+                if (sizes[c.device[kN]].l != sizes[c.device[kP]].l)
+                    fail(rec.gates[ns.gates[g]].box, "devices " + schematic.devices[c.device[kN]].name + " and " +
+                                                       schematic.devices[c.device[kP]].name + " share a poly column but differ in L");
+                c.length = sizes[c.device[kN]].l;
+                stack.slots.push_back(c);
+            }
+            stack.slots.push_back(regionSlot(gates));
+        } else {
+            // one device a row, folded side by side: S g D g S ...
+            const Slot left = regionSlot(0), right = regionSlot(1);
+            for (int row : {kN, kP})
+                if (!left.contacted[row] || !right.contacted[row])
+                    fail(ns.box, "a folded device needs contacts on both sides");
+            int dev[2], n[2];
+            for (int row : {kN, kP}) {
+                dev[row] = rec.gates[(row == kN ? ns : ps).gates[0]].device;
+                n[row] = sizes[dev[row]].fingers;
+            }
+            const int columns = std::max(n[kN], n[kP]);
+            stack.slots.push_back(left);
+            for (int k = 0; k < columns; ++k) {
+                Slot c;
+                c.gate = true;
+                c.gateNet = rec.gates[ns.gates[0]].net;
+                Slot r;
+                for (int row : {kN, kP}) {
+                    if (k < n[row]) {
+                        c.device[row] = dev[row];
+                        c.width[row] = sizes[dev[row]].widths[k];
+                        c.model[row] = sizes[dev[row]].model;
+                        c.length = sizes[dev[row]].l;
+                        const Slot& side = k % 2 == 0 ? right : left;
+                        r.net[row] = side.net[row];
+                        r.contacted[row] = true;
+                    }
+                }
+                stack.slots.push_back(c);
+                stack.slots.push_back(r);
+            }
+        }
+        stacks.push_back(stack);
+    }
+    for (int pi : pStrips)
+        if (!pairedP.count(pi)) fail(rec.strips[pi].box, "no N strip shares its poly columns (unpaired strips are not built)");
+    return stacks;
+}
+
+// PLANS
+
+namespace {
+
+void place(std::vector<Slot>& slots, long offset) {
+    for (std::size_t i = 0; i < slots.size(); ++i) slots[i].position = offset + static_cast<long>(i);
+}
+
+std::vector<Slot> joined(const std::vector<std::vector<Slot>>& pieces) {
+    std::vector<Slot> out;
+    for (std::size_t p = 0; p < pieces.size(); ++p)
+        for (Slot s : pieces[p]) {
+            s.strip = static_cast<int>(p);
+            out.push_back(s);
+        }
+    return out;
+}
+
+}  // namespace
+
+std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
+    std::vector<Plan> plans;
+    std::vector<std::vector<Slot>> pieces;
+    for (const Stack& s : stacks) pieces.push_back(s.slots);
+    if (halves == 1) {
+        Plan p;
+        p.half[0].slots = joined(pieces);
+        place(p.half[0].slots, 0);
+        p.describe = "one row";
+        plans.push_back(p);
+        return plans;
+    }
+    // cuts: between stacks, and at a region contacted in both rows inside a stack
+    struct Cut {
+        std::size_t stack, slot;  // the top part starts at this slot; the region is kept in both parts
+        bool inside;
+    };
+    std::vector<Cut> cuts;
+    for (std::size_t s = 0; s <= pieces.size(); ++s) cuts.push_back({s, 0, false});
+    for (std::size_t s = 0; s < pieces.size(); ++s)
+        for (std::size_t i = 2; i + 2 < pieces[s].size(); i += 2)
+            if (pieces[s][i].contacted[kN] && pieces[s][i].contacted[kP]) cuts.push_back({s, i, true});
+    for (const Cut& cut : cuts) {
+        std::vector<std::vector<Slot>> bottom, top;
+        for (std::size_t s = 0; s < pieces.size(); ++s) {
+            if (s < cut.stack) bottom.push_back(pieces[s]);
+            else if (s > cut.stack || !cut.inside) top.push_back(pieces[s]);
+            else {
+                bottom.emplace_back(pieces[s].begin(), pieces[s].begin() + cut.slot + 1);
+                top.emplace_back(pieces[s].begin() + cut.slot, pieces[s].end());
+            }
+        }
+        std::vector<Slot> b = joined(bottom), t = joined(top);
+        place(b, 0);
+        // offsets that line up at least one gate column of one net, and zero
+        std::set<long> offsets = {0};
+        for (const Slot& x : b)
+            for (std::size_t j = 0; j < t.size(); ++j)
+                if (x.gate && t[j].gate && x.gateNet == t[j].gateNet) offsets.insert(x.position - static_cast<long>(j));
+        for (long o : offsets) {
+            Plan p;
+            p.half[0].slots = b;
+            p.half[1].slots = t;
+            place(p.half[1].slots, o);
+            p.describe = "cut at stack " + std::to_string(cut.stack) + (cut.inside ? " slot " + std::to_string(cut.slot) : "") +
+                         ", top offset " + std::to_string(o);
+            plans.push_back(p);
+        }
+    }
+    return plans;
+}
+
+// ROUTE
+
+std::map<std::string, int> sourceTrackOrder(const Cell& source) {
+    std::map<std::string, std::int64_t> lowest;
+    for (const LayRect& r : source.rects) {
+        const Box& b = r.rect.box;
+        if (r.rect.layer != "li1" || !r.rect.net || (b.x2 - b.x1) <= (b.y2 - b.y1)) continue;
+        const std::int64_t y = (b.y1.nm() + b.y2.nm()) / 2;
+        auto it = lowest.find(*r.rect.net);
+        if (it == lowest.end() || y < it->second) lowest[*r.rect.net] = y;
+    }
+    std::vector<std::pair<std::int64_t, std::string>> byY;
+    for (const auto& [net, y] : lowest) byY.push_back({y, net});
+    std::sort(byY.begin(), byY.end());
+    std::map<std::string, int> rank;
+    for (std::size_t i = 0; i < byY.size(); ++i) rank[byY[i].second] = static_cast<int>(i);
+    return rank;
+}
+
+namespace {
+
+struct NetTerminals {
+    std::vector<Terminal> t[2];  // per channel
+    std::vector<long> shared;    // positions of gate columns shared by both halves
+};
+
+bool spans(const Trunk& t, long p) { return t.left <= p && p <= t.right; }
+
+// Constrained left edge; false on a cycle.
+// Constrained left edge; with `rank`, trunks ready at a level are taken in
+// that order first (the source's track order), else by their left end.
+bool assignLevels(Channel& ch, const std::map<std::string, int>* rank, std::string& why) {
+    const std::size_t n = ch.trunks.size();
+    std::vector<std::set<std::size_t>> below(n);  // below[b] holds the trunks that must lie under b
+    for (std::size_t a = 0; a < n; ++a)
+        for (std::size_t b = 0; b < n; ++b) {
+            if (a == b) continue;
+            for (const Terminal& t : ch.trunks[a].terminals) {
+                if (!spans(ch.trunks[b], t.position)) continue;
+                if (t.side == Side::Low) below[b].insert(a);
+                if (t.side == Side::High) below[a].insert(b);
+            }
+        }
+    std::vector<bool> done(n, false);
+    std::size_t placed = 0;
+    int level = 0;
+    while (placed < n) {
+        std::vector<std::size_t> ready;
+        for (std::size_t i = 0; i < n; ++i) {
+            if (done[i]) continue;
+            bool ok = true;
+            for (std::size_t j : below[i]) ok = ok && done[j] && ch.trunks[j].level < level;
+            if (ok) ready.push_back(i);
+        }
+        auto order = [&](std::size_t i) {
+            int r = 1 << 20;
+            if (rank) {
+                auto it = rank->find(ch.trunks[i].net);
+                if (it != rank->end()) r = it->second;
+            }
+            return std::make_tuple(r, ch.trunks[i].left, ch.trunks[i].right);
+        };
+        std::sort(ready.begin(), ready.end(), [&](std::size_t a, std::size_t b) { return order(a) < order(b); });
+        std::vector<std::pair<long, long>> taken;
+        bool any = false;
+        for (std::size_t i : ready) {
+            const Trunk& t = ch.trunks[i];
+            bool free = true;
+            for (auto [l, r] : taken) free = free && (t.right < l || r < t.left);
+            if (!free) continue;
+            ch.trunks[i].level = level;
+            done[i] = true;
+            taken.push_back({t.left, t.right});
+            ++placed;
+            any = true;
+        }
+        if (!any) {
+            why = "vertical constraints form a cycle among";
+            for (std::size_t i = 0; i < n; ++i)
+                if (!done[i]) why += " " + ch.trunks[i].net;
+            return false;
+        }
+        ++level;
+    }
+    ch.levels = level;
+    return true;
+}
+
+}  // namespace
+
+std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
+                             const std::string& power, const std::set<std::pair<int, std::string>>& bridges,
+                             const std::map<std::string, int>& sourceOrder, std::vector<std::pair<int, std::string>>& bridgeable,
+                             std::string& why) {
+    bridgeable.clear();
+    std::map<std::string, NetTerminals> nets;
+    Routing r;
+    // terminals
+    for (int h = 0; h < 2; ++h)
+        for (const Slot& s : plan.half[h].slots) {
+            if (s.gate) {
+                if (s.gateNet == ground || s.gateNet == power) {
+                    why = "gate tied to " + s.gateNet + " (not built)";
+                    return std::nullopt;
+                }
+                nets[s.gateNet].t[h].push_back({s.position, Side::Any});
+                continue;
+            }
+            for (int row : {kN, kP}) {
+                if (!s.net[row] || !s.contacted[row]) continue;
+                const std::string& net = *s.net[row];
+                if ((row == kN && net == ground) || (row == kP && net == power)) continue;
+                if (net == ground || net == power) {
+                    why = net + " on the wrong row";
+                    return std::nullopt;
+                }
+                nets[net].t[h].push_back({s.position, row == kN ? Side::Low : Side::High});
+            }
+        }
+    // gate columns at one place in both halves with one net share one poly column
+    for (const Slot& b : plan.half[0].slots)
+        for (const Slot& t : plan.half[1].slots)
+            if (b.gate && t.gate && b.position == t.position && b.gateNet == t.gateNet) {
+                nets[b.gateNet].shared.push_back(b.position);
+                r.sharedColumns.push_back(b.gateNet);
+            }
+
+    std::set<std::string> pinSet(pins.begin(), pins.end());
+    for (auto& [net, nt] : nets) {
+        const bool pin = pinSet.count(net) > 0;
+        bool riser = false;
+        // a shared column alone in a channel needs no contact there
+        auto alone = [&](int h) {
+            for (const Terminal& t : nt.t[h])
+                if (std::find(nt.shared.begin(), nt.shared.end(), t.position) == nt.shared.end()) return false;
+            return true;
+        };
+        if (!nt.shared.empty()) {
+            bool aloneB = alone(0), aloneT = alone(1);
+            if (aloneB && aloneT) {
+                nt.t[1].clear();
+                if (!pin) nt.t[0].clear();
+                else nt.t[0].resize(1);
+            } else {
+                if (aloneT) nt.t[1].clear();
+                if (aloneB && !(pin && nt.t[1].empty())) nt.t[0].clear();
+            }
+        } else if (!nt.t[0].empty() && !nt.t[1].empty()) {
+            riser = true;
+        }
+        // pin channel: the bottom when the net is there
+        int pinHalf = nt.t[0].empty() ? 1 : 0;
+        long riserAt[2] = {0, 0};
+        if (riser) {
+            for (int h = 0; h < 2; ++h) {
+                const Terminal* best = nullptr;
+                for (const Terminal& t : nt.t[h])
+                    if (t.side == Side::High) best = best ? best : &t;
+                for (const Terminal& t : nt.t[h])
+                    if (t.side == Side::Any) best = best ? best : &t;
+                if (!best) {
+                    why = "net " + net + " has no place to rise to the middle in the " + (h == 0 ? "bottom" : "top") + " half";
+                    return std::nullopt;
+                }
+                riserAt[h] = best->position;
+            }
+            r.middle.runs.push_back({net, std::min(riserAt[0], riserAt[1]), std::max(riserAt[0], riserAt[1])});
+        }
+        for (int h = 0; h < 2; ++h) {
+            if (nt.t[h].empty()) continue;
+            const bool pinHere = pin && pinHalf == h;
+            if (nt.t[h].size() < 2 && !pinHere && !riser) continue;
+            // contacts of one row only: met1 over the row can join them
+            bool low = true, high = true;
+            for (const Terminal& t : nt.t[h]) {
+                low = low && t.side == Side::Low;
+                high = high && t.side == Side::High;
+            }
+            if ((low || high) && !pinHere && !riser) {
+                bridgeable.push_back({h, net});
+                if (bridges.count({h, net})) {
+                    Bridge b;
+                    b.half = h;
+                    b.row = low ? kN : kP;
+                    b.net = net;
+                    for (const Terminal& t : nt.t[h]) b.positions.push_back(t.position);
+                    std::sort(b.positions.begin(), b.positions.end());
+                    r.bridges.push_back(b);
+                    continue;
+                }
+            }
+            Trunk tr;
+            tr.net = net;
+            tr.terminals = nt.t[h];
+            tr.pin = pinHere;
+            tr.riser = riser;
+            tr.riserPosition = riserAt[h];
+            if (riser) {
+                bool have = false;
+                for (const Terminal& t : tr.terminals) have = have || (t.position == riserAt[h] && t.side == Side::High);
+                if (!have) tr.terminals.push_back({riserAt[h], Side::High});
+            }
+            tr.left = tr.right = tr.terminals[0].position;
+            for (const Terminal& t : tr.terminals) {
+                tr.left = std::min(tr.left, t.position);
+                tr.right = std::max(tr.right, t.position);
+            }
+            r.channel[h].trunks.push_back(tr);
+        }
+    }
+    // a bridge over the P row would cross the met1 of a power contact
+    for (const Bridge& b : r.bridges) {
+        if (b.row != kP) continue;
+        for (const Slot& s : plan.half[b.half].slots)
+            if (!s.gate && s.contacted[kP] && s.net[kP] && *s.net[kP] == power && s.position > b.positions.front() &&
+                s.position < b.positions.back()) {
+                why = "met1 of " + b.net + " would cross the met1 of a " + power + " contact";
+                return std::nullopt;
+            }
+    }
+    // middle: one level, runs of different nets apart
+    auto& runs = r.middle.runs;
+    std::sort(runs.begin(), runs.end(), [](const Middle::Run& a, const Middle::Run& b) { return a.left < b.left; });
+    for (std::size_t i = 1; i < runs.size(); ++i)
+        if (runs[i].left <= runs[i - 1].right) {
+            why = "nets " + runs[i - 1].net + " and " + runs[i].net + " both need the middle level";
+            return std::nullopt;
+        }
+    // a riser crosses the P row: the region there must not be another net's contact
+    for (int h = 0; h < 2; ++h)
+        for (const Trunk& t : r.channel[h].trunks) {
+            if (!t.riser) continue;
+            for (const Slot& s : plan.half[h].slots)
+                if (s.position == t.riserPosition && !s.gate && s.contacted[kP] && s.net[kP] && *s.net[kP] != t.net) {
+                    why = "net " + t.net + " would rise through a contact of " + *s.net[kP];
+                    return std::nullopt;
+                }
+        }
+
+    // pins reach one slot beyond their terminals, to the side that routes
+    for (int h = 0; h < 2; ++h) {
+        Channel& ch = r.channel[h];
+        std::vector<std::size_t> pinTrunks;
+        for (std::size_t i = 0; i < ch.trunks.size(); ++i)
+            if (ch.trunks[i].pin) pinTrunks.push_back(i);
+        long lo = 0, hi = 0;
+        for (const Slot& s : plan.half[h].slots) {
+            lo = std::min(lo, s.position);
+            hi = std::max(hi, s.position);
+        }
+        if (!plan.half[h].slots.empty()) lo = plan.half[h].slots.front().position;
+        std::optional<Channel> best;
+        std::string lastWhy;
+        for (unsigned mask = 0; mask < (1u << pinTrunks.size()); ++mask) {
+            Channel trial = ch;
+            for (std::size_t k = 0; k < pinTrunks.size(); ++k) {
+                Trunk& t = trial.trunks[pinTrunks[k]];
+                if (mask & (1u << k)) t.right = std::min(hi, t.right + 1);
+                else t.left = std::max(lo, t.left - 1);
+            }
+            std::string w;
+            if (!assignLevels(trial, nullptr, w)) {
+                lastWhy = w;
+                continue;
+            }
+            // the source's track order where it needs no more levels
+            Channel ranked = ch;
+            ranked.trunks = trial.trunks;
+            if (assignLevels(ranked, &sourceOrder, w) && ranked.levels <= trial.levels) trial = ranked;
+            if (!best || trial.levels < best->levels) best = trial;
+        }
+        if (!best) {
+            why = std::string(h == 0 ? "bottom" : "top") + " channel: " + lastWhy;
+            return std::nullopt;
+        }
+        ch = *best;
+    }
+    return r;
+}
+
+}  // namespace vr

@@ -1,0 +1,138 @@
+// Fold, plan and route of a recognised cell into a template's halves.
+#pragma once
+
+#include <map>
+#include <optional>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "io/cdl.hpp"
+#include "io/rules.hpp"
+#include "io/table.hpp"
+#include "io/template.hpp"
+#include "recognise/recognise.hpp"
+
+namespace vr {
+
+// FOLD
+
+// The least n with wmin * n <= w <= fmax * n; throws InputError(file, line)
+// naming the device when there is none.
+int fingerCount(Coord w, Coord wmin, Coord fmax, const std::string& device, const std::string& file, int line);
+
+// A device as the table sizes it.
+struct Sized {
+    std::string model;
+    Coord w, l;
+    int fingers = 1;
+    std::vector<Coord> widths;  // one per finger
+};
+
+// PLAN
+
+constexpr int kN = 0;  // row index of N devices
+constexpr int kP = 1;
+
+// One position along a half, left to right: a gate column or the diffusion
+// between columns. A row without diffusion there has no net.
+struct Slot {
+    bool gate = false;
+    std::optional<std::string> net[2];  // region: net of the N and P diffusion
+    bool contacted[2] = {false, false};
+    std::string gateNet;                // gate: poly net
+    int device[2] = {-1, -1};           // gate: CDL device of the N and P finger
+    Coord width[2];                     // gate: finger W
+    std::string model[2];               // gate: model of the N and P finger
+    Coord length;                       // gate: L of the column
+    int strip = 0;                      // diffusion strips end where this changes
+    long position = 0;                  // abstract x, in slots
+};
+
+struct Half {
+    std::vector<Slot> slots;
+};
+
+struct Plan {
+    Half half[2];          // bottom, top (top in its own mirrored frame)
+    std::string describe;  // cut and offset, for messages
+};
+
+// Stacks of a recognised cell: N and P strips whose gates share poly columns,
+// in the source's order.
+struct Stack {
+    std::vector<Slot> slots;
+};
+
+std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Subckt& schematic,
+                            const std::vector<Sized>& sizes);
+
+// Every plan the halves allow: a cut of the stacks' sequence into a bottom
+// and a top part, and an offset of the top part that lines up gate columns
+// of one net.
+std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves);
+
+// ROUTE
+
+enum class Side { Low, High, Any };  // Low: from the N row, High: from the P row
+
+struct Terminal {
+    long position;
+    Side side;
+};
+
+// One net's wiring in one channel: a trunk on a level over its terminals.
+struct Trunk {
+    std::string net;
+    std::vector<Terminal> terminals;
+    long left = 0, right = 0;  // span in slots
+    int level = -1;            // 0 nearest the N row
+    bool pin = false;
+    bool riser = false;        // continues to the middle channel through the P row
+    long riserPosition = 0;
+};
+
+struct Channel {
+    std::vector<Trunk> trunks;
+    int levels = 0;
+};
+
+struct Middle {
+    struct Run {
+        std::string net;
+        long left, right;
+    };
+    std::vector<Run> runs;  // on the one middle level
+};
+
+// A net whose contacts in one half are all on one row, joined on met1 over
+// that row where li1 in the channel cannot take it.
+struct Bridge {
+    int half = 0;
+    int row = 0;  // kN or kP
+    std::string net;
+    std::vector<long> positions;
+};
+
+struct Routing {
+    Channel channel[2];
+    Middle middle;
+    std::vector<Bridge> bridges;
+    std::vector<std::string> sharedColumns;  // gate nets joined by one poly column through the middle
+};
+
+// Routes a plan; returns nothing when a channel has a cycle of vertical
+// constraints or the middle level is needed twice at one place, with the
+// reason in `why`.
+// `bridges` names the (half, net) pairs to join on met1; `bridgeable` gets
+// the nets that could be. `sourceOrder` ranks nets by the height of their
+// li1 in the source's channel, lowest first.
+std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
+                             const std::string& power, const std::set<std::pair<int, std::string>>& bridges,
+                             const std::map<std::string, int>& sourceOrder, std::vector<std::pair<int, std::string>>& bridgeable,
+                             std::string& why);
+
+// Nets ranked by the lowest horizontal li1 the source draws for them.
+std::map<std::string, int> sourceTrackOrder(const Cell& source);
+
+}  // namespace vr

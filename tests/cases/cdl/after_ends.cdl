@@ -1,0 +1,5 @@
+.SUBCKT vr_sh__x_1 A Y VGND VNB VPB VPWR
+.ENDS vr_sh__x_1
+* comments and blank lines may follow
+
+MN1 Y A VGND VNB nfet_01v8 w=0.42 l=0.15

@@ -1,0 +1,2 @@
+.SUBCKT 1x A Y
+.ENDS 1x

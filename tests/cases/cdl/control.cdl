@@ -1,0 +1,3 @@
+.SUBCKT vr_sh__x_1 A Y VGND VNB VPB VPWR
+.param wn=0.42
+.ENDS vr_sh__x_1

@@ -1,0 +1,4 @@
+* crlf
+.SUBCKT vr_sh__x_1 A Y
+MN1 Y A A A nfet_01v8 w=0.42 l=0.15
+.ENDS vr_sh__x_1

@@ -1,0 +1,5 @@
+.SUBCKT vr_sh__x_1 A Y VGND VNB VPB VPWR
+MNA Y A VGND VNB nfet_01v8 w=0.42 l=0.15
+
+mna Y A VPWR VPB pfet_01v8 w=0.42 l=0.15
+.ENDS vr_sh__x_1

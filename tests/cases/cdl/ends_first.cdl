@@ -1,0 +1,3 @@
+.ENDS vr_sh__x_1
+.SUBCKT vr_sh__x_1 A Y VGND VNB VPB VPWR
+.ENDS vr_sh__x_1

@@ -101,7 +101,7 @@ and `signoff run` compares them with the lock.
     signoff/                     configurations, locked limits, pending
     tests/unit/ tests/python/    ctest and pytest; tests/cases/ (own inputs),
                                  tests/fixtures/ (from elsewhere), tests/faults/
-    docs/review.md               the design review's findings and their state
+    doc/design_review.rst        findings of both design reviews and their state
     doc/design_review.rst        cases of the second review of the plan
 
 ## Budget
