@@ -9,6 +9,8 @@ import sys
 
 import klayout.db as db
 
+from common import InputError, shown, um
+
 PROG = "sizes.py"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GRID = 5  # nm
@@ -26,23 +28,6 @@ MODELS = {
 NAME = re.compile(r"\S+\Z")
 NUMBER = re.compile(r"(\d{1,6})(?:\.(\d+))?\Z")
 COUNT = re.compile(r"[1-9]\d{0,2}\Z")
-
-
-class InputError(Exception):
-    def __init__(self, path, line, what):
-        super().__init__(f"{path}:{line}: {what}" if line else f"{path}: {what}")
-
-
-def shown(path):
-    """A path as the user would type it from the working folder."""
-    path = os.path.abspath(path)
-    rel = os.path.relpath(path)
-    return path if rel.startswith("..") else rel
-
-
-def um(value):
-    sign = "-" if value < 0 else ""
-    return f"{sign}{abs(value) // 1000}.{abs(value) % 1000:03d}"
 
 
 def read_lines(path):

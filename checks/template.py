@@ -10,6 +10,8 @@ from fractions import Fraction
 
 import klayout.db as db
 
+from common import InputError, shown, um
+
 PROG = "template.py"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GRID = 5  # nm
@@ -21,23 +23,6 @@ CLASSES = {("CORE",): "logic", ("CORE", "WELLTAP"): "welltap"}
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 LAYER = re.compile(r"[a-z][a-z0-9_.]*\Z")
 NUMBER = re.compile(r"(-?)(\d{1,6})(?:\.(\d+))?\Z")
-
-
-class InputError(Exception):
-    def __init__(self, path, line, what):
-        super().__init__(f"{path}:{line}: {what}" if line else f"{path}: {what}")
-
-
-def shown(path):
-    """A path as the user would type it from the working folder."""
-    path = os.path.abspath(path)
-    rel = os.path.relpath(path)
-    return path if rel.startswith("..") else rel
-
-
-def um(value):
-    sign = "-" if value < 0 else ""
-    return f"{sign}{abs(value) // 1000}.{abs(value) % 1000:03d}"
 
 
 def span(box):

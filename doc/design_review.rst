@@ -8,6 +8,7 @@ faults. O3 and L3 are the same fault and share a row. The first review gave no
 finer grade than serious. The second review found four cases (1 to 4) by
 reading the plan beside the specification and graded them high or medium.
 
+Rows F1 onwards are faults found while building, kept in the same form.
 The plan was changed as the fix column says. The last column names the test
 or run that covers each case and its state in this tree. A part that is not
 built yet keeps its row in ``signoff/pending`` until that test or run exists.
@@ -27,11 +28,11 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        rule table with one value per id would give lvt gates 0.05.
      - serious
      - Rule table rows carry Magic's device class, and ``nfetlvt`` gets 0.055.
-     - Partly built. The rule rows carry the device class, and
-       ``tests/python/test_gen_rules.py`` checks that licon.11 is 0.055 for
-       ``nfetlvt`` and 0.05 for ``scnfet``. The drc run of ``signoff run`` on
-       every lvt cell is not built yet. No lvt cell exists, so no drc run has
-       judged one (``brief:cell:vr_dh__th22_1``).
+     - Built. ``tests/python/test_gen_rules.py`` checks that licon.11 is
+       0.055 for ``nfetlvt`` and 0.05 for ``scnfet``. The compactor takes
+       licon.11 by the class of the contact's diffusion, and the drc check of
+       ``signoff run signoff/vr_dh.toml`` passes on ``vr_dh__th22_1``, whose
+       N devices are all ``nfet_01v8_lvt``.
    * - O2
      - Rows 5.44 um high have no tap for the cell checks of signoff. With no
        tap, nwell.4 and LU.2/LU.3 fail on an own site, and the kit's
@@ -89,9 +90,13 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - n side-by-side fingers, with the least n that meets
        ``Wmin*n <= W <= Fmax*n``. A W with no such n is a one-line error,
        and the grid lists buildable widths only.
-     - Unit tests for W = 1.5 (3 fingers), for W just under the ``Wmin*n``
-       boundaries and for an unbuildable W, which must fail naming the
-       device. Not built yet (``brief:tool:fold``).
+     - Partly built. ``tests/unit/test_fold.cpp`` checks W just under and
+       over each ``Wmin*n`` and ``Fmax*n`` boundary, W = 1.5 in three
+       fingers, and unbuildable widths that fail naming the device, and
+       ``tests/python/test_retarget.py`` checks that ``retarget`` refuses an
+       unbuildable table row. A series chain with more than one finger and a
+       chain split across the halves are refused, not built
+       (``brief:tool:fold-chains``).
    * - L4
      - Grid points shared a cell name, a file and a deck. Two points overwrite
        one extracted netlist, and one out-of-bin instance in a shared deck
@@ -136,19 +141,20 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - serious
      - ccache under ``build/ccache`` with ``CCACHE_BASEDIR`` at the project
        root, and a CMake cache made under another path is deleted (both in
-       the Makefile). Each ``[[fault]]`` has ``build = "make cells"``.
-     - signoff keeps the "stage build" line of each fault in its build log.
-       Built for the one fault planted so far (``middle_rail_shift``), whose
-       build time stands in the budget table of the README.
+       the Makefile). Each ``[[fault]]`` remakes only what it touches
+       (``make cells`` for the writer, ``make retarget`` for the compactor).
+     - Built. signoff keeps the "stage build" line of each fault in its
+       build log, ``.ci/run`` prints them, and the budget table of the README
+       holds them.
    * - B4
      - ngspice used two threads by default.
      - serious
      - ``set num_threads=1`` in every ``.spiceinit`` and in
        ``[spice] init``.
-     - Partly built. ``[spice] init = ["set num_threads=1"]`` stands in
-       ``signoff/vr_sh.toml`` and ``signoff/vr_dh.toml``. The test that every
-       ``.spiceinit`` the project writes holds it is not built yet, because
-       the project writes no ``.spiceinit`` yet.
+     - Built. ``[spice] init = ["set num_threads=1"]`` stands in
+       ``signoff/vr_sh.toml`` and ``signoff/vr_dh.toml``, and the
+       ``.spiceinit`` that the TH22 sizing study writes into each run folder
+       holds it (``tests/python/test_sizing_study.py``).
    * - B5
      - The stages added up past the budget.
      - serious
@@ -202,8 +208,24 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        continues the kit's rail. A VPWR island is held to 0.17 too, because
        DRC sees the gap and not the net. ``dh1.tmpl`` records the rail as a
        ``neighbour`` record, and ``vr_dh__tap_1`` carries its VPWR li1 across
-       the cell in that band. Compact X gets the same arc.
-     - ``checks/template.py`` holds every written cell to it, with cases in
-       ``tests/python/test_check_template.py`` 0.005 inside the limit at each
-       edge, at the limit, and for VPWR li1. The compact X arc is not built
-       yet (``brief:template:dh1:li1-side``).
+       the cell in that band. Compact X holds li1 of other nets in that band
+       the same distance from both side edges.
+     - Built. ``checks/template.py`` holds every written cell to it, with
+       cases in ``tests/python/test_check_template.py`` 0.005 inside the
+       limit at each edge, at the limit, and for VPWR li1. The li1 that
+       ``vr_dh__th22_1`` runs under the middle rail keeps 0.175 and 0.810
+       from its side edges, and ``make check-template`` passes on it.
+   * - F1
+     - The compactor fault of the plan drops one poly-to-diffusion spacing
+       arc (poly.4). In ``vr_dh__th22_1`` no poly.4 arc binds: the closest
+       poly to diffusion that is not a gate is 0.110, where licon.14 holds
+       the gate contact and licon.8a its poly pad. Dropping poly.4 changes no
+       shape, and the fault would not be caught.
+     - medium
+     - The planted fault drops the licon.14 arc between a gate contact and N
+       diffusion instead. poly.4 of the contact's poly pad then binds alone
+       and leaves the contact 0.155 from the diffusion. The design was not
+       changed to make poly.4 bind.
+     - Built. ``tests/faults/poly_diff_arc.patch``, caught by the drc check
+       in the ``faults`` check of ``signoff run signoff/vr_dh.toml`` (Magic's
+       licon.14 at five places).

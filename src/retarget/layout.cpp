@@ -12,6 +12,9 @@ namespace vr {
 
 namespace {
 
+// Shapes are generated on an abstract grid far coarser than any rule: only
+// the order and the overlaps of their edges carry meaning, and the
+// compactor gives every length from the rule table.
 constexpr std::int64_t kPitch = 4000;   // abstract x of one slot
 constexpr std::int64_t kLevel0 = 100000;  // abstract y of channel level 0
 constexpr std::int64_t kLevelPitch = 10000;
@@ -19,13 +22,6 @@ constexpr std::int64_t kPRow = 200000;  // abstract y of the P row's outer edge
 constexpr std::int64_t kMiddle = 300000;  // abstract y of the middle
 
 std::int64_t slotX(long position) { return (position + 2) * kPitch; }
-
-std::string deviceClass(const std::string& model) {
-    if (model == "nfet_01v8_lvt") return "nfetlvt";
-    if (model == "nfet_01v8") return "nfet";
-    if (model == "pfet_01v8") return "pfet";
-    return model;
-}
 
 }  // namespace
 
@@ -40,8 +36,12 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
     const std::int64_t via = rules.value("mcon.1", RuleKind::Size, {"mcon"}).nm();
     const std::int64_t li1 = rules.value("li.1", RuleKind::Width, {"li1"}).nm();
     const std::int64_t half = contact / 2;
+    const std::int64_t wire = li1 / 2;
     const std::int64_t middle = t.siteHeight.nm() / 2;
-    (void)via;
+    // the ground li1 rail of the lower edge; the top half's is its mirror
+    std::int64_t groundRail = 0;
+    for (const TemplateRail& r : t.rails)
+        if (r.layer == "li1" && r.net == ground && r.y1.nm() < middle) groundRail = (r.y1.nm() + r.y2.nm()) / 2;
 
     auto add = [&](Shape s) {
         shapes.push_back(s);
@@ -157,9 +157,9 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
 
                 if (row == kN && d.net == ground) {
                     Shape stub = pad;
-                    stub.a[1] = -85;
+                    stub.a[1] = -wire;
                     stub.fixedY1 = true;
-                    stub.y1At = 0;
+                    stub.y1At = groundRail;
                     stub.label = "li1 to the rail " + d.net;
                     add(stub);
                 } else if (row == kP && d.net == power) {
@@ -168,8 +168,8 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                     m.layer = "mcon";
                     m.net = d.net;
                     m.half = h;
-                    box(m, cx - half, cy - half, cx + half, cy + half);
-                    m.w = m.h = contact;
+                    box(m, cx - via / 2, cy - via / 2, cx + via / 2, cy + via / 2);
+                    m.w = m.h = via;
                     m.label = "mcon " + d.net;
                     add(m);
                     Shape drop;
@@ -187,8 +187,8 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                     if (it == trunkLevel.end()) continue;
                     const std::int64_t ly = levelY(it->second);
                     Shape stub = pad;
-                    if (row == kN) stub.a[3] = ly + 85;
-                    else stub.a[1] = ly - 85;
+                    if (row == kN) stub.a[3] = ly + wire;
+                    else stub.a[1] = ly - wire;
                     stub.label = "li1 stub " + d.net;
                     add(stub);
                 }
@@ -209,8 +209,9 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                 m.layer = "mcon";
                 m.net = b.net;
                 m.half = h;
-                box(m, c.a[0], c.a[1], c.a[2], c.a[3]);
-                m.w = m.h = contact;
+                const std::int64_t mx = (c.a[0] + c.a[2]) / 2, my = (c.a[1] + c.a[3]) / 2;
+                box(m, mx - via / 2, my - via / 2, mx + via / 2, my + via / 2);
+                m.w = m.h = via;
                 m.label = "mcon " + b.net;
                 add(m);
                 x1 = first ? c.a[0] : std::min(x1, c.a[0]);
@@ -230,7 +231,6 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
         }
 
         // POLY COLUMNS AND GATE CONTACTS
-        std::map<long, int> npcChannel;
         for (const Slot& s : slots) {
             if (!s.gate) continue;
             const std::int64_t cx = slotX(s.position);
@@ -295,7 +295,6 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
             li.h = li1;
             li.label = "li1 on gate contact " + s.gateNet;
             add(li);
-            npcChannel[s.position] = 1;
         }
 
         // NPC over the channel's gate contacts
@@ -334,7 +333,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
             s.half = h;
             s.h = li1;
             s.pin = tr.pin;
-            box(s, slotX(tr.left) - 85, ly - 85, slotX(tr.right) + 85, ly + 85);
+            box(s, slotX(tr.left) - wire, ly - wire, slotX(tr.right) + wire, ly + wire);
             s.label = "li1 trunk " + tr.net;
             add(s);
             if (tr.riser) {
@@ -345,9 +344,9 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                 r.half = h;
                 r.w = li1;
                 const std::int64_t cx = slotX(tr.riserPosition);
-                box(r, cx - 85, ly - 85, cx + 85, kMiddle + 85);
+                box(r, cx - wire, ly - wire, cx + wire, kMiddle + wire);
                 r.fixedY2 = true;
-                r.y2At = middle + 85;
+                r.y2At = middle + wire;
                 r.label = "li1 riser " + tr.net;
                 add(r);
             }
@@ -366,10 +365,10 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
         m.net = run.net;
         m.half = 2;
         m.h = li1;
-        box(m, slotX(run.left) - 85, kMiddle - 85, slotX(run.right) + 85, kMiddle + 85);
+        box(m, slotX(run.left) - wire, kMiddle - wire, slotX(run.right) + wire, kMiddle + wire);
         m.fixedY1 = m.fixedY2 = true;
-        m.y1At = middle - 85;
-        m.y2At = middle + 85;
+        m.y1At = middle - wire;
+        m.y2At = middle + wire;
         m.label = "li1 under the middle rail " + run.net;
         shapes.push_back(m);
     }
@@ -487,6 +486,10 @@ public:
             if (y2 > n.y1.nm() - n.space.nm() && y1 < n.y2.nm() + n.space.nm()) c = std::max(c, n.space.nm());
         }
         return c;
+    }
+
+    Rule rule(const char* id, RuleKind kind, std::vector<std::string> layers, const std::string& cls = "") const {
+        return Rule{rules_.value(id, kind, layers, cls).nm(), id};
     }
 
     std::int64_t polyExtension(const std::string& cls) const {
@@ -627,6 +630,28 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                 const TemplateRow& row = t.row(s.pType ? "p" : "n");
                 ag.g.addArc(ag.zero, ag.n1[i], row.y1.nm(), nm + " in its row");
                 ag.g.addArc(ag.n2[i], ag.zero, -row.y2.nm(), nm + " in its row");
+                // the template's wells, implants and lvtn, as this half sees them
+                for (const TemplateBand& b : t.bands) {
+                    if (!appliesTo(b.cells, CellClass::Logic)) continue;
+                    const std::int64_t y1 = b.y1.nm(), y2 = b.y2.nm();
+                    if (y1 >= middle) continue;  // the top half's own band is the mirror of a lower one
+                    auto below = [&](std::int64_t limit, const Rule& r) {  // the diffusion stays under limit - r
+                        ag.g.addArc(ag.n2[i], ag.zero, -(limit - r.value), nm + " " + r.id + " " + b.layer);
+                    };
+                    auto above = [&](std::int64_t limit, const Rule& r) {
+                        ag.g.addArc(ag.zero, ag.n1[i], limit + r.value, nm + " " + r.id + " " + b.layer);
+                    };
+                    if (b.layer == "nwell") {
+                        if (s.pType) above(y1, arcs.rule("diff/tap.8", RuleKind::Enclosure, {"diff", "nwell"}));
+                        else below(y1, arcs.rule("diff/tap.9", RuleKind::Spacing, {"diff", "nwell"}));
+                    } else if (b.layer == "nsdm" && !s.pType) {
+                        below(y2, arcs.rule("nsd.5a", RuleKind::Enclosure, {"diff", "nsdm"}));
+                    } else if (b.layer == "psdm" && s.pType) {
+                        above(y1, arcs.rule("psd.5a", RuleKind::Enclosure, {"diff", "psdm"}));
+                    } else if (b.layer == "lvtn" && !s.pType && s.w > 0 && s.cls == "nfetlvt") {
+                        below(y2, arcs.rule("lvtn.4b", RuleKind::Enclosure, {"gate", "lvtn"}, "nfetlvt"));
+                    }
+                }
                 continue;
             }
             Shape same = s;
@@ -676,32 +701,27 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                 const bool connectB = touchOrOverlap(a.a[1 - axis], a.a[3 - axis], b.a[1 - axis], b.a[3 - axis]);
                 const bool inside = connectA && connectB;
 
-                // diffusion pieces of one strip touch: they are one strip
-                if (a.layer == "diff" && b.layer == "diff" && a.strip == b.strip) {
+                // the planned order of the four edge pairs
+                auto keepOrder = [&](const std::string& why) {
                     const int ea[2] = {ag.n1[i], ag.n2[i]};
                     const int eb[2] = {ag.n1[j], ag.n2[j]};
                     for (int p = 0; p < 2; ++p)
                         for (int q = 0; q < 2; ++q) {
                             const std::int64_t va = a.a[lo + 2 * p], vb = b.a[lo + 2 * q];
-                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag + " one strip");
-                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag + " one strip");
-                            else ag.g.addEqual(ea[p], eb[q], 0, tag + " one strip");
+                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag + " " + why);
+                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag + " " + why);
+                            else ag.g.addEqual(ea[p], eb[q], 0, tag + " " + why);
                         }
+                };
+                // diffusion pieces of one strip, parted by gates
+                if (a.layer == "diff" && b.layer == "diff" && a.strip == b.strip) {
+                    keepOrder("one strip");
                     continue;
                 }
                 if (a.layer == b.layer && inside) {
                     if (a.net != b.net)
                         throw CompactError("short on " + a.layer + " between " + a.net + " and " + b.net + ": " + tag);
-                    // keep the planned order of the edges
-                    const int ea[2] = {ag.n1[i], ag.n2[i]};
-                    const int eb[2] = {ag.n1[j], ag.n2[j]};
-                    for (int p = 0; p < 2; ++p)
-                        for (int q = 0; q < 2; ++q) {
-                            const std::int64_t va = a.a[lo + 2 * p], vb = b.a[lo + 2 * q];
-                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag + " connected");
-                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag + " connected");
-                            else ag.g.addEqual(ea[p], eb[q], 0, tag + " connected");
-                        }
+                    keepOrder("connected");
                     continue;
                 }
                 const bool crossing = overlap(a.a[0], a.a[2], b.a[0], b.a[2]) && overlap(a.a[1], a.a[3], b.a[1], b.a[3]);
@@ -843,7 +863,6 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                 throw CompactError(a.layer + " of " + a.net + " (" + a.label + ") and of " + b.net + " (" + b.label + ") are " +
                                    (g < 0 ? std::string("overlapping") : formatNmAsUm(g) + " apart") + " after compaction");
         }
-    (void)middle;
 }
 
 // OUTPUT

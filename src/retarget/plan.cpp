@@ -11,6 +11,12 @@ namespace vr {
 
 // FOLD
 
+std::string deviceClass(const std::string& model) {
+    if (model.rfind("nfet_01v8_lvt", 0) == 0) return "nfetlvt";
+    if (model.rfind("nfet", 0) == 0) return "nfet";
+    return "pfet";
+}
+
 int fingerCount(Coord w, Coord wmin, Coord fmax, const std::string& device, const std::string& file, int line) {
     for (long n = 1; n <= 64; ++n) {
         if (wmin.steps() * n > w.steps()) break;

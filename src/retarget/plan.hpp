@@ -17,6 +17,9 @@ namespace vr {
 
 // FOLD
 
+// The device class of a model as the rule table names it (nfetlvt, nfet, pfet).
+std::string deviceClass(const std::string& model);
+
 // The least n with wmin * n <= w <= fmax * n; throws InputError(file, line)
 // naming the device when there is none.
 int fingerCount(Coord w, Coord wmin, Coord fmax, const std::string& device, const std::string& file, int line);

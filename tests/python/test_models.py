@@ -8,6 +8,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 MODELS = [
     ("cells/th22/vr_sh__th22_1.v", "tests/cases/models/tb_th22.v"),
 ]
+# models that retarget writes from the source's, with the bench's cell renamed
+BUILT = [
+    ("build/vr_dh/verilog/vr_dh__th22_1.v", "tests/cases/models/tb_th22.v", "vr_sh__th22_1", "vr_dh__th22_1"),
+]
 
 
 def run_bench(model, bench, tmp_path):
@@ -23,6 +27,18 @@ def run_bench(model, bench, tmp_path):
 def test_models_hold_state_and_start_at_x(tmp_path):
     for model, bench in MODELS:
         out = run_bench(model, bench, tmp_path)
+        lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+        assert lines == ["PASS"], f"{model}: {out}"
+
+
+def test_built_models_hold_state_and_start_at_x(tmp_path):
+    for model, bench, source, cell in BUILT:
+        path = os.path.join(ROOT, model)
+        assert os.path.exists(path), f"{model} is not built; run make first"
+        renamed = tmp_path / os.path.basename(bench)
+        with open(os.path.join(ROOT, bench)) as f:
+            renamed.write_text(f.read().replace(source, cell))
+        out = run_bench(path, str(renamed), tmp_path)
         lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
         assert lines == ["PASS"], f"{model}: {out}"
 

@@ -120,6 +120,36 @@ int main(int argc, char** argv) {
         CHECK(l.shapes[0].y1 == 235 && l.shapes[0].y2 == 690);
     }
 
+    // LVTN.4B holds an lvt gate where the row alone would not
+    {
+        const vr::Template wide = vr::readTemplate(src + "/tests/cases/retarget/dh1_wide_rows.tmpl");
+        vr::Shape g;
+        g.kind = vr::Kind::Diff;
+        g.layer = "diff";
+        g.strip = 0;
+        g.cls = "nfetlvt";
+        g.a[0] = 100000, g.a[1] = 1000, g.a[2] = 100150, g.a[3] = 1460;
+        g.w = 150;
+        g.h = 460;
+        g.label = "lvt gate";
+        vr::Layout l;
+        l.shapes = {g};
+        CHECK(fails(l, rules, wide, {"lvt gate", "lvtn.4b lvtn"}, got));
+        l.shapes[0].h = 455;
+        vr::compact(l, rules, wide, false);
+        CHECK(l.shapes[0].y1 == 235 && l.shapes[0].y2 == 690);
+        // diffusion beside the gate is no gate: lvtn.4b leaves it, nsd.5a (1.015 - 0.125) holds it
+        vr::Shape r = g;
+        r.w = 0;
+        r.h = 660;
+        r.label = "N region";
+        l.shapes = {r};
+        CHECK(fails(l, rules, wide, {"N region"}, got));
+        l.shapes[0].h = 655;
+        vr::compact(l, rules, wide, false);
+        CHECK(l.shapes[0].y2 == 890);
+    }
+
     // SHORT: two nets drawn crossing on one layer
     {
         vr::Layout l;

@@ -1,0 +1,14 @@
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt_027C_0v50"
+process = "tt"
+vdd = 0.5
+temp = 27
+
+[[corner]]
+name = "ss_n40C_0v50"
+process = "ss"
+vdd = 0.5
+temp = -40

@@ -1,0 +1,7 @@
+kind = "cells"
+
+[[corner]]
+name = "tt_027C_0v50"
+process = "tt"
+vdd 0.5
+temp = 27

@@ -10,43 +10,72 @@ around it.
 
 What stands today:
 
-- The tool reads a cell's source layout (`.lay`, the cell's own shapes) and
-  its template, draws the template's outline, rails, vias, wells, implants
-  and lvtn into it, and writes GDS, LEF and a Magic `.mag`.
-- `tech/sky130A.rules` holds the kit's GDS layer numbers and the DRC rules
-  the compactor will use, each with Magic's device class where the rule has
-  one (licon.11 is 0.055 for `nfetlvt` and 0.05 for the standard-cell
-  `scnfet`).
+- `viaretarget retarget` takes a source cell (`.lay` and schematic CDL), sizes
+  every device from `sizing/table.tsv`, folds and plans the devices into the
+  halves of a template, routes them, compacts the shapes in X and then Y on
+  LEMON constraint graphs whose arcs come from `tech/sky130A.rules`, and
+  writes GDS, `.mag`, LEF and the re-sized CDL. `vr_dh__th22_1` is made this
+  way from `vr_sh__th22_1`.
+- `viaretarget write` draws a cell from its `.lay` as it stands
+  (`vr_sh__th22_1` and the well tap `vr_dh__tap_1`).
+- `tech/sky130A.rules` holds the kit's GDS layer numbers and the DRC rules the
+  compactor uses, each with Magic's device class where the rule has one
+  (licon.11 is 0.055 for `nfetlvt` and 0.05 for the standard-cell `scnfet`).
 - The templates `hd1` (single height) and `dh1` (double height) are data
   files in `tech/templates/`. `checks/template.py` holds every written cell
-  to its template (`make check-template`).
+  to its template (`make check-template`), and `checks/sizes.py` holds the
+  gates of every written cell to the sizing table (`make check-sizes`).
+- The first sizes of `vr_dh__th22_1` come from a short ngspice study of the
+  plain TH22 netlist at 0.5 V (`sizing/study_th22.py`, report in
+  `reports/th22-0v5-study.md`).
 - `vr_sh__th22_1` (fully static TH22 at 1.8 V, 10 sites of `unithd`) is
   signed off in `signoff/vr_sh.toml` for drc, lvs, abutment with the kit's
   cells, lef, original, pex and logic.
-- `vr_dh__tap_1`, the well tap of `dh1` on the site `vr_dh_site`, is signed
-  off in `signoff/vr_dh.toml` for drc, lvs, abutment, lef and pex, and
-  `faults` catches the planted middle-rail shift there.
+- `vr_dh__th22_1` and `vr_dh__tap_1` are signed off in `signoff/vr_dh.toml`
+  for drc, lvs, abutment, lef, original, pex and logic, and `faults` catches
+  the two faults planted there (the compactor without one contact-to-diffusion
+  arc, the writer with the middle rail shifted).
+
+| cell | sites | area (um2) | devices |
+|---|---|---|---|
+| `vr_sh__th22_1` | 10 of `unithd` | 12.512 | 12, N 0.42 and P 0.94, 1.8 V |
+| `vr_dh__th22_1` | 7 of `vr_dh_site` | 17.517 | 12, N 0.42 to 0.455 lvt and P 0.42 to 1.0, 0.5 V |
+| `sky130_fd_sc_hd__maj3_1` (kit, a TH22 when its output is fed back) | 8 of `unithd` | 10.01 | 14, 1.8 V |
+
+Areas of the two project cells are the figures `CELL.area_um2` of `signoff
+run` at the commit named under the budget table. The kit cell's area is its
+LEF size (3.68 by 2.72), and its device count is that of the kit's SPICE
+netlist. The double-height TH22 is 40 % larger than its single-height source.
+Its upper half holds the hold chain and the output inverter, the lower half
+only the set chain, whose two gates share one poly column each with the hold
+chain's A and B across the middle. A TH22 has too few columns to fill both
+halves.
 
 Everything not built yet is a row of `signoff/pending`.
 
 ## Set up, run, test
 
 On a machine with the kit (`$PDK_ROOT`, sky130A), Magic, Netgen, ngspice,
-KLayout, Icarus and `signoff` on PATH (the workplace's `chip` machine), from
-the project's root:
+KLayout and `signoff` on PATH (the workplace's `chip` machine), from the
+project's root:
 
-    apt-get install -y g++ cmake make ccache libboost-dev liblemon-dev rsync && ${PYTHON_EXE:-python3} -m pip install pytest klayout
-    make && make test
+    make
+    make test
 
-`make` builds the tool and writes every cell to `build/LIB/gds/`,
-`build/LIB/lef/` and `build/LIB/mag/`, and the site LEF of `dh1` to
-`build/vr_dh/lef/` (the main job). `make test` runs the C++ unit tests
-(ctest), the Python tests (pytest, under `$PYTHON_EXE` when set, which must
-have `klayout.db`), `make check-template`, then `signoff run
-signoff/vr_sh.toml` and `signoff run signoff/vr_dh.toml`. `.ci/run` does all
-of this, installs included, prints each stage's time, the build time of each
-planted fault and the open list. `make lay` regenerates the committed `.lay`
-files from their generators.
+`make` first runs `scripts/install.sh`, which installs the apt and pip
+packages that are missing (compiler, CMake, ccache, Boost, LEMON, Icarus,
+klayout and pytest), then builds the tool, writes every drawn cell and
+retargets every product cell into `build/LIB/{gds,lef,mag,cdl}/`, with the
+site LEF of `dh1` in `build/vr_dh/lef/`. `make test` runs the C++ unit tests
+(ctest), the Python tests (pytest, under `$PYTHON_EXE` when set),
+`make check-template`, `make check-sizes`, then `signoff run
+signoff/vr_sh.toml` and `signoff run signoff/vr_dh.toml`. `.ci/run` does the
+same and prints each stage's time, the build time of each planted fault and
+the open list.
+
+Other targets: `make lay` regenerates the committed `.lay` files from their
+generators, and `viaretarget retarget ... --verbose` prints every plan tried
+and what became of it.
 
 ## Templates
 
@@ -64,6 +93,28 @@ the template check reads the same file.
 | `band LAYER Y1 Y2 SIDE [for=logic\|welltap] [net=NET]` | a well, implant or lvtn band from -SIDE to W+SIDE |
 | `neighbour NLAYER Y1 Y2 LAYER SPACE rule=ID [net=NET]` | a shape of the kit cells placed beside the cell, and the space the cell's LAYER keeps from it |
 | `body PORT LAYER X1 Y1 X2 Y2 [for=...]` | a body port label (VNB, VPB) |
+| `row n\|p Y1 Y2` | the y range of the N or P diffusion of the lower half; the folder's tallest finger |
+
+## Retargeting
+
+`viaretarget retarget CELL.lay CELL.cdl --name NAME --template T` runs the
+whole chain for one cell and prints its width, the plans it tried and its
+time.
+
+| step | what it does |
+|---|---|
+| recognise | gates are poly over diff, typed by the implant under them, and each is matched to one CDL device by type, gate net and source/drain nets; an uncontacted diffusion takes its net from the match |
+| size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
+| fold | n fingers side by side, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree |
+| plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate |
+| route | li1 in the channel of each half by a constrained left edge (the source's track order where it needs no more levels), one li1 level under the middle rail between the halves, met1 over a row only for a net whose contacts all lie on that row and only where li1 fails |
+| compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
+| write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
+
+The narrowest plan that routes and compacts is written. A plan that cannot
+be routed or compacted is dropped with its reason; when none is left the run
+stops with the first reason, naming the arcs of a positive cycle or the
+chain that does not fit.
 
 A `.lay` starts with `cell NAME template TEMPLATE width W [class=welltap]`
 and may not draw the layers a template owns (wells, implants, lvtn, outline).
@@ -89,20 +140,25 @@ and `signoff run` compares them with the lock.
 
 ## Layout of the repository
 
-    src/geom/ src/io/ src/cli/   C++17: coordinates on the 5 nm grid, .lay, template
-                                 and rule-table readers, GDS, LEF and .mag writers, the CLI
+    src/geom/ src/io/ src/cli/   C++17: coordinates on the 5 nm grid, .lay, template, CDL,
+                                 sizing-table and rule-table readers, GDS, LEF, .mag and
+                                 CDL writers, the CLI
+    src/recognise/               gates matched to schematic devices
+    src/retarget/ src/compact/   fold, plan, route, shapes and compaction (LEMON)
+    sizing/                      the sizing table, its generator and the TH22 study
+    reports/                     study reports, each naming the run that made it
+    scripts/install.sh           installs what make and .ci/run need, when missing
     tech/gen_rules.py            generates tech/sky130A.rules from the kit's Magic tech file
     tech/templates/              cell templates (hd1: single height, dh1: double height)
     cells/th22/                  TH22: generator, .lay, schematic CDL, Verilog model
     cells/tap/                   vr_dh__tap_1, the well tap of dh1
-    checks/                      own checks (template.py)
+    checks/                      own checks (template.py, sizes.py)
     lef/                         committed LEF views and the vr_dh_site LEF (held to the
                                  rebuilt ones by signoff)
     signoff/                     configurations, locked limits, pending
     tests/unit/ tests/python/    ctest and pytest; tests/cases/ (own inputs),
                                  tests/fixtures/ (from elsewhere), tests/faults/
     doc/design_review.rst        findings of both design reviews and their state
-    doc/design_review.rst        cases of the second review of the plan
 
 ## Budget
 
