@@ -24,7 +24,7 @@ GDS := $(foreach c,$(CELLS),build/$(dir $(c))gds/$(notdir $(c)).gds)
 
 STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all install tool cells retarget test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean
+.PHONY: all install tool cells retarget extract test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean
 .DELETE_ON_ERROR:
 
 all: install tool cells retarget
@@ -52,6 +52,10 @@ retarget: tool
 	@$(call STAGE,retarget) for r in $(RETARGETS); do set -- $$(echo $$r | tr : ' '); \
 	  $(TOOL) retarget $$3 $$4 --name $$1 --template $$2 --table $(TABLE) || exit 2; done
 
+# the netlists that signoff simulates, for the own benches (char/)
+extract: retarget
+	@$(call STAGE,extract) signoff extract signoff/vr_dh.toml $(foreach r,$(RETARGETS),$(word 1,$(subst :, ,$(r)))) >/dev/null
+
 check-template: cells retarget
 	@$(call STAGE,check-template) $(PYTHON) checks/template.py $(GDS)
 
@@ -63,7 +67,7 @@ test: test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_
 test-unit: tool
 	@$(call STAGE,unit) ctest --test-dir $(BUILD) --output-on-failure
 
-test-python: all
+test-python: all extract
 	@$(call STAGE,python) $(PYTHON) -m pytest -q tests/python
 
 signoff-vr_sh: all

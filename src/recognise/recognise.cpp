@@ -9,6 +9,7 @@
 
 #include <boost/polygon/polygon.hpp>
 
+#include "geom/merge.hpp"
 #include "io/error.hpp"
 
 namespace vr {
@@ -18,19 +19,10 @@ namespace {
 namespace gtl = boost::polygon;
 using namespace boost::polygon::operators;
 
-// geom/merge.hpp calls its polygon set Region as well, which clashes with
-// vr::Region here, so the set is named Area and built from Boost directly.
-using Area = gtl::polygon_90_set_data<long long>;
 using Rectangle = gtl::rectangle_data<long long>;
 using Polygon = gtl::polygon_90_with_holes_data<long long>;
 
 constexpr long kSearchSteps = 1000000;
-
-Area areaOf(const Box& b) {
-    Area a;
-    a.insert(Rectangle(b.x1.steps(), b.y1.steps(), b.x2.steps(), b.y2.steps()));
-    return a;
-}
 
 Box boxOf(const Rectangle& r) {
     return Box{Coord::fromSteps(gtl::xl(r)), Coord::fromSteps(gtl::yl(r)), Coord::fromSteps(gtl::xh(r)),
@@ -45,8 +37,8 @@ bool contains(const Box& outer, const Box& inner) {
     return outer.x1 <= inner.x1 && inner.x2 <= outer.x2 && outer.y1 <= inner.y1 && inner.y2 <= outer.y2;
 }
 
-bool inside(const Box& b, const Area& area) {
-    Area rest = areaOf(b) - area;
+bool inside(const Box& b, const Region& area) {
+    Region rest = regionOf(b) - area;
     return rest.empty();
 }
 
@@ -119,9 +111,9 @@ private:
             if (layer == "diff") diff_.push_back(&r);
             else if (layer == "poly") poly_.push_back(&r);
             else if (layer == "licon1") licon_.push_back(&r);
-            else if (layer == "nsdm") nsdm_.insert(areaOf(r.rect.box));
-            else if (layer == "psdm") psdm_.insert(areaOf(r.rect.box));
-            if (layer == "poly") polyArea_.insert(areaOf(r.rect.box));
+            else if (layer == "nsdm") nsdm_.insert(regionOf(r.rect.box));
+            else if (layer == "psdm") psdm_.insert(regionOf(r.rect.box));
+            if (layer == "poly") polyArea_.insert(regionOf(r.rect.box));
         }
     }
 
@@ -140,14 +132,14 @@ private:
         std::vector<DrawnStrip> strips;
         for (std::size_t i = 0; i < diff_.size(); ++i) {
             if (root(int(i)) != int(i)) continue;
-            Area area;
+            Region area;
             DrawnStrip s;
             s.box = diff_[i]->rect.box;
             s.line = diff_[i]->line;
             for (std::size_t j = 0; j < diff_.size(); ++j) {
                 if (root(int(j)) != int(i)) continue;
                 const Box& b = diff_[j]->rect.box;
-                area.insert(areaOf(b));
+                area.insert(regionOf(b));
                 s.box = Box{std::min(s.box.x1, b.x1), std::min(s.box.y1, b.y1), std::max(s.box.x2, b.x2),
                             std::max(s.box.y2, b.y2)};
                 s.line = std::min(s.line, diff_[j]->line);
@@ -161,7 +153,7 @@ private:
 
     // GATES
     void findGates(DrawnStrip& s) const {
-        Area pieces = polyArea_ & areaOf(s.box);
+        Region pieces = polyArea_ & regionOf(s.box);
         std::vector<Polygon> polygons;
         pieces.get_polygons(polygons);
         for (const Polygon& polygon : polygons) {
@@ -181,7 +173,7 @@ private:
             if (!cover) cover = over.front();
             g.line = cover->line;
 
-            Area piece;
+            Region piece;
             piece.insert(polygon);
             if (!inside(g.box, piece))
                 failLay(g.line, "poly over diffusion at " + place(g.box) + " is not a rectangle");
@@ -227,7 +219,7 @@ private:
         Coord x = s.box.x1;
         for (std::size_t i = 0; i <= s.gates.size(); ++i) {
             Coord end = i < s.gates.size() ? s.gates[i].box.x1 : s.box.x2;
-            Region region;
+            Diffusion region;
             region.box = Box{x, s.box.y1, end, s.box.y2};
             region.strip = index;
             const LayRect* first = nullptr;
@@ -269,7 +261,7 @@ private:
     // Whether region r can carry net n on its own: a contact names it, or
     // an uncontacted region takes an internal net met only at its gates.
     bool sideFits(int r, const std::string& n) const {
-        const Region& region = out_.regions[r];
+        const Diffusion& region = out_.regions[r];
         if (region.contacted) return region.net == n;
         auto occurrence = terminals_.find(n);
         std::size_t count = occurrence == terminals_.end() ? 0 : occurrence->second.size();
@@ -301,7 +293,7 @@ private:
             terminals_[devices[i].drain].push_back(i);
             terminals_[devices[i].source].push_back(i);
         }
-        for (const Region& r : out_.regions)
+        for (const Diffusion& r : out_.regions)
             if (r.contacted) contactedNets_.insert(r.net);
 
         // neighbours
@@ -503,7 +495,7 @@ private:
     Recognised out_;
 
     std::vector<const LayRect*> diff_, poly_, licon_;
-    Area polyArea_, nsdm_, psdm_;
+    Region polyArea_, nsdm_, psdm_;
 
     std::vector<DeviceType> deviceTypes_;
     std::set<std::string> ports_, contactedNets_;

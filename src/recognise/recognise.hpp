@@ -22,7 +22,7 @@ struct Gate {
 };
 
 // Diffusion between gates (or between a gate and the strip's end).
-struct Region {
+struct Diffusion {
     Box box;
     std::string net;      // from its contacts, or from the match when uncontacted
     bool contacted = false;
@@ -39,7 +39,7 @@ struct Strip {
 
 struct Recognised {
     std::vector<Gate> gates;
-    std::vector<Region> regions;
+    std::vector<Diffusion> regions;
     std::vector<Strip> strips;        // N strips first, each type by x then y
     std::vector<std::string> pins;    // pin names in the .lay's order
 };

@@ -43,19 +43,24 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
     for (const TemplateRail& r : t.rails)
         if (r.layer == "li1" && r.net == ground && r.y1.nm() < middle) groundRail = (r.y1.nm() + r.y2.nm()) / 2;
 
-    auto add = [&](Shape s) {
-        shapes.push_back(s);
-        return static_cast<int>(shapes.size()) - 1;
+    auto shape = [](Kind kind, const std::string& net, int half, std::int64_t x1, std::int64_t y1, std::int64_t x2,
+                    std::int64_t y2, const std::string& label) {
+        static const std::map<Kind, const char*> layers = {
+            {Kind::Diff, "diff"},     {Kind::Poly, "poly"}, {Kind::PolyPad, "poly"}, {Kind::DiffContact, "licon1"},
+            {Kind::GateContact, "licon1"}, {Kind::Li1, "li1"}, {Kind::Mcon, "mcon"}, {Kind::Met1, "met1"},
+            {Kind::Npc, "npc"}};
+        Shape s;
+        s.kind = kind;
+        s.layer = layers.at(kind);
+        s.net = net;
+        s.half = half;
+        s.a[0] = x1, s.a[1] = y1, s.a[2] = x2, s.a[3] = y2;
+        s.label = label;
+        return s;
     };
-    auto box = [](Shape& s, std::int64_t x1, std::int64_t y1, std::int64_t x2, std::int64_t y2) {
-        s.a[0] = x1;
-        s.a[1] = y1;
-        s.a[2] = x2;
-        s.a[3] = y2;
-    };
-    int stripBase = 0, columnBase = 0;
-    // level y of a trunk
+    auto add = [&](const Shape& s) { shapes.push_back(s); };
     auto levelY = [](int level) { return kLevel0 + kLevelPitch * level; };
+    int stripBase = 0, columnBase = 0;
 
     for (int h = 0; h < 2; ++h) {
         const std::vector<Slot>& slots = plan.half[h].slots;
@@ -87,19 +92,14 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                 const int strip = stripBase + s.strip * 2 + row;
                 if (s.gate) {
                     if (s.device[row] < 0) continue;
-                    Shape d;
-                    d.kind = Kind::Diff;
-                    d.layer = "diff";
-                    d.half = h;
-                    d.strip = strip;
-                    d.pType = row == kP;
                     auto [y1, y2] = rowSpan(row, s.width[row].nm(), s.strip);
                     const std::int64_t l2 = s.length.nm() / 2;
-                    box(d, cx - l2, y1, cx + s.length.nm() - l2, y2);
-                    d.h = s.width[row].nm();
+                    Shape d = shape(Kind::Diff, "", h, cx - l2, y1, cx + s.length.nm() - l2, y2, "gate diffusion");
+                    d.strip = strip;
+                    d.pType = row == kP;
                     d.w = s.length.nm();
+                    d.h = s.width[row].nm();
                     d.cls = deviceClass(s.model[row]);
-                    d.label = "gate diffusion";
                     add(d);
                     continue;
                 }
@@ -114,82 +114,55 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                 if (left) height = std::max(height, slots[i - 1].width[row].nm());
                 if (right) height = std::max(height, slots[i + 1].width[row].nm());
                 if (height == 0) continue;
-                Shape d;
-                d.kind = Kind::Diff;
-                d.layer = "diff";
-                d.half = h;
-                d.strip = strip;
-                d.pType = row == kP;
-                d.net = *s.net[row];
+                const std::string& net = *s.net[row];
                 auto [y1, y2] = rowSpan(row, height, s.strip);
                 const Slot& g = left ? slots[i - 1] : slots[i + 1];
                 const std::int64_t l2 = g.length.nm() / 2;
-                box(d, left ? slotX(slots[i - 1].position) + slots[i - 1].length.nm() - l2 : cx - 1000, y1,
-                    right ? slotX(slots[i + 1].position) - l2 : cx + 1000, y2);
-                d.label = std::string(row == kN ? "N" : "P") + " diffusion " + d.net;
+                Shape d = shape(Kind::Diff, net, h, left ? slotX(g.position) + g.length.nm() - l2 : cx - 1000, y1,
+                                right ? slotX(slots[i + 1].position) - l2 : cx + 1000, y2,
+                                std::string(row == kN ? "N" : "P") + " diffusion " + net);
+                d.strip = strip;
+                d.pType = row == kP;
                 d.end = !left || !right;
                 d.cls = deviceClass(g.model[row]);
                 add(d);
                 if (!s.contacted[row]) continue;
 
-                // diffusion contact, its li1 pad
+                // diffusion contact and its li1
                 const std::int64_t cy = (y1 + y2) / 2;
-                Shape c;
-                c.kind = Kind::DiffContact;
-                c.layer = "licon1";
-                c.net = d.net;
-                c.half = h;
-                c.pType = row == kP;
+                Shape c = shape(Kind::DiffContact, net, h, cx - half, cy - half, cx + half, cy + half, "contact " + net);
+                c.pType = d.pType;
                 c.cls = d.cls;
-                box(c, cx - half, cy - half, cx + half, cy + half);
                 c.w = c.h = contact;
-                c.label = "contact " + d.net;
                 add(c);
-                Shape pad;
-                pad.kind = Kind::Li1;
-                pad.layer = "li1";
-                pad.net = d.net;
-                pad.half = h;
-                box(pad, cx - half, cy - half - 80, cx + half, cy + half + 80);
+                Shape pad = shape(Kind::Li1, net, h, cx - half, cy - half - 80, cx + half, cy + half + 80, "li1 pad " + net);
                 pad.w = li1;
-                pad.label = "li1 pad " + d.net;
                 add(pad);
 
-                if (row == kN && d.net == ground) {
+                if (row == kN && net == ground) {
                     Shape stub = pad;
                     stub.a[1] = -wire;
                     stub.fixedY1 = true;
                     stub.y1At = groundRail;
-                    stub.label = "li1 to the rail " + d.net;
+                    stub.label = "li1 to the rail " + net;
                     add(stub);
-                } else if (row == kP && d.net == power) {
-                    Shape m;
-                    m.kind = Kind::Mcon;
-                    m.layer = "mcon";
-                    m.net = d.net;
-                    m.half = h;
-                    box(m, cx - via / 2, cy - via / 2, cx + via / 2, cy + via / 2);
+                } else if (row == kP && net == power) {
+                    Shape m = shape(Kind::Mcon, net, h, cx - via / 2, cy - via / 2, cx + via / 2, cy + via / 2, "mcon " + net);
                     m.w = m.h = via;
-                    m.label = "mcon " + d.net;
                     add(m);
-                    Shape drop;
-                    drop.kind = Kind::Met1;
-                    drop.layer = "met1";
-                    drop.net = d.net;
-                    drop.half = h;
-                    box(drop, cx - half - 30, cy - half - 60, cx + half + 30, kMiddle);
+                    Shape drop = shape(Kind::Met1, net, h, cx - half - 30, cy - half - 60, cx + half + 30, kMiddle,
+                                       "met1 to the rail " + net);
                     drop.fixedY2 = true;
                     drop.y2At = middle;
-                    drop.label = "met1 to the rail " + d.net;
                     add(drop);
                 } else {
-                    auto it = trunkLevel.find({d.net, s.position});
+                    auto it = trunkLevel.find({net, s.position});
                     if (it == trunkLevel.end()) continue;
                     const std::int64_t ly = levelY(it->second);
                     Shape stub = pad;
                     if (row == kN) stub.a[3] = ly + wire;
                     else stub.a[1] = ly - wire;
-                    stub.label = "li1 stub " + d.net;
+                    stub.label = "li1 stub " + net;
                     add(stub);
                 }
             }
@@ -202,31 +175,19 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
             bool first = true;
             const std::size_t count = shapes.size();
             for (std::size_t i = 0; i < count; ++i) {
-                const Shape& c = shapes[i];
+                const Shape c = shapes[i];
                 if (c.half != h || c.kind != Kind::DiffContact || c.net != b.net || c.pType != (b.row == kP)) continue;
-                Shape m;
-                m.kind = Kind::Mcon;
-                m.layer = "mcon";
-                m.net = b.net;
-                m.half = h;
                 const std::int64_t mx = (c.a[0] + c.a[2]) / 2, my = (c.a[1] + c.a[3]) / 2;
-                box(m, mx - via / 2, my - via / 2, mx + via / 2, my + via / 2);
+                Shape m = shape(Kind::Mcon, b.net, h, mx - via / 2, my - via / 2, mx + via / 2, my + via / 2, "mcon " + b.net);
                 m.w = m.h = via;
-                m.label = "mcon " + b.net;
                 add(m);
                 x1 = first ? c.a[0] : std::min(x1, c.a[0]);
                 x2 = first ? c.a[2] : std::max(x2, c.a[2]);
-                cy = (c.a[1] + c.a[3]) / 2;
+                cy = my;
                 first = false;
             }
-            Shape m;
-            m.kind = Kind::Met1;
-            m.layer = "met1";
-            m.net = b.net;
-            m.half = h;
+            Shape m = shape(Kind::Met1, b.net, h, x1 - 60, cy - half - 30, x2 + 60, cy + half + 30, "met1 over the row " + b.net);
             m.bridge = true;
-            box(m, x1 - 60, cy - half - 30, x2 + 60, cy + half + 30);
-            m.label = "met1 over the row " + b.net;
             add(m);
         }
 
@@ -234,122 +195,74 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
         for (const Slot& s : slots) {
             if (!s.gate) continue;
             const std::int64_t cx = slotX(s.position);
-            Shape p;
-            p.kind = Kind::Poly;
-            p.layer = "poly";
-            p.net = s.gateNet;
-            p.half = h;
-            p.column = columnBase + static_cast<int>(s.position + 1000);
             std::int64_t y1 = kMiddle, y2 = -1;
+            std::vector<int> gates;
             for (int row : {kN, kP})
                 if (s.device[row] >= 0) {
                     auto [a, b] = rowSpan(row, s.width[row].nm(), s.strip);
                     y1 = std::min(y1, a - 130);
                     y2 = std::max(y2, b + 130);
-                    p.gates.push_back(stripBase + s.strip * 2 + row);
+                    gates.push_back(stripBase + s.strip * 2 + row);
                 }
             auto it = trunkLevel.find({s.gateNet, s.position});
-            std::int64_t ly = 0;
+            const std::int64_t ly = it != trunkLevel.end() ? levelY(it->second) : 0;
             if (it != trunkLevel.end()) {
-                ly = levelY(it->second);
                 y1 = std::min(y1, ly - half - 80);
                 y2 = std::max(y2, ly + half + 80);
             }
             bool shared = false;
             for (const Slot& o : plan.half[1 - h].slots)
                 shared = shared || (o.gate && o.position == s.position && o.gateNet == s.gateNet);
+            const std::int64_t l2 = s.length.nm() / 2;
+            Shape p = shape(Kind::Poly, s.gateNet, h, cx - l2, y1, cx + s.length.nm() - l2, shared ? kMiddle : y2,
+                            "poly " + s.gateNet);
+            p.column = columnBase + static_cast<int>(s.position + 1000);
+            p.gates = gates;
+            p.w = s.length.nm();
             if (shared) {
-                y2 = kMiddle;
                 p.fixedY2 = true;
                 p.y2At = middle;
             }
-            const std::int64_t l2 = s.length.nm() / 2;
-            box(p, cx - l2, y1, cx + s.length.nm() - l2, y2);
-            p.w = s.length.nm();
-            p.label = "poly " + s.gateNet;
             add(p);
             if (it == trunkLevel.end()) continue;
-            Shape pad;
-            pad.kind = Kind::PolyPad;
-            pad.layer = "poly";
-            pad.net = s.gateNet;
-            pad.half = h;
-            box(pad, cx - half - 50, ly - half - 80, cx + half + 50, ly + half + 80);
-            pad.label = "poly pad " + s.gateNet;
-            add(pad);
-            Shape c;
-            c.kind = Kind::GateContact;
-            c.layer = "licon1";
-            c.net = s.gateNet;
-            c.half = h;
-            box(c, cx - half, ly - half, cx + half, ly + half);
+            add(shape(Kind::PolyPad, s.gateNet, h, cx - half - 50, ly - half - 80, cx + half + 50, ly + half + 80,
+                      "poly pad " + s.gateNet));
+            Shape c = shape(Kind::GateContact, s.gateNet, h, cx - half, ly - half, cx + half, ly + half, "gate contact " + s.gateNet);
             c.w = c.h = contact;
-            c.label = "gate contact " + s.gateNet;
             add(c);
-            Shape li;
-            li.kind = Kind::Li1;
-            li.layer = "li1";
-            li.net = s.gateNet;
-            li.half = h;
-            box(li, cx - half - 80, ly - half, cx + half + 80, ly + half);
+            Shape li = shape(Kind::Li1, s.gateNet, h, cx - half - 80, ly - half, cx + half + 80, ly + half,
+                             "li1 on gate contact " + s.gateNet);
             li.h = li1;
-            li.label = "li1 on gate contact " + s.gateNet;
             add(li);
         }
 
         // NPC over the channel's gate contacts
-        {
-            std::int64_t x1 = 0, x2 = 0, y1 = 0, y2 = 0;
-            bool any = false;
-            for (const Shape& s : shapes)
-                if (s.half == h && s.kind == Kind::GateContact) {
-                    if (!any) {
-                        x1 = s.a[0], y1 = s.a[1], x2 = s.a[2], y2 = s.a[3];
-                        any = true;
-                    }
-                    x1 = std::min(x1, s.a[0]);
-                    y1 = std::min(y1, s.a[1]);
-                    x2 = std::max(x2, s.a[2]);
-                    y2 = std::max(y2, s.a[3]);
-                }
-            if (any) {
-                Shape n;
-                n.kind = Kind::Npc;
-                n.layer = "npc";
-                n.half = h;
-                box(n, x1 - 100, y1 - 100, x2 + 100, y2 + 100);
-                n.label = "npc";
-                add(n);
-            }
+        std::optional<Shape> npc;
+        for (const Shape& s : shapes) {
+            if (s.half != h || s.kind != Kind::GateContact) continue;
+            if (!npc) npc = shape(Kind::Npc, "", h, s.a[0] - 100, s.a[1] - 100, s.a[2] + 100, s.a[3] + 100, "npc");
+            npc->a[0] = std::min(npc->a[0], s.a[0] - 100);
+            npc->a[1] = std::min(npc->a[1], s.a[1] - 100);
+            npc->a[2] = std::max(npc->a[2], s.a[2] + 100);
+            npc->a[3] = std::max(npc->a[3], s.a[3] + 100);
         }
+        if (npc) add(*npc);
 
         // TRUNKS AND RISERS
         for (const Trunk& tr : ch.trunks) {
             const std::int64_t ly = levelY(tr.level);
-            Shape s;
-            s.kind = Kind::Li1;
-            s.layer = "li1";
-            s.net = tr.net;
-            s.half = h;
+            Shape s = shape(Kind::Li1, tr.net, h, slotX(tr.left) - wire, ly - wire, slotX(tr.right) + wire, ly + wire,
+                            "li1 trunk " + tr.net);
             s.h = li1;
             s.pin = tr.pin;
-            box(s, slotX(tr.left) - wire, ly - wire, slotX(tr.right) + wire, ly + wire);
-            s.label = "li1 trunk " + tr.net;
             add(s);
-            if (tr.riser) {
-                Shape r;
-                r.kind = Kind::Li1;
-                r.layer = "li1";
-                r.net = tr.net;
-                r.half = h;
-                r.w = li1;
-                const std::int64_t cx = slotX(tr.riserPosition);
-                box(r, cx - wire, ly - wire, cx + wire, kMiddle + wire);
-                r.fixedY2 = true;
-                r.y2At = middle + wire;
-                r.label = "li1 riser " + tr.net;
-                add(r);
-            }
+            if (!tr.riser) continue;
+            const std::int64_t cx = slotX(tr.riserPosition);
+            Shape r = shape(Kind::Li1, tr.net, h, cx - wire, ly - wire, cx + wire, kMiddle + wire, "li1 riser " + tr.net);
+            r.w = li1;
+            r.fixedY2 = true;
+            r.y2At = middle + wire;
+            add(r);
         }
         int strips = 0;
         for (const Slot& s : slots) strips = std::max(strips, s.strip + 1);
@@ -359,18 +272,13 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
 
     // MIDDLE
     for (const Middle::Run& run : routing.middle.runs) {
-        Shape m;
-        m.kind = Kind::Li1;
-        m.layer = "li1";
-        m.net = run.net;
-        m.half = 2;
+        Shape m = shape(Kind::Li1, run.net, 2, slotX(run.left) - wire, kMiddle - wire, slotX(run.right) + wire,
+                        kMiddle + wire, "li1 under the middle rail " + run.net);
         m.h = li1;
-        box(m, slotX(run.left) - wire, kMiddle - wire, slotX(run.right) + wire, kMiddle + wire);
         m.fixedY1 = m.fixedY2 = true;
         m.y1At = middle - wire;
         m.y2At = middle + wire;
-        m.label = "li1 under the middle rail " + run.net;
-        shapes.push_back(m);
+        add(m);
     }
     return out;
 }

@@ -82,7 +82,7 @@ std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Sub
         auto regionSlot = [&](std::size_t r) {
             Slot s;
             for (int row : {kN, kP}) {
-                const Region& reg = rec.regions[(row == kN ? ns : ps).regions[r]];
+                const Diffusion& reg = rec.regions[(row == kN ? ns : ps).regions[r]];
                 s.net[row] = reg.net;
                 s.contacted[row] = reg.contacted;
             }

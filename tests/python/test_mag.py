@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 
 # CELLS
 # Written by make cells; each must be there.
-BUILT = ["vr_sh/vr_sh__th22_1", "vr_dh/vr_dh__tap_1"]
+BUILT = ["vr_sh/vr_sh__th22_1", "vr_dh/vr_dh__tap_1", "vr_dh/vr_dh__th22_1"]
 # Written into the test's own folder.
 LAYS = [
     CASES / "lay" / "clean.lay",

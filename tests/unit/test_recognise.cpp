@@ -79,7 +79,7 @@ int main(int argc, char** argv) {
         CHECK(setA.box.y1.um() == "0.235" && setA.box.y2.um() == "0.655");
         CHECK(setA.net == "A" && setA.line == 11 && setA.strip == 0);
         CHECK(schematic.devices[setA.device].name == "MNSA");
-        const vr::Region& n1 = r.regions[main.regions[1]];
+        const vr::Diffusion& n1 = r.regions[main.regions[1]];
         CHECK(!n1.contacted && n1.net == "n1");
         CHECK(n1.box.x1.um() == "0.600" && n1.box.x2.um() == "0.950");
         std::vector<std::string> nets;
