@@ -177,7 +177,7 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 - Command: `python3 sizing/study_th22.py` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit 905b6f3. The working tree had 36 changed or untracked files, so the figures may not be those of the commit alone.
-- The tt sweep took 101.0 s and the ss runs 5.9 s of wall time, 107.0 s in all.
+- Commit e6ce39e. The working tree was clean.
+- The tt sweep took 100.0 s and the ss runs 7.3 s of wall time, 107.3 s in all.
 - The sweep deck is tests/cases/sizing/th22_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.

@@ -56,12 +56,10 @@ signoff/vr_dh.toml holds this value for vr_dh__th22_1.
 
 ## Run
 
-- From the project root, with PDK_ROOT set to the kit:
-  - `signoff extract signoff/vr_dh.toml vr_dh__th22_1` (about 1.4 s)
-  - `$PYTHON_EXE char/delay.py vr_dh__th22_1 ss_n40C_0v50` (33.6 s of wall time, 4 runs of 7.9 to 9.2 s)
-  - `$PYTHON_EXE char/delay.py vr_dh__th22_1 tt_027C_0v50` (14.1 s, 2 runs)
-  - `$PYTHON_EXE -m pytest -q tests/python/test_delay_second.py` (35 passed, 19 s)
+- From the project root, with PDK_ROOT set to the kit, on commit e6ce39e with a clean tree:
+  - `make extract` (that is, `signoff extract signoff/vr_dh.toml vr_dh__th22_1`, about 1.4 s)
+  - `$PYTHON_EXE char/delay.py vr_dh__th22_1 ss_n40C_0v50` (25.5 s of wall time, 4 runs of 5.5 to 7.0 s)
+  - `$PYTHON_EXE char/delay.py vr_dh__th22_1 tt_027C_0v50` (11.5 s, 2 runs)
+- The figures are those of an earlier run on commit 55b57d3, and they are the same to the last printed digit.
 - ngspice-45, batch mode, one thread. Most of each run is the loading of the combined models.
-- Commit 55b57d3. The tree was dirty only by the untracked bench and its test (char/, tests/cases/char/, tests/python/test_delay_second.py).
-- The layout is the build of build/vr_dh/gds/vr_dh__th22_1.gds that was present (not rebuilt here). It was extracted before and after a rebuild of that file, and the two netlists were identical.
 - Not run: other supplies, loads or input edges, mismatch, and the logic check itself.
