@@ -464,12 +464,8 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
         std::vector<std::size_t> pinTrunks;
         for (std::size_t i = 0; i < ch.trunks.size(); ++i)
             if (ch.trunks[i].pin) pinTrunks.push_back(i);
-        long lo = 0, hi = 0;
-        for (const Slot& s : plan.half[h].slots) {
-            lo = std::min(lo, s.position);
-            hi = std::max(hi, s.position);
-        }
-        if (!plan.half[h].slots.empty()) lo = plan.half[h].slots.front().position;
+        if (plan.half[h].slots.empty()) continue;
+        const long lo = plan.half[h].slots.front().position, hi = plan.half[h].slots.back().position;
         std::optional<Channel> best;
         std::string lastWhy;
         for (unsigned mask = 0; mask < (1u << pinTrunks.size()); ++mask) {

@@ -167,18 +167,22 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 
 | stage | seconds |
 |---|---|
-| install (apt; every package already present) | 0 |
-| install (python; klayout and pytest already present) | 1 |
-| build: the tool and the unit tests, ccache empty | 16 |
-| cells: write every cell | 0 |
+| install (`scripts/install.sh`; every package already present) | 1 |
+| build: the tool and the unit tests, ccache empty | 40 |
+| cells: write every drawn cell | 0 |
+| retarget `vr_dh__th22_1` (goal: under 0.5 s a cell; the tool prints 0.037 s) | 0 |
 | unit tests (ctest) | 0 |
-| Python tests (pytest) | 28 |
-| `make check-template` | 1 |
-| `signoff run signoff/vr_sh.toml` | 6 |
-| `signoff run signoff/vr_dh.toml` (its fault included) | 11 |
-| fault `middle_rail_shift`: build in signoff's copy (ccache) | 3 |
-| whole `.ci/run` | 64 |
+| `make extract` (`signoff extract` of `vr_dh__th22_1`) | 1 |
+| Python tests (pytest, with the second simulation of the extracted delays) | 53 |
+| `make check-template`, `make check-sizes` | 0 |
+| `signoff run signoff/vr_sh.toml` | 7 |
+| `signoff run signoff/vr_dh.toml` (its two faults included) | 17 |
+| fault `middle_rail_shift`: build in signoff's copy (ccache) | 4 |
+| fault `poly_diff_arc`: build in signoff's copy (ccache) | 7 |
+| whole `.ci/run` | 121 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-73e1d4d, 2 cores. No Liberty, sizing or block stage exists yet; their times
-join the table as they are built.
+1c176e3, 2 cores. The TH22 sizing study (`sizing/study_th22.py`, 107 s) and
+the extracted delay bench (`char/delay.py`, 37 s for both corners) are not
+part of CI; their reports name their own runs. No Liberty or block stage
+exists yet.
