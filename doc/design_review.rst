@@ -94,8 +94,12 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        over each ``Wmin*n`` and ``Fmax*n`` boundary, W = 1.5 in three
        fingers, and unbuildable widths that fail naming the device, and
        ``tests/python/test_retarget.py`` checks that ``retarget`` refuses an
-       unbuildable table row. A series chain with more than one finger and a
-       chain split across the halves are refused, not built
+       unbuildable table row. ``tests/python/test_retarget.py`` retargets
+       TH22 with its output P device in two fingers, and that cell passed
+       drc, lvs, abutment and lef of signoff once (a configuration of its
+       own, not in CI). A series chain folded as a whole, and split across
+       the halves with one poly column a gate, is planned and tested in
+       ``tests/unit/test_plan.cpp``, but no cell with one routes yet
        (``brief:tool:fold-chains``).
    * - L4
      - Grid points shared a cell name, a file and a deck. Two points overwrite

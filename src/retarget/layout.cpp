@@ -60,6 +60,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
     };
     auto add = [&](const Shape& s) { shapes.push_back(s); };
     auto levelY = [](int level) { return kLevel0 + kLevelPitch * level; };
+    const std::int64_t poly = rules.value("poly.1a", RuleKind::Width, {"poly"}).nm();
     int stripBase = 0, columnBase = 0;
 
     for (int h = 0; h < 2; ++h) {
@@ -69,6 +70,11 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
         std::map<std::pair<std::string, long>, int> trunkLevel;  // (net, position) -> level of the trunk there
         for (const Trunk& tr : ch.trunks)
             for (const Terminal& term : tr.terminals) trunkLevel[{tr.net, term.position}] = tr.level;
+        // a poly bar at the level of its net's gate contact, else under the channel's first level
+        auto barY = [&](const PolyBar& bar) {
+            auto it = trunkLevel.find({bar.net, bar.left});
+            return it != trunkLevel.end() ? levelY(it->second) : levelY(0) - kLevelPitch / 2;
+        };
 
         // DIFFUSION
         // strip heights: N aligned at its outer (lower) edge, P at its outer (upper) edge
@@ -210,6 +216,11 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                 y1 = std::min(y1, ly - half - 80);
                 y2 = std::max(y2, ly + half + 80);
             }
+            for (const PolyBar& bar : routing.bars)
+                if (bar.half == h && (bar.left == s.position || bar.right == s.position)) {
+                    y1 = std::min(y1, barY(bar) - poly / 2);
+                    y2 = std::max(y2, barY(bar) + poly / 2);
+                }
             bool shared = false;
             for (const Slot& o : plan.half[1 - h].slots)
                 shared = shared || (o.gate && o.position == s.position && o.gateNet == s.gateNet);
@@ -234,6 +245,16 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                              "li1 on gate contact " + s.gateNet);
             li.h = li1;
             add(li);
+        }
+
+        // POLY BARS between the fingers of one device
+        for (const PolyBar& bar : routing.bars) {
+            if (bar.half != h) continue;
+            const std::int64_t y = barY(bar);
+            Shape b = shape(Kind::Poly, bar.net, h, slotX(bar.left) - poly / 2, y - poly / 2, slotX(bar.right) + poly / 2,
+                            y + poly / 2, "poly bar " + bar.net);
+            b.h = poly;
+            add(b);
         }
 
         // NPC over the channel's gate contacts

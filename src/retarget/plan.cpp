@@ -39,6 +39,32 @@ bool overlapX(const Box& a, const Box& b) { return a.x1 < b.x2 && b.x1 < a.x2; }
 
 }  // namespace
 
+std::vector<Slot> foldedSlots(const Chain& chain, int from, int to) {
+    auto keepRows = [&](Slot s, int finger) {
+        for (int row : {kN, kP}) {
+            if (finger < chain.fingers[row]) continue;
+            s.net[row].reset();
+            s.contacted[row] = false;
+            s.device[row] = -1;
+        }
+        return s;
+    };
+    std::vector<Slot> slots = {keepRows(chain.start, from)};
+    for (int f = from; f < to; ++f) {
+        const bool mirrored = (f - from) % 2 == 1;
+        std::vector<Slot> run = chain.inner;
+        if (mirrored) std::reverse(run.begin(), run.end());
+        for (Slot s : run) {
+            if (s.gate)
+                for (int row : {kN, kP})
+                    if (s.device[row] >= 0) s.width[row] = chain.widths.at(s.device[row])[f];
+            slots.push_back(keepRows(s, f));
+        }
+        slots.push_back(keepRows(mirrored ? chain.start : chain.end, f));
+    }
+    return slots;
+}
+
 std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Subckt& schematic,
                             const std::vector<Sized>& sizes) {
     auto fail = [&](const Box& b, const std::string& what) {
@@ -69,82 +95,120 @@ std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Sub
         if (match < 0) fail(ns.box, "no P strip shares its poly columns (unpaired strips are not built)");
         pairedP.insert(match);
         const Strip& ps = rec.strips[match];
-        Stack stack;
+        const Strip* strip[2] = {&ns, &ps};
+
+        // SLOTS as drawn
+        std::vector<Slot> drawn;
         const std::size_t gates = ns.gates.size();
-        bool folded = false;
-        for (std::size_t g = 0; g < gates; ++g)
+        for (std::size_t r = 0; r <= gates; ++r) {
+            Slot region;
             for (int row : {kN, kP}) {
-                int dev = rec.gates[(row == kN ? ns : ps).gates[g]].device;
-                folded = folded || sizes[dev].fingers > 1;
+                const Diffusion& d = rec.regions[strip[row]->regions[r]];
+                region.net[row] = d.net;
+                region.contacted[row] = d.contacted;
             }
-        if (folded && gates > 1)
-            fail(ns.box, "a device with more than one finger shares its strip with other devices (not built)");
-        auto regionSlot = [&](std::size_t r) {
-            Slot s;
+            drawn.push_back(region);
+            if (r == gates) break;
+            Slot c;
+            c.gate = true;
+            c.gateNet = rec.gates[ns.gates[r]].net;
             for (int row : {kN, kP}) {
-                const Diffusion& reg = rec.regions[(row == kN ? ns : ps).regions[r]];
-                s.net[row] = reg.net;
-                s.contacted[row] = reg.contacted;
+                const int dev = rec.gates[strip[row]->gates[r]].device;
+                c.device[row] = dev;
+                c.width[row] = sizes[dev].widths[0];
+                c.model[row] = sizes[dev].model;
             }
-            return s;
-        };
-        if (!folded) {
-            for (std::size_t g = 0; g < gates; ++g) {
-                stack.slots.push_back(regionSlot(g));
-                Slot c;
-                c.gate = true;
-                c.gateNet = rec.gates[ns.gates[g]].net;
-                for (int row : {kN, kP}) {
-                    int dev = rec.gates[(row == kN ? ns : ps).gates[g]].device;
-                    c.device[row] = dev;
-                    c.width[row] = sizes[dev].widths[0];
-                    c.model[row] = sizes[dev].model;
-                }
-                if (sizes[c.device[kN]].l != sizes[c.device[kP]].l)
-                    fail(rec.gates[ns.gates[g]].box, "devices " + schematic.devices[c.device[kN]].name + " and " +
-                                                       schematic.devices[c.device[kP]].name + " share a poly column but differ in L");
-                c.length = sizes[c.device[kN]].l;
-                stack.slots.push_back(c);
-            }
-            stack.slots.push_back(regionSlot(gates));
-        } else {
-            // one device a row, folded side by side: S g D g S ...
-            const Slot left = regionSlot(0), right = regionSlot(1);
-            for (int row : {kN, kP})
-                if (!left.contacted[row] || !right.contacted[row])
-                    fail(ns.box, "a folded device needs contacts on both sides");
-            int dev[2], n[2];
-            for (int row : {kN, kP}) {
-                dev[row] = rec.gates[(row == kN ? ns : ps).gates[0]].device;
-                n[row] = sizes[dev[row]].fingers;
-            }
-            const int columns = std::max(n[kN], n[kP]);
-            stack.slots.push_back(left);
-            for (int k = 0; k < columns; ++k) {
-                Slot c;
-                c.gate = true;
-                c.gateNet = rec.gates[ns.gates[0]].net;
-                Slot r;
-                for (int row : {kN, kP}) {
-                    if (k < n[row]) {
-                        c.device[row] = dev[row];
-                        c.width[row] = sizes[dev[row]].widths[k];
-                        c.model[row] = sizes[dev[row]].model;
-                        c.length = sizes[dev[row]].l;
-                        const Slot& side = k % 2 == 0 ? right : left;
-                        r.net[row] = side.net[row];
-                        r.contacted[row] = true;
-                    }
-                }
-                stack.slots.push_back(c);
-                stack.slots.push_back(r);
-            }
+            if (sizes[c.device[kN]].l != sizes[c.device[kP]].l)
+                fail(rec.gates[ns.gates[r]].box, "devices " + schematic.devices[c.device[kN]].name + " and " +
+                                                   schematic.devices[c.device[kP]].name + " share a poly column but differ in L");
+            c.length = sizes[c.device[kN]].l;
+            drawn.push_back(c);
         }
-        stacks.push_back(stack);
+
+        // CHAINS between regions contacted in both rows; a chain of one finger stays in its piece
+        Stack piece;
+        auto close = [&]() {
+            if (piece.slots.size() > 1) stacks.push_back(piece);
+            piece = Stack();
+        };
+        std::size_t from = 0;
+        for (std::size_t i = 2; i < drawn.size(); i += 2) {
+            const bool boundary = i + 1 == drawn.size() || (drawn[i].contacted[kN] && drawn[i].contacted[kP]);
+            if (!boundary) continue;
+            Chain chain;
+            chain.start = drawn[from];
+            chain.end = drawn[i];
+            chain.inner.assign(drawn.begin() + static_cast<long>(from) + 1, drawn.begin() + static_cast<long>(i));
+            for (int row : {kN, kP}) {
+                std::set<int> counts;
+                for (const Slot& s : chain.inner)
+                    if (s.gate) {
+                        counts.insert(sizes[s.device[row]].fingers);
+                        chain.widths[s.device[row]] = sizes[s.device[row]].widths;
+                    } else if (s.net[row]) {
+                        chain.innerNets[row].push_back(*s.net[row]);
+                    }
+                if (counts.size() != 1) {
+                    std::string names;
+                    for (const Slot& s : chain.inner)
+                        if (s.gate) names += " " + schematic.devices[s.device[row]].name;
+                    fail(strip[row]->box, "the devices of one chain (" + names.substr(1) + ") differ in finger count");
+                }
+                chain.fingers[row] = *counts.begin();
+            }
+            if (chain.count() == 1) {
+                if (piece.slots.empty()) piece.slots.push_back(chain.start);
+                piece.slots.insert(piece.slots.end(), chain.inner.begin(), chain.inner.end());
+                piece.slots.push_back(chain.end);
+            } else {
+                for (const Slot* end : {&chain.start, &chain.end})
+                    for (int row : {kN, kP})
+                        if (!end->contacted[row]) fail(strip[row]->box, "a folded chain needs contacts at both ends");
+                close();
+                piece.slots = foldedSlots(chain, 0, chain.count());
+                piece.chain = chain;
+                close();
+            }
+            from = i;
+        }
+        close();
     }
     for (int pi : pStrips)
         if (!pairedP.count(pi)) fail(rec.strips[pi].box, "no N strip shares its poly columns (unpaired strips are not built)");
     return stacks;
+}
+
+Subckt withChainFingers(const Subckt& schematic, const std::vector<Stack>& stacks) {
+    std::map<int, std::vector<CdlDevice>> fingers;  // device -> its finger lines
+    for (const Stack& stack : stacks) {
+        if (!stack.chain) continue;
+        const Chain& c = *stack.chain;
+        for (int row : {kN, kP}) {
+            std::vector<int> devices;
+            for (const Slot& s : c.inner)
+                if (s.gate) devices.push_back(s.device[row]);
+            if (devices.size() < 2 || c.fingers[row] < 2) continue;
+            for (int d : devices)
+                for (int f = 0; f < c.fingers[row]; ++f) {
+                    CdlDevice finger = schematic.devices[d];
+                    const std::string tag = "_" + std::to_string(f + 1);
+                    finger.name += tag;
+                    finger.w = c.widths.at(d)[f];
+                    for (std::string* node : {&finger.drain, &finger.source})
+                        if (std::find(c.innerNets[row].begin(), c.innerNets[row].end(), *node) != c.innerNets[row].end())
+                            *node += tag;
+                    fingers[d].push_back(finger);
+                }
+        }
+    }
+    Subckt out = schematic;
+    out.devices.clear();
+    for (std::size_t d = 0; d < schematic.devices.size(); ++d) {
+        auto it = fingers.find(static_cast<int>(d));
+        if (it == fingers.end()) out.devices.push_back(schematic.devices[d]);
+        else out.devices.insert(out.devices.end(), it->second.begin(), it->second.end());
+    }
+    return out;
 }
 
 // PLANS
@@ -155,13 +219,27 @@ void place(std::vector<Slot>& slots, long offset) {
     for (std::size_t i = 0; i < slots.size(); ++i) slots[i].position = offset + static_cast<long>(i);
 }
 
+bool sameRegion(const Slot& a, const Slot& b) {
+    for (int row : {kN, kP})
+        if (a.net[row] != b.net[row] || a.contacted[row] != b.contacted[row]) return false;
+    return !a.gate && !b.gate;
+}
+
+// Pieces side by side in one half; two that end and start on the same
+// region share it and their diffusion.
 std::vector<Slot> joined(const std::vector<std::vector<Slot>>& pieces) {
     std::vector<Slot> out;
-    for (std::size_t p = 0; p < pieces.size(); ++p)
-        for (Slot s : pieces[p]) {
-            s.strip = static_cast<int>(p);
+    int strip = -1;
+    for (const std::vector<Slot>& piece : pieces) {
+        if (piece.empty()) continue;
+        const bool shared = !out.empty() && sameRegion(out.back(), piece.front());
+        if (!shared) ++strip;
+        for (std::size_t i = shared ? 1 : 0; i < piece.size(); ++i) {
+            Slot s = piece[i];
+            s.strip = strip;
             out.push_back(s);
         }
+    }
     return out;
 }
 
@@ -179,24 +257,38 @@ std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
         plans.push_back(p);
         return plans;
     }
-    // cuts: between stacks, and at a region contacted in both rows inside a stack
+    // cuts: between pieces, at a region contacted in both rows inside a piece,
+    // and between the fingers of a folded chain
     struct Cut {
-        std::size_t stack, slot;  // the top part starts at this slot; the region is kept in both parts
-        bool inside;
+        std::size_t stack;
+        std::vector<Slot> bottom, top;  // of the cut piece
+        std::string describe;
     };
     std::vector<Cut> cuts;
-    for (std::size_t s = 0; s <= pieces.size(); ++s) cuts.push_back({s, 0, false});
-    for (std::size_t s = 0; s < pieces.size(); ++s)
+    for (std::size_t s = 0; s <= pieces.size(); ++s) cuts.push_back({s, {}, {}, "cut before piece " + std::to_string(s)});
+    for (std::size_t s = 0; s < pieces.size(); ++s) {
+        if (stacks[s].chain) {
+            const Chain& c = *stacks[s].chain;
+            for (int k = 1; k < c.count(); ++k)
+                cuts.push_back({s, foldedSlots(c, 0, k), foldedSlots(c, k, c.count()),
+                                "piece " + std::to_string(s) + " split after finger " + std::to_string(k)});
+            continue;
+        }
         for (std::size_t i = 2; i + 2 < pieces[s].size(); i += 2)
-            if (pieces[s][i].contacted[kN] && pieces[s][i].contacted[kP]) cuts.push_back({s, i, true});
+            if (pieces[s][i].contacted[kN] && pieces[s][i].contacted[kP])
+                cuts.push_back({s, std::vector<Slot>(pieces[s].begin(), pieces[s].begin() + static_cast<long>(i) + 1),
+                                std::vector<Slot>(pieces[s].begin() + static_cast<long>(i), pieces[s].end()),
+                                "piece " + std::to_string(s) + " cut at slot " + std::to_string(i)});
+    }
     for (const Cut& cut : cuts) {
+        const bool inside = !cut.bottom.empty();
         std::vector<std::vector<Slot>> bottom, top;
         for (std::size_t s = 0; s < pieces.size(); ++s) {
             if (s < cut.stack) bottom.push_back(pieces[s]);
-            else if (s > cut.stack || !cut.inside) top.push_back(pieces[s]);
+            else if (s > cut.stack || !inside) top.push_back(pieces[s]);
             else {
-                bottom.emplace_back(pieces[s].begin(), pieces[s].begin() + cut.slot + 1);
-                top.emplace_back(pieces[s].begin() + cut.slot, pieces[s].end());
+                bottom.push_back(cut.bottom);
+                top.push_back(cut.top);
             }
         }
         std::vector<Slot> b = joined(bottom), t = joined(top);
@@ -211,8 +303,7 @@ std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
             p.half[0].slots = b;
             p.half[1].slots = t;
             place(p.half[1].slots, o);
-            p.describe = "cut at stack " + std::to_string(cut.stack) + (cut.inside ? " slot " + std::to_string(cut.slot) : "") +
-                         ", top offset " + std::to_string(o);
+            p.describe = cut.describe + ", top offset " + std::to_string(o);
             plans.push_back(p);
         }
     }
@@ -338,6 +429,18 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
                 nets[net].t[h].push_back({s.position, row == kN ? Side::Low : Side::High});
             }
         }
+    // gate columns of one net with only diffusion between them: a poly bar, one terminal
+    for (int h = 0; h < 2; ++h) {
+        const std::vector<Slot>& slots = plan.half[h].slots;
+        for (std::size_t i = 0; i + 2 < slots.size(); ++i) {
+            const Slot& a = slots[i];
+            const Slot& b = slots[i + 2];
+            if (!a.gate || !b.gate || a.gateNet != b.gateNet) continue;
+            r.bars.push_back({h, a.gateNet, a.position, b.position});
+            auto& t = nets[a.gateNet].t[h];
+            t.erase(std::remove_if(t.begin(), t.end(), [&](const Terminal& x) { return x.position == b.position; }), t.end());
+        }
+    }
     // gate columns at one place in both halves with one net share one poly column
     for (const Slot& b : plan.half[0].slots)
         for (const Slot& t : plan.half[1].slots)

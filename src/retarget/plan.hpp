@@ -1,6 +1,7 @@
 // Fold, plan and route of a recognised cell into a template's halves.
 #pragma once
 
+#include <algorithm>
 #include <map>
 #include <optional>
 #include <set>
@@ -61,14 +62,34 @@ struct Plan {
     std::string describe;  // cut and offset, for messages
 };
 
-// Stacks of a recognised cell: N and P strips whose gates share poly columns,
-// in the source's order.
+// A run of gate columns between two contacted regions, folded as a whole:
+// its fingers lie side by side, every other one mirrored, and a row whose
+// devices have fewer fingers than the other's ends its diffusion early.
+struct Chain {
+    Slot start, end;            // the contacted regions at its ends
+    std::vector<Slot> inner;    // gates and the uncontacted regions between them, in source order
+    int fingers[2] = {1, 1};    // of the N and of the P devices
+    std::map<int, std::vector<Coord>> widths;  // CDL device -> finger widths
+    std::vector<std::string> innerNets[2];     // uncontacted nets of each row, one copy a finger in the CDL
+    int count() const { return std::max(fingers[0], fingers[1]); }
+};
+
+// The slots of fingers [from, to) of a chain, the first of them unmirrored.
+std::vector<Slot> foldedSlots(const Chain& chain, int from, int to);
+
+// A piece of a stack: N and P strips whose gates share poly columns, in the
+// source's order; a folded chain is a piece of its own.
 struct Stack {
     std::vector<Slot> slots;
+    std::optional<Chain> chain;
 };
 
 std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Subckt& schematic,
                             const std::vector<Sized>& sizes);
+
+// The schematic with every finger of a folded chain of two or more devices
+// as a device of its own, inner nodes renamed a finger each (MPRA_1, p1_1).
+Subckt withChainFingers(const Subckt& schematic, const std::vector<Stack>& stacks);
 
 // Every plan the halves allow: a cut of the stacks' sequence into a bottom
 // and a top part, and an offset of the top part that lines up gate columns
@@ -117,10 +138,19 @@ struct Bridge {
     std::vector<long> positions;
 };
 
+// Gate columns of one net with only diffusion between them (the fingers of
+// one device), joined by poly across the channel.
+struct PolyBar {
+    int half = 0;
+    std::string net;
+    long left = 0, right = 0;
+};
+
 struct Routing {
     Channel channel[2];
     Middle middle;
     std::vector<Bridge> bridges;
+    std::vector<PolyBar> bars;
     std::vector<std::string> sharedColumns;  // gate nets joined by one poly column through the middle
 };
 

@@ -117,6 +117,7 @@ RetargetResult retarget(const RetargetOptions& o) {
     // RECOGNISE, PLAN, ROUTE
     const Recognised rec = recognise(source, schematic);
     const std::vector<Stack> stacks = stacksOf(source, rec, schematic, sizes);
+    resized = withChainFingers(resized, stacks);
     const std::vector<Plan> plans = candidatePlans(stacks, halves);
     const std::map<std::string, int> sourceOrder = sourceTrackOrder(source);
     std::vector<std::string> pins;

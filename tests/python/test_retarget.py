@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TOOL = os.path.join(ROOT, "build", "cmake", "viaretarget")
@@ -57,6 +58,23 @@ def test_same_input_same_output(tmp_path):
     assert retarget(a).returncode == 0 and retarget(b).returncode == 0
     for f in written(a):
         assert (a / f).read_bytes() == (b / f).read_bytes(), f
+
+
+# FOLDED: the output P device in two fingers, the second a P-only column joined by a poly bar
+
+def test_folded_output_device(tmp_path):
+    table = f"{CASES}/retarget/fold_output.tsv"
+    r = retarget(tmp_path, table=table)
+    assert r.returncode == 0, r.stderr
+    gds = tmp_path / "vr_dh/gds/vr_dh__th22_1.gds"
+    sizes = subprocess.run([sys.executable, "checks/sizes.py", "--table", table, str(gds)], cwd=ROOT,
+                           capture_output=True, text=True)
+    assert sizes.returncode == 0, sizes.stdout + sizes.stderr
+    assert "vr_dh__th22_1: 13 gates match the table" in sizes.stdout
+    template = subprocess.run([sys.executable, "checks/template.py", str(gds)], cwd=ROOT, capture_output=True, text=True)
+    assert template.returncode == 0, template.stdout + template.stderr
+    cdl = (tmp_path / "vr_dh/cdl/vr_dh__th22_1.cdl").read_text()
+    assert "MPO Z X VPWR VPB pfet_01v8 w=1.3 l=0.15" in cdl  # one line: LVS merges the parallel fingers
 
 
 # BAD INPUT: one line naming file and line, exit 2, nothing written
