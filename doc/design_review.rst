@@ -95,9 +95,9 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        fingers, and unbuildable widths that fail naming the device, and
        ``tests/python/test_retarget.py`` checks that ``retarget`` refuses an
        unbuildable table row. ``tests/python/test_retarget.py`` retargets
-       TH22 with its output P device in two fingers, and that cell passed
-       drc, lvs, abutment and lef of signoff once (a configuration of its
-       own, not in CI). A series chain folded as a whole, and split across
+       TH22 with its output P device in two fingers. On commit e9c4f75 that
+       cell passed drc, lvs, abutment and lef of ``signoff run
+       tests/cases/retarget/fold_output.toml``, which is not part of CI. A series chain folded as a whole, and split across
        the halves with one poly column a gate, is planned and tested in
        ``tests/unit/test_plan.cpp``, but no cell with one routes yet
        (``brief:tool:fold-chains``).
