@@ -67,9 +67,17 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
         const std::vector<Slot>& slots = plan.half[h].slots;
         if (slots.empty()) continue;
         const Channel& ch = routing.channel[h];
-        std::map<std::pair<std::string, long>, int> trunkLevel;  // (net, position) -> level of the trunk there
+        std::map<std::pair<std::string, long>, int> trunkLevel;  // (net, position) -> level of the li1 trunk there
         for (const Trunk& tr : ch.trunks)
             for (const Terminal& term : tr.terminals) trunkLevel[{tr.net, term.position}] = tr.level;
+        // met1 trunks lie above the li1 levels; a gate on one gets its contact there
+        auto metalY = [&](int level) { return levelY(ch.levels + level); };
+        std::map<std::pair<std::string, long>, std::int64_t> gateY;  // (net, position) -> y of the gate contact
+        for (const auto& [key, level] : trunkLevel) gateY[key] = levelY(level);
+        for (const Trunk& m : routing.metal[h].trunks)
+            for (const Terminal& term : m.terminals)
+                if (term.side == Side::Any) gateY[{m.net, term.position}] = metalY(m.level);
+        std::map<std::pair<int, long>, std::int64_t> contactY;  // (row, position) -> y of a diffusion contact
         // a poly bar at the level of its net's gate contact, else under the channel's first level
         auto barY = [&](const PolyBar& bar) {
             auto it = trunkLevel.find({bar.net, bar.left});
@@ -136,6 +144,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
 
                 // diffusion contact and its li1
                 const std::int64_t cy = (y1 + y2) / 2;
+                contactY[{row, s.position}] = cy;
                 Shape c = shape(Kind::DiffContact, net, h, cx - half, cy - half, cx + half, cy + half, "contact " + net);
                 c.pType = d.pType;
                 c.cls = d.cls;
@@ -210,9 +219,9 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                     y2 = std::max(y2, b + 130);
                     gates.push_back(stripBase + s.strip * 2 + row);
                 }
-            auto it = trunkLevel.find({s.gateNet, s.position});
-            const std::int64_t ly = it != trunkLevel.end() ? levelY(it->second) : 0;
-            if (it != trunkLevel.end()) {
+            auto it = gateY.find({s.gateNet, s.position});
+            const std::int64_t ly = it != gateY.end() ? it->second : 0;
+            if (it != gateY.end()) {
                 y1 = std::min(y1, ly - half - 80);
                 y2 = std::max(y2, ly + half + 80);
             }
@@ -235,7 +244,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                 p.y2At = middle;
             }
             add(p);
-            if (it == trunkLevel.end()) continue;
+            if (it == gateY.end()) continue;
             add(shape(Kind::PolyPad, s.gateNet, h, cx - half - 50, ly - half - 80, cx + half + 50, ly + half + 80,
                       "poly pad " + s.gateNet));
             Shape c = shape(Kind::GateContact, s.gateNet, h, cx - half, ly - half, cx + half, ly + half, "gate contact " + s.gateNet);
@@ -245,6 +254,33 @@ Layout generate(const Plan& plan, const Routing& routing, const std::vector<std:
                              "li1 on gate contact " + s.gateNet);
             li.h = li1;
             add(li);
+        }
+
+        // MET1 TRUNKS: mcon on each contact, met1 from the contact to the trunk
+        for (const Trunk& m : routing.metal[h].trunks) {
+            const std::int64_t my = metalY(m.level);
+            const std::int64_t mh = via / 2 + 30;  // abstract: an mcon inside with room in x and y
+            Shape trunk = shape(Kind::Met1, m.net, h, slotX(m.left) - mh - 30, my - mh, slotX(m.right) + mh + 30, my + mh,
+                                "met1 trunk " + m.net);
+            trunk.bridge = true;
+            add(trunk);
+            for (const Terminal& term : m.terminals) {
+                const std::int64_t cx = slotX(term.position);
+                std::int64_t from = my;  // y of the contact that the met1 leaves from
+                if (term.side != Side::Any) {
+                    auto gate = trunkLevel.find({m.net, term.position});
+                    auto diff = contactY.find({term.side == Side::Low ? kN : kP, term.position});
+                    if (gate != trunkLevel.end()) from = levelY(gate->second);
+                    else if (diff != contactY.end()) from = diff->second;
+                }
+                Shape v = shape(Kind::Mcon, m.net, h, cx - via / 2, from - via / 2, cx + via / 2, from + via / 2, "mcon " + m.net);
+                v.w = v.h = via;
+                add(v);
+                if (from == my) continue;
+                Shape drop = shape(Kind::Met1, m.net, h, cx - mh, std::min(from, my) - mh - 30, cx + mh,
+                                   std::max(from, my) + mh + 30, "met1 to the trunk " + m.net);
+                add(drop);
+            }
         }
 
         // POLY BARS between the fingers of one device

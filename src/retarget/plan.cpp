@@ -401,10 +401,11 @@ bool assignLevels(Channel& ch, const std::map<std::string, int>* rank, std::stri
 }  // namespace
 
 std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
-                             const std::string& power, const std::set<std::pair<int, std::string>>& bridges,
-                             const std::map<std::string, int>& sourceOrder, std::vector<std::pair<int, std::string>>& bridgeable,
-                             std::string& why) {
-    bridgeable.clear();
+                             const std::string& power, const std::set<std::pair<int, std::string>>& metal,
+                             const std::map<std::string, int>& sourceOrder,
+                             std::vector<std::pair<int, std::string>>& metalCandidates, std::string& why) {
+    metalCandidates.clear();
+    std::vector<std::pair<int, std::string>> trunkCandidates;
     std::map<std::string, NetTerminals> nets;
     Routing r;
     // terminals
@@ -501,8 +502,8 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
                 high = high && t.side == Side::High;
             }
             if ((low || high) && !pinHere && !riser) {
-                bridgeable.push_back({h, net});
-                if (bridges.count({h, net})) {
+                metalCandidates.push_back({h, net});
+                if (metal.count({h, net})) {
                     Bridge b;
                     b.half = h;
                     b.row = low ? kN : kP;
@@ -510,6 +511,36 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
                     for (const Terminal& t : nt.t[h]) b.positions.push_back(t.position);
                     std::sort(b.positions.begin(), b.positions.end());
                     r.bridges.push_back(b);
+                    continue;
+                }
+            } else if (!riser && nt.t[h].size() >= 2) {
+                trunkCandidates.push_back({h, net});
+                if (metal.count({h, net})) {
+                    // a met1 trunk; a pin keeps a li1 stripe at its first gate, joined from below
+                    Trunk m;
+                    m.net = net;
+                    m.terminals = nt.t[h];
+                    if (pinHere) {
+                        auto gate = std::find_if(m.terminals.begin(), m.terminals.end(),
+                                                 [](const Terminal& t) { return t.side == Side::Any; });
+                        if (gate == m.terminals.end()) {
+                            why = "pin " + net + " on met1 has no gate to carry its li1 stripe";
+                            return std::nullopt;
+                        }
+                        Trunk p;
+                        p.net = net;
+                        p.terminals.push_back(*gate);
+                        p.pin = true;
+                        p.left = p.right = gate->position;
+                        r.channel[h].trunks.push_back(p);
+                        gate->side = Side::Low;
+                    }
+                    m.left = m.right = m.terminals[0].position;
+                    for (const Terminal& t : m.terminals) {
+                        m.left = std::min(m.left, t.position);
+                        m.right = std::max(m.right, t.position);
+                    }
+                    r.metal[h].trunks.push_back(m);
                     continue;
                 }
             }
@@ -532,6 +563,12 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
             r.channel[h].trunks.push_back(tr);
         }
     }
+    metalCandidates.insert(metalCandidates.end(), trunkCandidates.begin(), trunkCandidates.end());
+    for (int h = 0; h < 2; ++h)
+        if (!assignLevels(r.metal[h], nullptr, why)) {
+            why = std::string("met1 of the ") + (h == 0 ? "bottom" : "top") + " channel: " + why;
+            return std::nullopt;
+        }
     // a bridge over the P row would cross the met1 of a power contact
     for (const Bridge& b : r.bridges) {
         if (b.row != kP) continue;

@@ -108,7 +108,7 @@ struct Terminal {
 // One net's wiring in one channel: a trunk on a level over its terminals.
 struct Trunk {
     std::string net;
-    std::vector<Terminal> terminals;
+    std::vector<Terminal> terminals;  // a met1 trunk's Low terminal at a gate is its li1 pin's contact
     long left = 0, right = 0;  // span in slots
     int level = -1;            // 0 nearest the N row
     bool pin = false;
@@ -148,6 +148,7 @@ struct PolyBar {
 
 struct Routing {
     Channel channel[2];
+    Channel metal[2];  // met1 trunks in the channel of each half, levels of their own above the li1 ones
     Middle middle;
     std::vector<Bridge> bridges;
     std::vector<PolyBar> bars;
@@ -157,13 +158,15 @@ struct Routing {
 // Routes a plan; returns nothing when a channel has a cycle of vertical
 // constraints or the middle level is needed twice at one place, with the
 // reason in `why`.
-// `bridges` names the (half, net) pairs to join on met1; `bridgeable` gets
-// the nets that could be. `sourceOrder` ranks nets by the height of their
-// li1 in the source's channel, lowest first.
+// `metal` names the (half, net) pairs to join on met1: over their row when
+// their contacts lie on one row, else by a met1 trunk in the channel;
+// `metalCandidates` gets the pairs that could be, those of one row first.
+// `sourceOrder` ranks nets by the height of their li1 in the source's
+// channel, lowest first.
 std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
-                             const std::string& power, const std::set<std::pair<int, std::string>>& bridges,
-                             const std::map<std::string, int>& sourceOrder, std::vector<std::pair<int, std::string>>& bridgeable,
-                             std::string& why);
+                             const std::string& power, const std::set<std::pair<int, std::string>>& metal,
+                             const std::map<std::string, int>& sourceOrder,
+                             std::vector<std::pair<int, std::string>>& metalCandidates, std::string& why);
 
 // Nets ranked by the lowest horizontal li1 the source draws for them.
 std::map<std::string, int> sourceTrackOrder(const Cell& source);

@@ -41,9 +41,9 @@ std::pair<std::string, std::string> supplies(const Template& t, int& halves) {
     return {ground, power};
 }
 
-std::string bridgeNames(const std::set<std::pair<int, std::string>>& bridges) {
-    std::string s = "met1 over the row for";
-    for (const auto& [half, net] : bridges) s += std::string(" ") + net + (half == 0 ? " (bottom)" : " (top)");
+std::string metalNames(const std::set<std::pair<int, std::string>>& nets) {
+    std::string s = "on met1:";
+    for (const auto& [half, net] : nets) s += std::string(" ") + net + (half == 0 ? " (bottom)" : " (top)");
     return s;
 }
 
@@ -135,18 +135,18 @@ RetargetResult retarget(const RetargetOptions& o) {
     RetargetResult result;
     for (std::size_t i = 0; i < plans.size(); ++i) {
         std::string why;
-        std::vector<std::pair<int, std::string>> bridgeable;
-        std::optional<Routing> routing = route(plans[i], pins, ground, power, {}, sourceOrder, bridgeable, why);
+        std::vector<std::pair<int, std::string>> candidates;
+        std::optional<Routing> routing = route(plans[i], pins, ground, power, {}, sourceOrder, candidates, why);
         ++result.plansTried;
-        // met1 only where li1 cannot reach: the fewest bridges that route and compact in x
+        // met1 only where li1 cannot reach: the fewest nets on met1 that route and compact in x
         std::vector<std::set<std::pair<int, std::string>>> choices = {{}};
-        const std::size_t k = std::min<std::size_t>(bridgeable.size(), 6);
+        const std::size_t k = std::min<std::size_t>(candidates.size(), 6);
         for (unsigned count = 1; count <= k; ++count)
             for (unsigned mask = 1; mask < (1u << k); ++mask) {
                 if (static_cast<unsigned>(__builtin_popcount(mask)) != count) continue;
                 std::set<std::pair<int, std::string>> chosen;
                 for (std::size_t b = 0; b < k; ++b)
-                    if (mask & (1u << b)) chosen.insert(bridgeable[b]);
+                    if (mask & (1u << b)) chosen.insert(candidates[b]);
                 choices.push_back(chosen);
             }
         std::optional<Layout> layout;
@@ -157,7 +157,7 @@ RetargetResult retarget(const RetargetOptions& o) {
             std::optional<Routing> r = chosen.empty() ? routing : route(plans[i], pins, ground, power, chosen, sourceOrder, unused, w);
             if (!r) {
                 if (why.empty()) why = w;
-                if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << bridgeNames(chosen) << ": " << w << "\n";
+                if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << metalNames(chosen) << ": " << w << "\n";
                 continue;
             }
             Layout l = generate(plans[i], *r, pins, ground, power, rules, t);
@@ -165,11 +165,12 @@ RetargetResult retarget(const RetargetOptions& o) {
                 compact(l, rules, t, true);
             } catch (const CompactError& e) {
                 if (why.empty()) why = e.what();
-                if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << bridgeNames(chosen) << ": " << e.what() << "\n";
+                if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << metalNames(chosen) << ": " << e.what() << "\n";
                 continue;
             }
             layout = l;
-            levels = r->channel[0].levels + r->channel[1].levels + static_cast<int>(chosen.size());
+            levels = r->channel[0].levels + r->channel[1].levels + r->metal[0].levels + r->metal[1].levels +
+                     static_cast<int>(chosen.size());
             break;
         }
         if (!layout) {

@@ -88,8 +88,8 @@ int main(int argc, char** argv) {
         CHECK(split->half[0].slots[1].width[vr::kP].um() == "0.505");  // finger 1 below
         CHECK(split->half[1].slots[1].width[vr::kP].um() == "0.500");  // finger 2 above
         std::string why;
-        std::vector<std::pair<int, std::string>> bridgeable;
-        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", {}, {}, bridgeable, why);
+        std::vector<std::pair<int, std::string>> candidates;
+        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", {}, {}, candidates, why);
         CHECK(routing.has_value());
         if (routing) {
             std::vector<std::string> shared = routing->sharedColumns;

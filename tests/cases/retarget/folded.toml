@@ -1,6 +1,7 @@
-# A signoff configuration for TH22 with its output P device in two fingers, retargeted by
-#   build/cmake/viaretarget retarget cells/th22/th22.lay cells/th22/th22.cdl --name vr_dh__th22_1 --template dh1 --table tests/cases/retarget/fold_output.tsv --out build/fold
-# and judged by: signoff run tests/cases/retarget/fold_output.toml --only drc,lvs,abutment,lef
+# A signoff configuration for TH22 retargeted with a table of folded devices, by
+#   build/cmake/viaretarget retarget cells/th22/th22.lay cells/th22/th22.cdl --name vr_dh__th22_1 --template dh1 --table TABLE --out build/fold
+# with TABLE tests/cases/retarget/fold_output.tsv or fold_chain.tsv, and judged by
+#   signoff run tests/cases/retarget/folded.toml --only drc,lvs,abutment,lef
 include = "signoff/vr_dh.limits.toml"
 name = "fold"
 

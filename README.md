@@ -107,7 +107,7 @@ time.
 | size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
 | fold | n fingers side by side, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a series chain folds as a whole, every other finger mirrored, and may be split across the halves |
 | plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate |
-| route | li1 in the channel of each half by a constrained left edge (the source's track order where it needs no more levels), one li1 level under the middle rail between the halves, a poly bar between the gate fingers of one device, met1 over a row only for a net whose contacts all lie on that row and only where li1 fails |
+| route | li1 in the channel of each half by a constrained left edge (the source's track order where it needs no more levels), one li1 level under the middle rail between the halves, and a poly bar between the gate fingers of one device; where li1 fails, the fewest nets go to met1 (over their row when their contacts lie on one row, else a met1 trunk above the li1 levels, a pin keeping a li1 stripe) |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
