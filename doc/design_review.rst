@@ -95,12 +95,14 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        fingers, and unbuildable widths that fail naming the device, and
        ``tests/python/test_retarget.py`` checks that ``retarget`` refuses an
        unbuildable table row. ``tests/python/test_retarget.py`` retargets
-       TH22 with its output P device in two fingers. On commit e9c4f75 that
-       cell passed drc, lvs, abutment and lef of ``signoff run
-       tests/cases/retarget/fold_output.toml``, which is not part of CI. A series chain folded as a whole, and split across
-       the halves with one poly column a gate, is planned and tested in
-       ``tests/unit/test_plan.cpp``, but no cell with one routes yet
-       (``brief:tool:fold-chains``).
+       TH22 twice more, once with its output P device in two fingers (a poly
+       bar joins the gates) and once with its reset chain in two fingers
+       folded as a whole (a met1 trunk joins the A gates). On commit 5ab1986
+       both cells passed drc, lvs, abutment and lef of ``signoff run
+       tests/cases/retarget/folded.toml``, which is not part of CI. A chain
+       split across the halves with one poly column a gate is planned and
+       tested in ``tests/unit/test_plan.cpp``, but no cell has been built
+       with one (``brief:tool:fold-split``).
    * - L4
      - Grid points shared a cell name, a file and a deck. Two points overwrite
        one extracted netlist, and one out-of-bin instance in a shared deck
