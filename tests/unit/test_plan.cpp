@@ -126,6 +126,48 @@ int main(int argc, char** argv) {
                                                  "MPA_2 p1_2 VPWR 0.500", "MPB_1 Y p1_1 0.505", "MPB_2 Y p1_2 0.500"}));
     }
 
+    // A POLY BAR joins gates of one net with only diffusion between them
+    {
+        vr::Plan plan;
+        plan.half[0].slots = {region("VGND", "VPWR", true), gate("A", 0, 2), region("X", "X", true), gate("A", 1, 3),
+                              region("VGND", "VPWR", true)};
+        for (std::size_t i = 0; i < plan.half[0].slots.size(); ++i) plan.half[0].slots[i].position = static_cast<long>(i);
+        std::string why;
+        std::vector<std::pair<int, std::string>> candidates;
+        auto r = vr::route(plan, {}, "VGND", "VPWR", {}, {}, candidates, why);
+        CHECK(r.has_value());
+        if (r) CHECK(r->bars.size() == 1 && r->bars[0].net == "A" && r->bars[0].left == 1 && r->bars[0].right == 3);
+    }
+
+    // MET1 WHERE LI1 FAILS: A on both sides of the full X column, B between
+    {
+        vr::Plan plan;
+        plan.half[0].slots = {region("VGND", "VPWR", true), gate("A", 0, 3), region("X", "X", true), gate("B", 1, 4),
+                              region("Y", "Y", true), gate("A", 2, 5), region("VGND", "VPWR", true)};
+        for (std::size_t i = 0; i < plan.half[0].slots.size(); ++i) plan.half[0].slots[i].position = static_cast<long>(i);
+        std::string why;
+        std::vector<std::pair<int, std::string>> candidates;
+        CHECK(!vr::route(plan, {}, "VGND", "VPWR", {}, {}, candidates, why));
+        CHECK(why.find("cycle") != std::string::npos && why.find("A") != std::string::npos && why.find("X") != std::string::npos);
+        CHECK(std::count(candidates.begin(), candidates.end(), std::make_pair(0, std::string("A"))) == 1);
+        std::vector<std::pair<int, std::string>> unused;
+        auto r = vr::route(plan, {}, "VGND", "VPWR", {{0, "A"}}, {}, unused, why);
+        CHECK(r.has_value());
+        if (r) {
+            CHECK(r->metal[0].trunks.size() == 1 && r->metal[0].trunks[0].net == "A");
+            for (const vr::Trunk& t : r->channel[0].trunks) CHECK(t.net != "A");
+        }
+        // a pin on met1 keeps a li1 stripe at its first gate, joined to the met1 trunk from below
+        r = vr::route(plan, {"A"}, "VGND", "VPWR", {{0, "A"}}, {}, unused, why);
+        CHECK(r.has_value());
+        if (r) {
+            bool stripe = false;
+            for (const vr::Trunk& t : r->channel[0].trunks) stripe = stripe || (t.net == "A" && t.pin);
+            CHECK(stripe);
+            CHECK(r->metal[0].trunks.size() == 1 && r->metal[0].trunks[0].terminals[0].side == vr::Side::Low);
+        }
+    }
+
     // ONE FINGER: nothing to split
     vr::Stack plain;
     plain.slots = vr::foldedSlots(chain(1, 1), 0, 1);

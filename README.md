@@ -146,6 +146,7 @@ and `signoff run` compares them with the lock.
     src/recognise/               gates matched to schematic devices
     src/retarget/ src/compact/   fold, plan, route, shapes and compaction (LEMON)
     sizing/                      the sizing table, its generator and the TH22 study
+    char/                        benches on extracted cells (delay.py: delays and slews at a corner)
     reports/                     study reports, each naming the run that made it
     scripts/install.sh           installs what make and .ci/run need, when missing
     tech/gen_rules.py            generates tech/sky130A.rules from the kit's Magic tech file
