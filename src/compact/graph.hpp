@@ -1,5 +1,3 @@
-// Constraint graph of one axis: x[to] - x[from] >= length for every arc,
-// solved for the least positions (longest paths from the fixed nodes).
 #pragma once
 
 #include <cstdint>
@@ -9,6 +7,8 @@
 
 namespace vr {
 
+// One axis: x[to] - x[from] >= length for every arc, solved for the least
+// positions (longest paths from the fixed nodes).
 class ConstraintGraph {
 public:
     // A free variable; its position is the least that meets every arc.

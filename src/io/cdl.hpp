@@ -1,4 +1,3 @@
-// CDL schematics: one .SUBCKT of MOS devices, as the project writes them.
 #pragma once
 
 #include <string>

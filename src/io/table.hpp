@@ -1,4 +1,3 @@
-// The sizing table: model, W, L and fingers of every device of every cell.
 #pragma once
 
 #include <string>

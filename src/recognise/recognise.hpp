@@ -1,4 +1,3 @@
-// Devices of a source cell: gates are poly over diff, matched to the CDL.
 #pragma once
 
 #include <string>

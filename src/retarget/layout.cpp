@@ -27,10 +27,9 @@ std::int64_t slotX(long position) { return (position + 2) * kPitch; }
 
 // GENERATE
 
-Layout generate(const Plan& plan, const Routing& routing, const std::vector<std::string>& pins,
-                const std::string& ground, const std::string& power, const Rules& rules, const Template& t) {
+Layout generate(const Plan& plan, const Routing& routing, const std::string& ground, const std::string& power,
+                const Rules& rules, const Template& t) {
     Layout out;
-    out.pinNets = pins;
     std::vector<Shape>& shapes = out.shapes;
     const std::int64_t contact = rules.value("licon.1", RuleKind::Size, {"licon1"}).nm();
     const std::int64_t via = rules.value("mcon.1", RuleKind::Size, {"mcon"}).nm();
@@ -403,7 +402,7 @@ public:
         return std::nullopt;
     }
 
-    // inner within outer: the enclosure all round, and in `dir` (0 x, 1 y) the greater one-direction value
+    // inner within outer: the enclosure all round and the one-direction value
     std::optional<std::pair<Rule, Rule>> enclosure(const Shape& inner, const Shape& outer) const {
         auto val = [&](const char* id, RuleKind k, std::vector<std::string> layers) {
             return Rule{rules_.value(id, k, layers).nm(), id};

@@ -1,4 +1,3 @@
-// Symbolic shapes of a routed plan, compacted in X and Y on constraint graphs.
 #pragma once
 
 #include <cstdint>
@@ -36,18 +35,16 @@ struct Shape {
 
 struct Layout {
     std::vector<Shape> shapes;
-    std::vector<std::string> pinNets;
     std::int64_t width = 0;  // nm, a whole number of sites
 };
 
 // Shapes of a routed plan in abstract coordinates.
-Layout generate(const Plan& plan, const Routing& routing, const std::vector<std::string>& pins,
-                const std::string& ground, const std::string& power, const Rules& rules, const Template& t);
+Layout generate(const Plan& plan, const Routing& routing, const std::string& ground, const std::string& power,
+                const Rules& rules, const Template& t);
 
 // Compacts X, then Y in each half towards its outer rail, snapping pins to
 // their tracks; throws CompactError naming the arcs that cannot be met.
-// `passes` limits the X pass for ranking plans (1: X only, from the
-// abstract Y).
+// With `xOnly` it stops after X, which is enough to rank plans by width.
 void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly);
 
 // The cell's rects and pins, y back in the cell's frame.

@@ -338,8 +338,7 @@ struct NetTerminals {
 
 bool spans(const Trunk& t, long p) { return t.left <= p && p <= t.right; }
 
-// Constrained left edge; false on a cycle.
-// Constrained left edge; with `rank`, trunks ready at a level are taken in
+// Constrained left edge, false on a cycle; with `rank`, trunks ready at a level are taken in
 // that order first (the source's track order), else by their left end.
 bool assignLevels(Channel& ch, const std::map<std::string, int>* rank, std::string& why) {
     const std::size_t n = ch.trunks.size();

@@ -1,4 +1,3 @@
-// Fold, plan and route of a recognised cell into a template's halves.
 #pragma once
 
 #include <algorithm>

@@ -160,7 +160,7 @@ RetargetResult retarget(const RetargetOptions& o) {
                 if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << metalNames(chosen) << ": " << w << "\n";
                 continue;
             }
-            Layout l = generate(plans[i], *r, pins, ground, power, rules, t);
+            Layout l = generate(plans[i], *r, ground, power, rules, t);
             try {
                 compact(l, rules, t, true);
             } catch (const CompactError& e) {

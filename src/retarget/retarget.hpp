@@ -1,5 +1,3 @@
-// The whole chain for one cell: recognise, size, fold and plan, route,
-// compact, write.
 #pragma once
 
 #include <string>
