@@ -1,10 +1,9 @@
 Design reviews of the plan
 ==========================
 
-The plan was reviewed twice before any code. In the first review three
-reviewers each hunted one kind of failure (O for ordinary operation, L for
-limits, errors and mode changes, B for budgets) and stopped at five serious
-faults. O3 and L3 are the same fault and share a row. The first review gave no
+The plan had two reviews. In the first, before any code, three reviewers
+each hunted one kind of failure (O for ordinary operation, L for limits,
+errors and mode changes, B for budgets) and stopped at five serious faults. O3 and L3 are the same fault and share a row. The first review gave no
 finer grade than serious. The second review found four cases (1 to 4) by
 reading the plan beside the specification and graded them high or medium.
 

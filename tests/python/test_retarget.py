@@ -3,6 +3,8 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TOOL = os.path.join(ROOT, "build", "cmake", "viaretarget")
 LAY = "cells/th22/th22.lay"
@@ -60,40 +62,33 @@ def test_same_input_same_output(tmp_path):
         assert (a / f).read_bytes() == (b / f).read_bytes(), f
 
 
-# FOLDED: the output P device in two fingers, the second a P-only column joined by a poly bar
+# FOLDED DEVICES
+# the output P device in two fingers, the second a P-only column joined by a poly bar; LVS merges
+# parallel fingers, so its schematic stays one line
+FOLD_OUTPUT = ("fold_output.tsv", 13, ["MPO Z X VPWR VPB pfet_01v8 w=1.3 l=0.15"])
+# the reset chain in two fingers, every other one mirrored, each with its own inner node
+FOLD_CHAIN = ("fold_chain.tsv", 14, ["MPRA_1 p1_1 A VPWR VPB pfet_01v8 w=1 l=0.15",
+                                     "MPRA_2 p1_2 A VPWR VPB pfet_01v8 w=1 l=0.15",
+                                     "MPRB_1 X B p1_1 VPB pfet_01v8 w=1 l=0.15",
+                                     "MPRB_2 X B p1_2 VPB pfet_01v8 w=1 l=0.15",
+                                     "MNSA n1 A VGND VNB nfet_01v8_lvt w=0.455 l=0.15"])
 
-def test_folded_output_device(tmp_path):
-    table = f"{CASES}/retarget/fold_output.tsv"
+
+@pytest.mark.parametrize("case", [FOLD_OUTPUT, FOLD_CHAIN], ids=["output", "chain"])
+def test_folded(tmp_path, case):
+    name, gates, lines = case
+    table = f"{CASES}/retarget/{name}"
     r = retarget(tmp_path, table=table)
     assert r.returncode == 0, r.stderr
     gds = tmp_path / "vr_dh/gds/vr_dh__th22_1.gds"
     sizes = subprocess.run([sys.executable, "checks/sizes.py", "--table", table, str(gds)], cwd=ROOT,
                            capture_output=True, text=True)
     assert sizes.returncode == 0, sizes.stdout + sizes.stderr
-    assert "vr_dh__th22_1: 13 gates match the table" in sizes.stdout
+    assert f"vr_dh__th22_1: {gates} gates match the table" in sizes.stdout
     template = subprocess.run([sys.executable, "checks/template.py", str(gds)], cwd=ROOT, capture_output=True, text=True)
     assert template.returncode == 0, template.stdout + template.stderr
     cdl = (tmp_path / "vr_dh/cdl/vr_dh__th22_1.cdl").read_text()
-    assert "MPO Z X VPWR VPB pfet_01v8 w=1.3 l=0.15" in cdl  # one line: LVS merges the parallel fingers
-
-
-# FOLDED CHAIN: the reset chain in two fingers, every other one mirrored, each finger with its own inner node
-
-def test_folded_chain(tmp_path):
-    table = f"{CASES}/retarget/fold_chain.tsv"
-    r = retarget(tmp_path, table=table)
-    assert r.returncode == 0, r.stderr
-    gds = tmp_path / "vr_dh/gds/vr_dh__th22_1.gds"
-    sizes = subprocess.run([sys.executable, "checks/sizes.py", "--table", table, str(gds)], cwd=ROOT,
-                           capture_output=True, text=True)
-    assert sizes.returncode == 0, sizes.stdout + sizes.stderr
-    assert "vr_dh__th22_1: 14 gates match the table" in sizes.stdout
-    template = subprocess.run([sys.executable, "checks/template.py", str(gds)], cwd=ROOT, capture_output=True, text=True)
-    assert template.returncode == 0, template.stdout + template.stderr
-    cdl = (tmp_path / "vr_dh/cdl/vr_dh__th22_1.cdl").read_text()
-    for line in ("MPRA_1 p1_1 A VPWR VPB pfet_01v8 w=1 l=0.15", "MPRA_2 p1_2 A VPWR VPB pfet_01v8 w=1 l=0.15",
-                 "MPRB_1 X B p1_1 VPB pfet_01v8 w=1 l=0.15", "MPRB_2 X B p1_2 VPB pfet_01v8 w=1 l=0.15",
-                 "MNSA n1 A VGND VNB nfet_01v8_lvt w=0.455 l=0.15"):
+    for line in lines:
         assert line in cdl, line
 
 
