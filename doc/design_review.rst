@@ -231,6 +231,8 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        diffusion instead. poly.4 of the contact's poly pad then binds alone
        and leaves the contact 0.155 from the diffusion. The design was not
        changed to make poly.4 bind.
-     - Built. ``tests/faults/poly_diff_arc.patch``, caught by the drc check
-       in the ``faults`` check of ``signoff run signoff/vr_dh.toml`` (Magic's
-       licon.14 at five places).
+     - Partly built. ``tests/faults/poly_diff_arc.patch`` is caught by the
+       drc check in the ``faults`` check of ``signoff run
+       signoff/vr_dh.toml`` (Magic's licon.14 at five places). The fault as
+       the plan states it waits for a signed-off cell in which poly.4 binds
+       (``brief:fault:poly-diff-arc``).

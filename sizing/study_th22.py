@@ -441,8 +441,8 @@ def report_text(run):
         out.append(f"| {model} | {um(bounds[model][0])} | {um(bounds[model][1])} |")
     out += [
         "",
-        "The series chains (MNSA with MNSB, MPRA with MPRB) are kept at one finger per device because "
-        "the layout cannot fold a chain yet. The other devices may take more fingers.",
+        "The series chains (MNSA with MNSB, MPRA with MPRB) are kept at one finger per device in this "
+        "study, which was set up before the layout could fold a chain. The other devices may take more fingers.",
         "",
         "## Bench",
         "",

@@ -69,7 +69,7 @@ int cmdWrite(const std::vector<std::string>& args) {
     const std::string command = "viaretarget write " + std::filesystem::path(layPath).filename().string();
     const std::string gds = vr::writeGds(cell, rules);
     const std::string lef = vr::writeLef(cell, command);
-    const std::string mag = vr::writeMag(cell, rules);
+    const std::string mag = vr::writeMag(cell, rules, command);
     const std::string base = outDir + "/" + cell.lib;
     vr::writeFiles({{base + "/gds/" + cell.name + ".gds", gds},
                     {base + "/lef/" + cell.name + ".lef", lef},
@@ -100,8 +100,8 @@ int cmdRetarget(const std::vector<std::string>& args) {
     o.out = option(opt, "--out", o.out);
     o.rules = option(opt, "--rules", o.rules);
     o.templates = option(opt, "--templates", o.templates);
-    o.command = "viaretarget retarget " + std::filesystem::path(o.lay).filename().string() + " --name " + o.name +
-                " --template " + o.templateName;
+    o.command = "viaretarget retarget " + o.lay + " " + o.cdl + " --name " + o.name + " --template " + o.templateName +
+                " --table " + o.table;
     vr::RetargetResult r;
     try {
         r = vr::retarget(o);

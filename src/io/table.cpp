@@ -135,13 +135,6 @@ const TableRow& SizingTable::row(const std::string& cell, const std::string& dev
     throw InputError(path_, 0, "no row for device " + device + " of cell " + cell);
 }
 
-std::vector<TableRow> SizingTable::cellRows(const std::string& cell) const {
-    std::vector<TableRow> out;
-    for (const TableRow& r : rows_)
-        if (r.cell == cell) out.push_back(r);
-    return out;
-}
-
 std::vector<Coord> fingerWidths(Coord w, int fingers) {
     if (fingers < 1) throw std::invalid_argument("finger count " + std::to_string(fingers) + " is less than 1");
     std::int64_t q = w.steps() / fingers;

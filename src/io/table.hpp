@@ -27,7 +27,6 @@ public:
     // Throws InputError naming the table when the cell has no row, or the
     // device has none in that cell.
     const TableRow& row(const std::string& cell, const std::string& device) const;
-    std::vector<TableRow> cellRows(const std::string& cell) const;
 
     friend SizingTable readTable(const std::string& path);
 

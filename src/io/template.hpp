@@ -84,7 +84,7 @@ struct Template {
     std::vector<TemplateNeighbour> neighbours;
     std::vector<TemplateRow> rows;
     std::vector<BodyPort> body;
-    // One row of each type per half; two halves when the site is twice the first rail pitch.
+    // The row of each type; the template's rail pins (use=) part it into halves.
     const TemplateRow& row(const std::string& type) const;
 };
 

@@ -69,6 +69,9 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
         std::map<std::pair<std::string, long>, int> trunkLevel;  // (net, position) -> level of the li1 trunk there
         for (const Trunk& tr : ch.trunks)
             for (const Terminal& term : tr.terminals) trunkLevel[{tr.net, term.position}] = tr.level;
+        if (ch.levels + routing.metal[h].levels >= (kPRow - kLevel0) / kLevelPitch)
+            throw CompactError("a channel of " + std::to_string(ch.levels + routing.metal[h].levels) +
+                               " levels does not fit the abstract grid");
         // met1 trunks lie above the li1 levels; a gate on one gets its contact there
         auto metalY = [&](int level) { return levelY(ch.levels + level); };
         std::map<std::pair<std::string, long>, std::int64_t> gateY;  // (net, position) -> y of the gate contact
@@ -348,7 +351,10 @@ struct Rule {
     std::string id;
 };
 
-std::int64_t halfUp(std::int64_t v) { return ((v + 1) / 2 + 4) / 5 * 5; }
+std::int64_t halfUp(std::int64_t v) {
+    const std::int64_t step = Coord::kStepNm;
+    return (v / 2 + step - 1 + v % 2) / step * step;
+}
 
 class Arcs {
 public:
@@ -746,7 +752,8 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
             if (ag.n1[i] < 0) continue;
             if (axis == 0) {
                 ag.g.addArc(ag.n1[i], ag.zero, -at, shapes[i].label + " pin on track x");
-                ag.g.addArc(ag.zero, ag.n2[i], at + t.tracks.xPitch.nm(), shapes[i].label + " pin on track x");
+                ag.g.addArc(ag.zero, ag.n2[i], at + (t.pinTrackPoints - 1) * t.tracks.xPitch.nm(),
+                            shapes[i].label + " pin over its track points");
             } else {
                 ag.g.addArc(ag.zero, ag.n2[i], at, shapes[i].label + " pin up to track y");
             }
@@ -809,22 +816,20 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
         if (firstTrack(shapes[i].y1) > shapes[i].y2)
             throw CompactError("pin " + shapes[i].net + " covers no track y");
 
-    // no two shapes of different nets on one layer touch or come closer than their spacing
+    // no pair that a spacing rule holds apart is closer, in either half or across the middle
     for (std::size_t i = 0; i < n; ++i)
         for (std::size_t j = i + 1; j < n; ++j) {
             const Shape& a = shapes[i];
             const Shape& b = shapes[j];
-            if (a.layer != b.layer || a.net == b.net || a.net.empty() || b.net.empty()) continue;
-            if (a.layer == "diff" && a.strip == b.strip) continue;  // parted by a gate
+            auto rule = arcs.spacing(a, b);
+            if (!rule) continue;
+            if (a.layer == b.layer && !a.net.empty() && a.net == b.net) continue;  // one polygon, or joined by a third
+            if (a.layer == "diff" && b.layer == "diff" && a.strip == b.strip) continue;  // parted by a gate
             auto [ay1, ay2] = absY(a, height);
             auto [by1, by2] = absY(b, height);
-            if (a.half == 2) ay1 = a.y1, ay2 = a.y2;
-            if (b.half == 2) by1 = b.y1, by2 = b.y2;
-            const std::int64_t gx = gap(a.x1, a.x2, b.x1, b.x2), gy = gap(ay1, ay2, by1, by2);
-            const std::int64_t g = std::max(gx, gy);
-            auto rule = arcs.spacing(a, b);
-            if (g < 0 || (rule && g < rule->value))
-                throw CompactError(a.layer + " of " + a.net + " (" + a.label + ") and of " + b.net + " (" + b.label + ") are " +
+            const std::int64_t g = std::max(gap(a.x1, a.x2, b.x1, b.x2), gap(ay1, ay2, by1, by2));
+            if (g < rule->value)
+                throw CompactError(rule->id + ": " + a.label + " and " + b.label + " are " +
                                    (g < 0 ? std::string("overlapping") : formatNmAsUm(g) + " apart") + " after compaction");
         }
 }

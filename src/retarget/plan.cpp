@@ -18,10 +18,8 @@ std::string deviceClass(const std::string& model) {
 }
 
 int fingerCount(Coord w, Coord wmin, Coord fmax, const std::string& device, const std::string& file, int line) {
-    for (long n = 1; n <= 64; ++n) {
-        if (wmin.steps() * n > w.steps()) break;
+    for (long n = 1; wmin.steps() * n <= w.steps(); ++n)
         if (w.steps() <= fmax.steps() * n) return static_cast<int>(n);
-    }
     throw InputError(file, line,
                      "device " + device + ": W " + w.um() + " has no finger count n with " + wmin.um() + " * n <= W <= " +
                          fmax.um() + " * n");

@@ -38,7 +38,41 @@ std::pair<std::string, std::string> supplies(const Template& t, int& halves) {
         (r.use == "ground" ? ground : power) = r.net;
     }
     halves = rails - 1;
+    if (halves < 1 || ground.empty() || power.empty())
+        throw InputError(t.path, 0, "template " + t.name + " needs a ground and a power rail pin at each edge of a row");
+    // the upper half is compacted as the mirror of the lower one
+    if (halves == 2) {
+        const std::int64_t h = t.siteHeight.nm();
+        auto mirrored = [&](const std::string& layer, CellClass cells, Coord y1, Coord y2) {
+            for (const TemplateBand& b : t.bands)
+                if (b.layer == layer && b.cells == cells && b.y1.nm() == h - y2.nm() && b.y2.nm() == h - y1.nm()) return true;
+            return false;
+        };
+        for (const TemplateBand& b : t.bands)
+            if (!mirrored(b.layer, b.cells, b.y1, b.y2))
+                throw InputError(t.path, b.line, "band " + b.layer + " has no mirror about the middle of the site");
+        for (const TemplateRail& r : t.rails) {
+            bool found = false;
+            for (const TemplateRail& o : t.rails)
+                found = found || (o.layer == r.layer && o.net == r.net && o.y1.nm() == h - r.y2.nm() && o.y2.nm() == h - r.y1.nm());
+            if (!found) throw InputError(t.path, r.line, "rail " + r.net + " has no mirror about the middle of the site");
+        }
+        if ((h - 2 * t.tracks.y0.nm()) % t.tracks.yPitch.nm() != 0)
+            throw InputError(t.path, t.tracks.line, "the track grid has no mirror about the middle of the site");
+    }
     return {ground, power};
+}
+
+// The model of a device in a template's row: nfet_01v8 or pfet_01v8, _lvt
+// under an lvtn band and _hvt under an hvtp band of logic cells.
+std::string drawnModel(const Template& t, const TemplateRow& row) {
+    std::string model = row.type == "n" ? "nfet_01v8" : "pfet_01v8";
+    for (const TemplateBand& b : t.bands) {
+        if (!appliesTo(b.cells, CellClass::Logic) || b.y1 > row.y1 || row.y2 > b.y2) continue;
+        if (b.layer == "lvtn") model += "_lvt";
+        if (b.layer == "hvtp") model += "_hvt";
+    }
+    return model;
 }
 
 std::string metalNames(const std::set<std::pair<int, std::string>>& nets) {
@@ -49,7 +83,7 @@ std::string metalNames(const std::set<std::pair<int, std::string>>& nets) {
 
 // The source cell's Verilog model, beside its .lay, with the new cell's name.
 std::string renamedModel(const RetargetOptions& o, const Cell& source) {
-    const std::string path = std::filesystem::path(o.lay).parent_path().string() + "/" + source.name + ".v";
+    const std::string path = (std::filesystem::path(o.lay).parent_path() / (source.name + ".v")).string();
     std::ifstream in(path, std::ios::binary);
     if (!in) throw InputError(path, 0, "cannot open (the Verilog model of " + source.name + ")");
     std::stringstream text;
@@ -95,8 +129,13 @@ RetargetResult retarget(const RetargetOptions& o) {
         const bool p = row.model.rfind("pfet", 0) == 0;
         if (p != (d.model.rfind("pfet", 0) == 0))
             throw InputError(table.path(), row.line, "device " + d.name + ": model " + row.model + " is not a " + (p ? "nfet" : "pfet"));
-        const Coord wmin = rules.value("diff/tap.2", RuleKind::Width, {"gate"}, deviceClass(row.model));
         const TemplateRow& r = t.row(p ? "p" : "n");
+        const std::string drawn = drawnModel(t, r);
+        if (row.model != drawn)
+            throw InputError(table.path(), row.line,
+                             "device " + d.name + ": model " + row.model + " is not the one template " + t.name + " draws in its " +
+                                 r.type + " row (" + drawn + ")");
+        const Coord wmin = rules.value("diff/tap.2", RuleKind::Width, {"gate"}, deviceClass(row.model));
         const int n = fingerCount(row.w, wmin, r.y2 - r.y1, d.name, table.path(), row.line);
         if (n != row.fingers)
             throw InputError(table.path(), row.line,
@@ -121,8 +160,9 @@ RetargetResult retarget(const RetargetOptions& o) {
     const std::vector<Plan> plans = candidatePlans(stacks, halves);
     const std::map<std::string, int> sourceOrder = sourceTrackOrder(source);
     std::vector<std::string> pins;
-    for (const LayPin& p : source.pins)
-        if (p.use == "signal") pins.push_back(p.name);
+    for (const std::string& name : rec.pins)
+        for (const LayPin& p : source.pins)
+            if (p.name == name && p.use == "signal") pins.push_back(name);
 
     struct Candidate {
         std::int64_t width;
@@ -214,7 +254,7 @@ RetargetResult retarget(const RetargetOptions& o) {
     result.files = {{base + "/gds/" + cell.name + ".gds", writeGds(cell, rules)},
                     {base + "/verilog/" + cell.name + ".v", renamedModel(o, source)},
                     {base + "/lef/" + cell.name + ".lef", writeLef(cell, o.command)},
-                    {base + "/mag/" + cell.name + ".mag", writeMag(cell, rules)},
+                    {base + "/mag/" + cell.name + ".mag", writeMag(cell, rules, o.command)},
                     {base + "/cdl/" + cell.name + ".cdl", writeCdl(resized, header)}};
     return result;
 }

@@ -100,12 +100,18 @@ def test_garbled_lay(tmp_path):
 
 def test_garbled_cdl(tmp_path):
     r = retarget(tmp_path, cdl=f"{CASES}/cdl/field_count.cdl")
-    refused(tmp_path, r, f"{CASES}/cdl/field_count.cdl:", "")
+    refused(tmp_path, r, f"{CASES}/cdl/field_count.cdl:2: ", "expected 'MNAME DRAIN GATE SOURCE BODY MODEL")
 
 
 def test_garbled_table(tmp_path):
     r = retarget(tmp_path, table=f"{CASES}/table/field_count.tsv")
-    refused(tmp_path, r, f"{CASES}/table/field_count.tsv:", "")
+    refused(tmp_path, r, f"{CASES}/table/field_count.tsv:3: ", "expected 8 tab-separated fields")
+
+
+def test_model_the_template_cannot_draw(tmp_path):
+    r = retarget(tmp_path, table=f"{CASES}/retarget/model.tsv")
+    refused(tmp_path, r, f"{CASES}/retarget/model.tsv:25: ",
+            "device MNO: model nfet_01v8 is not the one template dh1 draws in its n row (nfet_01v8_lvt)")
 
 
 def test_garbled_template(tmp_path):
@@ -116,6 +122,16 @@ def test_garbled_template(tmp_path):
     out = tmp_path / "out"
     r = retarget(out, templates=str(templates), template="garbled")
     refused(out, r, f"{templates}/garbled.tmpl:3: ", "")
+
+
+def test_template_without_mirror(tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    shutil.copy(os.path.join(ROOT, "tech/templates/hd1.tmpl"), templates)
+    shutil.copy(os.path.join(ROOT, CASES, "retarget/dh1_asymmetric.tmpl"), templates)
+    out = tmp_path / "out"
+    r = retarget(out, templates=str(templates), template="dh1_asymmetric")
+    refused(out, r, f"{templates}/dh1_asymmetric.tmpl:35: ", "band lvtn has no mirror about the middle of the site")
 
 
 def test_missing_table_row(tmp_path):

@@ -63,6 +63,11 @@ int main(int argc, char** argv) {
         vr::compact(l, rules, t, false);
         CHECK(l.shapes[1].y1 - l.shapes[0].y2 == 170);
         CHECK(l.shapes[0].y1 == 255);  // li.3 from the ground li1 rail
+        // two slots apart they do not face each other, so both sit at the rail's spacing
+        l.shapes = {li1("P", 100000, 100000, 104000, 100170), li1("Q", 112000, 110000, 116000, 110170)};
+        vr::compact(l, rules, t, false);
+        CHECK(l.shapes[0].y1 == 255 && l.shapes[1].y1 == 255);
+        CHECK(l.shapes[1].x1 - l.shapes[0].x2 == 170);  // side by side now, li.3 in x
     }
 
     // PIN SNAPPING to the track grid (x 0.23 + 0.46 i, y 0.17 + 0.34 j)

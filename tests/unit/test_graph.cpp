@@ -244,5 +244,24 @@ int main(int argc, char** argv) {
         CHECK(x[chain[500]] - x[chain[499]] == 140 + 5 * (500 % 3));
     }
 
+    // RAISE: a free low edge follows what it connects to, and every arc still holds
+    {
+        vr::ConstraintGraph g;
+        const int zero = g.addFixed("origin", 0);
+        const int x1 = g.addNode("trunk x1");
+        const int stub = g.addNode("stub x1");
+        const int x2 = g.addNode("trunk x2");
+        g.addArc(zero, stub, 500, "stub placed");
+        g.addArc(x1, stub, 0, "trunk starts at or before the stub");
+        g.addArc(stub, x2, 170, "stub inside the trunk");
+        g.addArc(x1, x2, 170, "trunk width");
+        std::vector<std::int64_t> p = g.solve();
+        CHECK(p[x1] == 0 && p[stub] == 500 && p[x2] == 670);
+        g.raise(p, {x1});
+        CHECK(p[x1] == 500);  // up to the stub, not beyond
+        g.raise(p, {zero});
+        CHECK(p[zero] == 0);  // a fixed node stays
+    }
+
     return vrtest::finish("graph");
 }

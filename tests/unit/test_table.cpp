@@ -45,12 +45,8 @@ int main(int argc, char** argv) {
     CHECK(t.row("vr_sh__th22_1", "MPRA").model == "pfet_01v8" && t.row("vr_sh__th22_1", "MPRA").line == 4);
     CHECK(t.row("vr_sh__th22_1", "MNO").fingers == 999 && t.row("vr_sh__th22_1", "MNO").w.nm() == 5000);
 
-    // rows of a cell in file order
-    std::vector<vr::TableRow> sh = t.cellRows("vr_sh__th22_1");
-    CHECK(sh.size() == 3 && sh[0].device == "MNSA" && sh[1].device == "MPRA" && sh[2].device == "MNO");
-    std::vector<vr::TableRow> dh = t.cellRows("vr_dh__th22_1");
-    CHECK(dh.size() == 2 && dh[0].device == "MPRA" && dh[1].device == "MNSA");
-    CHECK(t.cellRows("vr_dh__inv_1").empty());
+    // rows in file order
+    CHECK(t.rows().size() == 5 && t.rows()[0].device == "MNSA" && t.rows()[4].device == "MNO");
 
     CHECK_ERROR(t.row("vr_dh__inv_1", "MNSA"), clean + ": ", "no row for cell vr_dh__inv_1");
     CHECK_ERROR(t.row("vr_dh__th22_1", "MNO"), clean + ": ", "no row for device MNO of cell vr_dh__th22_1");

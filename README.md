@@ -46,10 +46,10 @@ Areas of the two project cells are the figures `CELL.area_um2` of `signoff
 run` at the commit named under the budget table. The kit cell's area is its
 LEF size (3.68 by 2.72), and its device count is that of the kit's SPICE
 netlist. The double-height TH22 is 40 % larger than its single-height source.
-Its upper half holds the hold chain and the output inverter, the lower half
-only the set chain, whose two gates share one poly column each with the hold
-chain's A and B across the middle. A TH22 has too few columns to fill both
-halves.
+Its upper half holds the hold networks and the output inverter. The lower
+half holds only the set and reset chains, whose gates A and B share one poly
+column each with the hold networks' A and B across the middle. A TH22 has too
+few columns to fill both halves.
 
 Everything not built yet is a row of `signoff/pending`.
 
@@ -65,7 +65,7 @@ project's root:
 `make` first runs `scripts/install.sh`, which installs the apt and pip
 packages that are missing (compiler, CMake, ccache, Boost, LEMON, Icarus,
 klayout and pytest), then builds the tool, writes every drawn cell and
-retargets every product cell into `build/LIB/{gds,lef,mag,cdl}/`, with the
+retargets every product cell into `build/LIB/{gds,lef,mag,cdl,verilog}/`, with the
 site LEF of `dh1` in `build/vr_dh/lef/`. `make test` runs the C++ unit tests
 (ctest), the Python tests (pytest, under `$PYTHON_EXE` when set),
 `make check-template`, `make check-sizes`, then `signoff run
@@ -107,7 +107,7 @@ time.
 | size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
 | fold | n fingers side by side, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a series chain folds as a whole, every other finger mirrored, and may be split across the halves |
 | plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate |
-| route | li1 in the channel of each half by a constrained left edge (the source's track order where it needs no more levels), one li1 level under the middle rail between the halves, and a poly bar between the gate fingers of one device; where li1 fails, the fewest nets go to met1 (over their row when their contacts lie on one row, else a met1 trunk above the li1 levels, a pin keeping a li1 stripe) |
+| route | li1 in the channel of each half by a constrained left edge (the source's track order where it needs no more levels), one li1 level under the middle rail between the halves, and a poly bar between the gate fingers of one device; where li1 fails, the fewest nets go to met1, chosen among the first six candidates of a plan (over their row when their contacts lie on one row, else a met1 trunk above the li1 levels, a pin keeping a li1 stripe) |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
