@@ -11,7 +11,7 @@ A device of width W is laid as n fingers side by side, n being the least count w
 | nfet_01v8_lvt | 0.42 | 0.455 |
 | pfet_01v8 | 0.42 | 1.0 |
 
-The series chains (MNSA with MNSB, MPRA with MPRB) are kept at one finger per device because the layout cannot fold a chain yet. The other devices may take more fingers.
+The series chains (MNSA with MNSB, MPRA with MPRB) are kept at one finger per device in this study, which was set up before the layout could fold a chain. The other devices may take more fingers.
 
 ## Bench
 
@@ -177,7 +177,7 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 - Command: `python3 sizing/study_th22.py` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit e6ce39e. The working tree was clean.
-- The tt sweep took 100.0 s and the ss runs 7.3 s of wall time, 107.3 s in all.
+- Commit d31b392. The working tree was clean.
+- The tt sweep took 88.1 s and the ss runs 4.3 s of wall time, 92.4 s in all.
 - The sweep deck is tests/cases/sizing/th22_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.
