@@ -630,20 +630,29 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
             if (!railNet && s.layer != "licon1" && s.layer != "mcon") ag.g.addArc(ag.zero, ag.n1[i], c, nm + " from the cell edge");
             if (!s.fixedY2) ag.g.addArc(ag.n2[i], ag.zero, -(middle - c), nm + " from the middle");
         }
-        // template rails fixed in y: other nets keep their spacing from them
+        // template rails and their vias, fixed in y: other shapes of the layer keep its spacing
         if (axis == 1) {
-            for (const TemplateRail& rail : t.rails) {
-                if (rail.layer != "li1" && rail.layer != "met1") continue;
-                if (rail.y1.nm() > middle) continue;  // the mirror of one below
-                const std::int64_t s = rail.layer == "li1" ? rules.value("li.3", RuleKind::Spacing, {"li1", "li1"}).nm()
-                                                           : rules.value("met1.2", RuleKind::Spacing, {"met1", "met1"}).nm();
+            struct Fixed {
+                std::string layer, net;
+                std::int64_t y1, y2;
+                bool joins;  // a shape of the net connects to it
+            };
+            std::vector<Fixed> fixedBands;
+            for (const TemplateRail& r : t.rails)
+                if (r.layer == "li1" || r.layer == "met1") fixedBands.push_back({r.layer, r.net, r.y1.nm(), r.y2.nm(), true});
+            for (const TemplateVias& v : t.vias) fixedBands.push_back({v.layer, v.net, v.y1.nm(), v.y2.nm(), false});
+            for (const Fixed& f : fixedBands) {
+                if (f.y1 > middle) continue;  // the mirror of one below
                 for (std::size_t i = 0; i < n; ++i) {
                     const Shape& sh = shapes[i];
-                    if (ag.n1[i] < 0 || sh.layer != rail.layer || sh.half == 2 || sh.net == rail.net) continue;
-                    const std::string nm = sh.label + " #" + std::to_string(i) + " " + (rail.layer == "li1" ? "li.3" : "met1.2") +
-                                           " from rail " + rail.net;
-                    if (rail.y2.nm() < middle) ag.g.addArc(ag.zero, ag.n1[i], rail.y2.nm() + s, nm);
-                    else ag.g.addArc(ag.n2[i], ag.zero, -(rail.y1.nm() - s), nm);
+                    if (ag.n1[i] < 0 || sh.layer != f.layer || sh.half == 2 || (f.joins && sh.net == f.net)) continue;
+                    Shape band = sh;
+                    band.net = f.net;
+                    const auto r = arcs.spacing(sh, band);
+                    if (!r) continue;
+                    const std::string nm = sh.label + " #" + std::to_string(i) + " " + r->id + " from the " + f.layer + " of " + f.net;
+                    if (f.y2 < middle) ag.g.addArc(ag.zero, ag.n1[i], f.y2 + r->value, nm);
+                    else ag.g.addArc(ag.n2[i], ag.zero, -(f.y1 - r->value), nm);
                 }
             }
         }
@@ -815,6 +824,23 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
     for (int i : pinOrder)
         if (firstTrack(shapes[i].y1) > shapes[i].y2)
             throw CompactError("pin " + shapes[i].net + " covers no track y");
+
+    // no shape is closer to a template rail or via row of its layer than the rule
+    for (const Shape& a : shapes) {
+        auto [y1, y2] = absY(a, height);
+        auto near = [&](const std::string& layer, const std::string& net, std::int64_t b1, std::int64_t b2, bool joins) {
+            if (a.layer != layer || (joins && a.net == net)) return;
+            Shape band = a;
+            band.net = net;
+            const auto rule = arcs.spacing(a, band);
+            const std::int64_t g = gap(y1, y2, b1, b2);
+            if (rule && g < rule->value)
+                throw CompactError(rule->id + ": " + a.label + " is " + (g < 0 ? std::string("over") : formatNmAsUm(g) + " from") +
+                                   " the " + layer + " of " + net + " after compaction");
+        };
+        for (const TemplateRail& r : t.rails) near(r.layer, r.net, r.y1.nm(), r.y2.nm(), true);
+        for (const TemplateVias& v : t.vias) near(v.layer, v.net, v.y1.nm(), v.y2.nm(), false);
+    }
 
     // no pair that a spacing rule holds apart is closer, in either half or across the middle
     for (std::size_t i = 0; i < n; ++i)
