@@ -114,24 +114,25 @@ def test_model_the_template_cannot_draw(tmp_path):
             "device MNO: model nfet_01v8 is not the one template dh1 draws in its n row (nfet_01v8_lvt)")
 
 
-def test_garbled_template(tmp_path):
+def with_template(tmp_path, case):
+    """A template folder with the source's hd1 and the case; the run's output folder and result."""
     templates = tmp_path / "templates"
     templates.mkdir()
     shutil.copy(os.path.join(ROOT, "tech/templates/hd1.tmpl"), templates)
-    shutil.copy(os.path.join(ROOT, CASES, "templates/garbled.tmpl"), templates)
+    shutil.copy(os.path.join(ROOT, CASES, case), templates)
+    name = os.path.splitext(os.path.basename(case))[0]
     out = tmp_path / "out"
-    r = retarget(out, templates=str(templates), template="garbled")
-    refused(out, r, f"{templates}/garbled.tmpl:3: ", "")
+    return out, retarget(out, templates=str(templates), template=name), f"{templates}/{name}.tmpl"
+
+
+def test_garbled_template(tmp_path):
+    out, r, path = with_template(tmp_path, "templates/garbled.tmpl")
+    refused(out, r, f"{path}:3: ", "")
 
 
 def test_template_without_mirror(tmp_path):
-    templates = tmp_path / "templates"
-    templates.mkdir()
-    shutil.copy(os.path.join(ROOT, "tech/templates/hd1.tmpl"), templates)
-    shutil.copy(os.path.join(ROOT, CASES, "retarget/dh1_asymmetric.tmpl"), templates)
-    out = tmp_path / "out"
-    r = retarget(out, templates=str(templates), template="dh1_asymmetric")
-    refused(out, r, f"{templates}/dh1_asymmetric.tmpl:35: ", "band lvtn has no mirror about the middle of the site")
+    out, r, path = with_template(tmp_path, "retarget/dh1_asymmetric.tmpl")
+    refused(out, r, f"{path}:35: ", "band lvtn has no mirror about the middle of the site")
 
 
 def test_missing_table_row(tmp_path):

@@ -5,8 +5,10 @@
 #include <cstdlib>
 #include <functional>
 #include <iostream>
+#include <stdexcept>
 #include <string>
 
+#include "geom/coord.hpp"
 #include "io/error.hpp"
 
 namespace vrtest {
@@ -46,6 +48,14 @@ inline std::string sourceDir(int argc, char** argv) {
         std::exit(2);
     }
     return argv[1];
+}
+
+// A coordinate from um text; a bad literal is a bug in the test.
+inline vr::Coord um(const std::string& s) {
+    vr::Coord c;
+    std::string why;
+    if (!vr::Coord::parse(s, c, why)) throw std::runtime_error(s + ": " + why);
+    return c;
 }
 
 inline int finish(const char* name) {

@@ -1,14 +1,9 @@
 #include "check.hpp"
 #include "retarget/plan.hpp"
 
-namespace {
+using vrtest::um;
 
-vr::Coord um(const std::string& s) {
-    vr::Coord c;
-    std::string why;
-    if (!vr::Coord::parse(s, c, why)) throw std::runtime_error(s + ": " + why);
-    return c;
-}
+namespace {
 
 int fingers(const std::string& w, const std::string& fmax) {
     return vr::fingerCount(um(w), um("0.42"), um(fmax), "MX", "table.tsv", 7);

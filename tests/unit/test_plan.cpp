@@ -3,14 +3,9 @@
 #include "check.hpp"
 #include "retarget/plan.hpp"
 
-namespace {
+using vrtest::um;
 
-vr::Coord um(const std::string& s) {
-    vr::Coord c;
-    std::string why;
-    if (!vr::Coord::parse(s, c, why)) throw std::runtime_error(s + ": " + why);
-    return c;
-}
+namespace {
 
 vr::Slot region(const std::string& n, const std::string& p, bool contacted) {
     vr::Slot s;
