@@ -169,21 +169,21 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 | stage | seconds |
 |---|---|
 | install (`scripts/install.sh`; every package already present) | 1 |
-| build: the tool and the unit tests, ccache empty | 40 |
+| build: the tool and the unit tests, ccache empty | 42 |
 | cells: write every drawn cell | 0 |
-| retarget `vr_dh__th22_1` (goal: under 0.5 s a cell; the tool prints 0.037 s) | 0 |
+| retarget `vr_dh__th22_1` (goal: under 0.5 s a cell; the tool prints 0.082 to 0.138 s) | 0 |
 | unit tests (ctest) | 0 |
 | `make extract` (`signoff extract` of `vr_dh__th22_1`) | 1 |
-| Python tests (pytest, with the second simulation of the extracted delays) | 53 |
+| Python tests (pytest, with the second simulation of the extracted delays) | 67 |
 | `make check-template`, `make check-sizes` | 0 |
-| `signoff run signoff/vr_sh.toml` | 7 |
-| `signoff run signoff/vr_dh.toml` (its two faults included) | 17 |
-| fault `middle_rail_shift`: build in signoff's copy (ccache) | 4 |
-| fault `poly_diff_arc`: build in signoff's copy (ccache) | 7 |
-| whole `.ci/run` | 121 |
+| `signoff run signoff/vr_sh.toml` | 10 |
+| `signoff run signoff/vr_dh.toml` (its two faults included) | 26 |
+| fault `middle_rail_shift`: build in signoff's copy (ccache) | 6 |
+| fault `poly_diff_arc`: build in signoff's copy (ccache) | 10 |
+| whole `.ci/run` | 149 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-1c176e3, 2 cores. The TH22 sizing study (`sizing/study_th22.py`, 107 s) and
+f9a5084, 2 cores. The TH22 sizing study (`sizing/study_th22.py`, 92 s) and
 the extracted delay bench (`char/delay.py`, 37 s for both corners) are not
 part of CI; their reports name their own runs. No Liberty or block stage
 exists yet.
