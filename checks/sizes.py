@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from common import InputError, shown, um
+from common import InputError, layer_row, shown, um
 
 PROG = "sizes.py"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -59,13 +59,8 @@ def read_layers(path):
     found = {}
     for number, text in enumerate(lines, 1):
         f = text.split("#", 1)[0].split()
-        if not f or f[0] != "layer":
-            continue
-        if len(f) != 6 or not f[3].isdigit() or not f[4].isdigit():
-            raise InputError(where, number, "expected 'layer NAME PURPOSE GDS_LAYER GDS_DATATYPE SOURCE'")
-        if (f[1], f[2]) in found:
-            raise InputError(where, number, f"second row for layer {f[1]} {f[2]}")
-        found[(f[1], f[2])] = (int(f[3]), int(f[4]))
+        if f and f[0] == "layer":
+            layer_row(where, number, f, found)
     for name in LAYERS:
         if (name, "drawing") not in found:
             raise InputError(where, max(len(lines), 1), f"no row 'layer {name} drawing'")

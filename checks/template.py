@@ -10,7 +10,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from common import InputError, shown, um
+from common import InputError, layer_row, shown, um
 
 PROG = "template.py"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -241,11 +241,7 @@ class Rules:
         rows, _ = records(path)
         for line, f in rows:
             if f[0] == "layer":
-                if len(f) != 6 or not f[3].isdigit() or not f[4].isdigit():
-                    raise InputError(self.path, line, "expected 'layer NAME PURPOSE GDS_LAYER GDS_DATATYPE SOURCE'")
-                if (f[1], f[2]) in self.layers:
-                    raise InputError(self.path, line, f"second row for layer {f[1]} {f[2]}")
-                self.layers[(f[1], f[2])] = (int(f[3]), int(f[4]))
+                layer_row(self.path, line, f, self.layers)
             elif f[0] == "rule" and len(f) > 1 and f[1] == LVTN_RULE:
                 if len(f) != 7:
                     raise InputError(self.path, line, "expected 'rule ID KIND LAYERS CLASS VALUE SOURCE'")
