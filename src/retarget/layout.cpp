@@ -6,6 +6,7 @@
 #include <set>
 
 #include "compact/graph.hpp"
+#include "retarget/route.hpp"
 #include "io/error.hpp"
 
 namespace vr {
@@ -62,29 +63,28 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
     const std::int64_t poly = rules.value("poly.1a", RuleKind::Width, {"poly"}).nm();
     int stripBase = 0, columnBase = 0;
 
+    const Grid& grid = routing.grid;
+    const std::int64_t metal = via / 2 + 30;  // abstract half width of met1: an mcon inside with room
+    // abstract y of a row in its half's frame; P rows by their strip's contacts
+    auto rowY = [&](int r) -> std::int64_t {
+        const GridRow& row = grid.rows[r];
+        switch (row.kind) {
+            case RowKind::N: return 1210;
+            case RowKind::Level: return levelY(row.level);
+            case RowKind::P: return kPRow - 210;
+            case RowKind::Middle: return kMiddle;
+        }
+        return 0;
+    };
+    std::map<std::pair<int, long>, std::int64_t> contactY[2];  // (row, position) -> y of a diffusion contact, a half
+
     for (int h = 0; h < 2; ++h) {
         const std::vector<Slot>& slots = plan.half[h].slots;
         if (slots.empty()) continue;
-        const Channel& ch = routing.channel[h];
-        std::map<std::pair<std::string, long>, int> trunkLevel;  // (net, position) -> level of the li1 trunk there
-        for (const Trunk& tr : ch.trunks)
-            for (const Terminal& term : tr.terminals) trunkLevel[{tr.net, term.position}] = tr.level;
-        if (ch.levels + routing.metal[h].levels >= (kPRow - kLevel0) / kLevelPitch)
-            throw CompactError("a channel of " + std::to_string(ch.levels + routing.metal[h].levels) +
-                               " levels does not fit the abstract grid");
-        // met1 trunks lie above the li1 levels; a gate on one gets its contact there
-        auto metalY = [&](int level) { return levelY(ch.levels + level); };
-        std::map<std::pair<std::string, long>, std::int64_t> gateY;  // (net, position) -> y of the gate contact
-        for (const auto& [key, level] : trunkLevel) gateY[key] = levelY(level);
-        for (const Trunk& m : routing.metal[h].trunks)
-            for (const Terminal& term : m.terminals)
-                if (term.side == Side::Any) gateY[{m.net, term.position}] = metalY(m.level);
-        std::map<std::pair<int, long>, std::int64_t> contactY;  // (row, position) -> y of a diffusion contact
-        // a poly bar at the level of its net's gate contact, else under the channel's first level
-        auto barY = [&](const PolyBar& bar) {
-            auto it = trunkLevel.find({bar.net, bar.left});
-            return it != trunkLevel.end() ? levelY(it->second) : levelY(0) - kLevelPitch / 2;
-        };
+        std::map<std::pair<std::string, long>, std::vector<std::int64_t>> gateY;  // (net, position) -> y of its gate contacts
+        for (const NetNode& c : routing.contacts)
+            if (grid.rows[c.row].half == h) gateY[{c.net, c.column}].push_back(rowY(c.row));
+        auto barY = [&](const PolyBar&) { return levelY(0) - kLevelPitch / 2; };  // under the channel's first level
 
         // DIFFUSION
         // strip heights: N aligned at its outer (lower) edge, P at its outer (upper) edge
@@ -134,19 +134,34 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                 auto [y1, y2] = rowSpan(row, height, s.strip);
                 const Slot& g = left ? slots[i - 1] : slots[i + 1];
                 const std::int64_t l2 = g.length.nm() / 2;
-                Shape d = shape(Kind::Diff, net, h, left ? slotX(g.position) + g.length.nm() - l2 : cx - 1000, y1,
-                                right ? slotX(slots[i + 1].position) - l2 : cx + 1000, y2,
-                                std::string(row == kN ? "N" : "P") + " diffusion " + net);
+                const std::int64_t x1 = left ? slotX(g.position) + g.length.nm() - l2 : cx - 1000;
+                const std::int64_t x2 = right ? slotX(slots[i + 1].position) - l2 : cx + 1000;
+                const std::string label = std::string(row == kN ? "N" : "P") + " diffusion " + net;
+                Shape d = shape(Kind::Diff, net, h, x1, y1, x2, y2, label);
                 d.strip = strip;
                 d.pType = row == kP;
                 d.end = !left || !right;
                 d.cls = deviceClass(g.model[row]);
+                // between gates of two widths the region steps down away from the narrower
+                // gate, whose poly keeps poly.4 from the taller part
+                if (left && right && slots[i - 1].width[row] != slots[i + 1].width[row]) {
+                    const bool leftTall = slots[i - 1].width[row] > slots[i + 1].width[row];
+                    auto [n1, n2] = rowSpan(row, std::min(slots[i - 1].width[row], slots[i + 1].width[row]).nm(), s.strip);
+                    Shape narrow = d;
+                    narrow.a[1] = n1;
+                    narrow.a[3] = n2;
+                    narrow.label = label + " at the narrower gate";
+                    add(narrow);
+                    if (leftTall) d.a[2] = cx + half + 500;
+                    else d.a[0] = cx - half - 500;
+                    d.awayFrom = columnBase + static_cast<int>((leftTall ? slots[i + 1] : slots[i - 1]).position + 1000);
+                }
                 add(d);
                 if (!s.contacted[row]) continue;
 
                 // diffusion contact and its li1
                 const std::int64_t cy = (y1 + y2) / 2;
-                contactY[{row, s.position}] = cy;
+                contactY[h][{row, s.position}] = cy;
                 Shape c = shape(Kind::DiffContact, net, h, cx - half, cy - half, cx + half, cy + half, "contact " + net);
                 c.pType = d.pType;
                 c.cls = d.cls;
@@ -172,40 +187,8 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                     drop.fixedY2 = true;
                     drop.y2At = middle;
                     add(drop);
-                } else {
-                    auto it = trunkLevel.find({net, s.position});
-                    if (it == trunkLevel.end()) continue;
-                    const std::int64_t ly = levelY(it->second);
-                    Shape stub = pad;
-                    if (row == kN) stub.a[3] = ly + wire;
-                    else stub.a[1] = ly - wire;
-                    stub.label = "li1 stub " + net;
-                    add(stub);
                 }
             }
-        }
-
-        // MET1 BRIDGES over a row
-        for (const Bridge& b : routing.bridges) {
-            if (b.half != h) continue;
-            std::int64_t x1 = 0, x2 = 0, cy = 0;
-            bool first = true;
-            const std::size_t count = shapes.size();
-            for (std::size_t i = 0; i < count; ++i) {
-                const Shape c = shapes[i];
-                if (c.half != h || c.kind != Kind::DiffContact || c.net != b.net || c.pType != (b.row == kP)) continue;
-                const std::int64_t mx = (c.a[0] + c.a[2]) / 2, my = (c.a[1] + c.a[3]) / 2;
-                Shape m = shape(Kind::Mcon, b.net, h, mx - via / 2, my - via / 2, mx + via / 2, my + via / 2, "mcon " + b.net);
-                m.w = m.h = via;
-                add(m);
-                x1 = first ? c.a[0] : std::min(x1, c.a[0]);
-                x2 = first ? c.a[2] : std::max(x2, c.a[2]);
-                cy = my;
-                first = false;
-            }
-            Shape m = shape(Kind::Met1, b.net, h, x1 - 60, cy - half - 30, x2 + 60, cy + half + 30, "met1 over the row " + b.net);
-            m.bridge = true;
-            add(m);
         }
 
         // POLY COLUMNS AND GATE CONTACTS
@@ -222,11 +205,11 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                     gates.push_back(stripBase + s.strip * 2 + row);
                 }
             auto it = gateY.find({s.gateNet, s.position});
-            const std::int64_t ly = it != gateY.end() ? it->second : 0;
-            if (it != gateY.end()) {
-                y1 = std::min(y1, ly - half - 80);
-                y2 = std::max(y2, ly + half + 80);
-            }
+            if (it != gateY.end())
+                for (std::int64_t ly : it->second) {
+                    y1 = std::min(y1, ly - half - 80);
+                    y2 = std::max(y2, ly + half + 80);
+                }
             for (const PolyBar& bar : routing.bars)
                 if (bar.half == h && (bar.left == s.position || bar.right == s.position)) {
                     y1 = std::min(y1, barY(bar) - poly / 2);
@@ -247,41 +230,17 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             }
             add(p);
             if (it == gateY.end()) continue;
-            add(shape(Kind::PolyPad, s.gateNet, h, cx - half - 50, ly - half - 80, cx + half + 50, ly + half + 80,
-                      "poly pad " + s.gateNet));
-            Shape c = shape(Kind::GateContact, s.gateNet, h, cx - half, ly - half, cx + half, ly + half, "gate contact " + s.gateNet);
-            c.w = c.h = contact;
-            add(c);
-            Shape li = shape(Kind::Li1, s.gateNet, h, cx - half - 80, ly - half, cx + half + 80, ly + half,
-                             "li1 on gate contact " + s.gateNet);
-            li.h = li1;
-            add(li);
-        }
-
-        // MET1 TRUNKS: mcon on each contact, met1 from the contact to the trunk
-        for (const Trunk& m : routing.metal[h].trunks) {
-            const std::int64_t my = metalY(m.level);
-            const std::int64_t mh = via / 2 + 30;  // abstract: an mcon inside with room in x and y
-            Shape trunk = shape(Kind::Met1, m.net, h, slotX(m.left) - mh - 30, my - mh, slotX(m.right) + mh + 30, my + mh,
-                                "met1 trunk " + m.net);
-            trunk.bridge = true;
-            add(trunk);
-            for (const Terminal& term : m.terminals) {
-                const std::int64_t cx = slotX(term.position);
-                std::int64_t from = my;  // y of the contact that the met1 leaves from
-                if (term.side != Side::Any) {
-                    auto gate = trunkLevel.find({m.net, term.position});
-                    auto diff = contactY.find({term.side == Side::Low ? kN : kP, term.position});
-                    if (gate != trunkLevel.end()) from = levelY(gate->second);
-                    else if (diff != contactY.end()) from = diff->second;
-                }
-                Shape v = shape(Kind::Mcon, m.net, h, cx - via / 2, from - via / 2, cx + via / 2, from + via / 2, "mcon " + m.net);
-                v.w = v.h = via;
-                add(v);
-                if (from == my) continue;
-                Shape drop = shape(Kind::Met1, m.net, h, cx - mh, std::min(from, my) - mh - 30, cx + mh,
-                                   std::max(from, my) + mh + 30, "met1 to the trunk " + m.net);
-                add(drop);
+            for (std::int64_t ly : it->second) {
+                add(shape(Kind::PolyPad, s.gateNet, h, cx - half - 50, ly - half - 80, cx + half + 50, ly + half + 80,
+                          "poly pad " + s.gateNet));
+                Shape c = shape(Kind::GateContact, s.gateNet, h, cx - half, ly - half, cx + half, ly + half,
+                                "gate contact " + s.gateNet);
+                c.w = c.h = contact;
+                add(c);
+                Shape li = shape(Kind::Li1, s.gateNet, h, cx - half - 80, ly - half, cx + half + 80, ly + half,
+                                 "li1 on gate contact " + s.gateNet);
+                li.h = li1;
+                add(li);
             }
         }
 
@@ -306,38 +265,118 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             npc->a[3] = std::max(npc->a[3], s.a[3] + 100);
         }
         if (npc) add(*npc);
-
-        // TRUNKS AND RISERS
-        for (const Trunk& tr : ch.trunks) {
-            const std::int64_t ly = levelY(tr.level);
-            Shape s = shape(Kind::Li1, tr.net, h, slotX(tr.left) - wire, ly - wire, slotX(tr.right) + wire, ly + wire,
-                            "li1 trunk " + tr.net);
-            s.h = li1;
-            s.pin = tr.pin;
-            add(s);
-            if (!tr.riser) continue;
-            const std::int64_t cx = slotX(tr.riserPosition);
-            Shape r = shape(Kind::Li1, tr.net, h, cx - wire, ly - wire, cx + wire, kMiddle + wire, "li1 riser " + tr.net);
-            r.w = li1;
-            r.fixedY2 = true;
-            r.y2At = middle + wire;
-            add(r);
-        }
         int strips = 0;
         for (const Slot& s : slots) strips = std::max(strips, s.strip + 1);
         stripBase += strips * 2;
         columnBase += 100000;
     }
 
-    // MIDDLE
-    for (const Middle::Run& run : routing.middle.runs) {
-        Shape m = shape(Kind::Li1, run.net, 2, slotX(run.left) - wire, kMiddle - wire, slotX(run.right) + wire,
-                        kMiddle + wire, "li1 under the middle rail " + run.net);
-        m.h = li1;
-        m.fixedY1 = m.fixedY2 = true;
-        m.y1At = middle - wire;
-        m.y2At = middle + wire;
+    // WIRES: y at a contact row is the contact's own; a wire through the middle
+    // is a piece in each half and one under the rail
+    auto endY = [&](int r, long column) {
+        const GridRow& row = grid.rows[r];
+        if (row.kind == RowKind::N || row.kind == RowKind::P) {
+            const auto& ys = contactY[row.half];
+            auto it = ys.find({row.kind == RowKind::N ? kN : kP, column});
+            if (it != ys.end()) return it->second;
+        }
+        return rowY(r);
+    };
+    for (const Wire& w : routing.wires) {
+        const std::int64_t hw = w.layer == kLi1 ? wire : metal;
+        const Kind kind = w.layer == kLi1 ? Kind::Li1 : Kind::Met1;
+        if (w.r1 == w.r2) {
+            const GridRow& row = grid.rows[w.r1];
+            const std::int64_t y = row.kind == RowKind::N || row.kind == RowKind::P ? endY(w.r1, w.c1) : rowY(w.r1);
+            const int half = row.half;
+            Shape s = shape(kind, w.net, half, slotX(w.c1) - hw, y - hw, slotX(w.c2) + hw, y + hw,
+                            std::string(w.layer == kLi1 ? "li1" : "met1") + " along " + w.net);
+            s.h = w.layer == kLi1 ? li1 : 0;
+            s.bridge = w.layer == kMet1;
+            s.pin = w.pin;
+            if (half == 2) {
+                s.fixedY1 = s.fixedY2 = true;
+                s.y1At = middle - wire;
+                s.y2At = middle + wire;
+            }
+            add(s);
+            continue;
+        }
+        // vertical: split at the middle into the halves' frames, and a li1 one at its
+        // gate contacts, which it meets at their li1 pads' edges
+        const std::int64_t cx = slotX(w.c1);
+        std::vector<int> cuts = {w.r1};
+        if (w.layer == kLi1)
+            for (const NetNode& c : routing.contacts)
+                if (c.net == w.net && c.column == w.c1 && c.row > w.r1 && c.row < w.r2) cuts.push_back(c.row);
+        cuts.push_back(w.r2);
+        std::sort(cuts.begin(), cuts.end());
+        auto isContact = [&](int r) {
+            if (w.layer != kLi1) return false;
+            for (const NetNode& c : routing.contacts)
+                if (c.net == w.net && c.column == w.c1 && c.row == r) return true;
+            return false;
+        };
+        auto isVia = [&](int r) {
+            for (const NetNode& v : routing.vias)
+                if (v.net == w.net && v.column == w.c1 && v.row == r) return true;
+            return false;
+        };
+        for (std::size_t k = 0; k + 1 < cuts.size(); ++k) {
+            const int ra = cuts[k], rb = cuts[k + 1];
+            for (int h = 0; h < 2; ++h) {
+                int lo = -1, hi = -1;
+                for (int r = ra; r <= rb; ++r)
+                    if (grid.rows[r].half == h) {
+                        lo = lo < 0 ? r : lo;
+                        hi = r;
+                    }
+                if (lo < 0) continue;
+                bool throughMiddle = false;
+                for (int r = ra; r <= rb; ++r) throughMiddle = throughMiddle || grid.rows[r].half == 2;
+                // ends in the half's frame, the one nearer its N row first
+                const bool flipped = h == 1;
+                const int nearRow = flipped ? hi : lo, farRow = flipped ? lo : hi;
+                std::int64_t y1 = endY(nearRow, w.c1) - hw, y2 = endY(farRow, w.c1) + hw;
+                if (isContact(nearRow)) y1 = endY(nearRow, w.c1) + half;
+                if (isContact(farRow)) y2 = endY(farRow, w.c1) - half;
+                // met1 ends at the middle of an mcon and leaves its enclosure to the pad round it
+                if (w.layer == kMet1 && isVia(nearRow)) y1 = endY(nearRow, w.c1);
+                if (w.layer == kMet1 && isVia(farRow)) y2 = endY(farRow, w.c1);
+                if (y2 <= y1) continue;
+                Shape s = shape(kind, w.net, h, cx - hw, y1, cx + hw, y2,
+                                std::string(w.layer == kLi1 ? "li1" : "met1") + " across " + w.net);
+                s.w = w.layer == kLi1 ? li1 : 0;
+                if (throughMiddle) {
+                    s.a[3] = kMiddle + wire;
+                    s.fixedY2 = true;
+                    s.y2At = middle + wire;
+                }
+                add(s);
+            }
+        }
+        // through the middle: a piece under the rail joins the halves' pieces
+        bool throughMiddle = false;
+        for (int r = w.r1; r <= w.r2; ++r) throughMiddle = throughMiddle || grid.rows[r].half == 2;
+        if (throughMiddle) {
+            Shape m = shape(kind, w.net, 2, cx - hw, kMiddle - wire, cx + hw, kMiddle + wire, "li1 under the middle rail " + w.net);
+            m.w = li1;
+            m.fixedY1 = m.fixedY2 = true;
+            m.y1At = middle - wire;
+            m.y2At = middle + wire;
+            add(m);
+        }
+    }
+    // VIAS: an mcon with li1 and met1 round it
+    for (const NetNode& v : routing.vias) {
+        const GridRow& row = grid.rows[v.row];
+        const std::int64_t cx = slotX(v.column), cy = endY(v.row, v.column);
+        Shape m = shape(Kind::Mcon, v.net, row.half, cx - via / 2, cy - via / 2, cx + via / 2, cy + via / 2, "mcon " + v.net);
+        m.w = m.h = via;
         add(m);
+        Shape pad = shape(Kind::Met1, v.net, row.half, cx - metal, cy - metal, cx + metal, cy + metal, "met1 on mcon " + v.net);
+        pad.bridge = true;
+        add(pad);
     }
     return out;
 }
@@ -380,7 +419,8 @@ public:
         if (is("poly", "diff")) {
             const Shape& p = la == "poly" ? a : b;
             const Shape& d = la == "poly" ? b : a;
-            if (p.kind == Kind::Poly && std::find(p.gates.begin(), p.gates.end(), d.strip) != p.gates.end())
+            if (p.kind == Kind::Poly && std::find(p.gates.begin(), p.gates.end(), d.strip) != p.gates.end() &&
+                d.awayFrom != p.column)
                 return std::nullopt;
             return rule("poly.4", {"poly", "diff"});
         }

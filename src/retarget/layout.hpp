@@ -7,6 +7,7 @@
 #include "io/lay.hpp"
 #include "io/rules.hpp"
 #include "retarget/plan.hpp"
+#include "retarget/route.hpp"
 
 namespace vr {
 
@@ -28,6 +29,7 @@ struct Shape {
     int strip = -1;            // diffusion strip, unique over both halves
     std::vector<int> gates;    // poly column: the strips it crosses
     int column = -1;           // poly column, unique over both halves
+    int awayFrom = -1;         // diffusion: the poly column that keeps poly.4 from it though a gate of its strip
     bool pin = false;
     std::string label;
     std::int64_t x1 = 0, y1 = 0, x2 = 0, y2 = 0;  // solved, y in the half's frame

@@ -1,9 +1,12 @@
 #include "retarget/plan.hpp"
 
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
 #include <map>
-#include <tuple>
 #include <set>
+#include <tuple>
 
 #include "io/error.hpp"
 
@@ -241,6 +244,20 @@ std::vector<Slot> joined(const std::vector<std::vector<Slot>>& pieces) {
     return out;
 }
 
+// The index in joined(pieces) of the first slot of pieces[k].
+long firstSlot(const std::vector<std::vector<Slot>>& pieces, int k) {
+    long at = 0;
+    for (int i = 0; i <= k; ++i) {
+        const bool shared = i > 0 && !pieces[i - 1].empty() && !pieces[i].empty() && sameRegion(pieces[i - 1].back(), pieces[i].front());
+        if (shared) --at;
+        if (i == k) return at;
+        at += static_cast<long>(pieces[i].size());
+    }
+    return at;
+}
+
+constexpr std::size_t kFlippedPieces = 3;  // walled pieces tried both ways round, at most
+
 }  // namespace
 
 std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
@@ -258,378 +275,114 @@ std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
     // cuts: between pieces, at a region contacted in both rows inside a piece,
     // and between the fingers of a folded chain
     struct Cut {
-        std::size_t stack;
-        std::vector<Slot> bottom, top;  // of the cut piece
+        std::vector<std::vector<Slot>> bottom, top;
         std::string describe;
+        int chain[2] = {-1, -1};  // index of the split chain's fingers in bottom and top
     };
     std::vector<Cut> cuts;
-    for (std::size_t s = 0; s <= pieces.size(); ++s) cuts.push_back({s, {}, {}, "cut before piece " + std::to_string(s)});
+    for (std::size_t s = 0; s <= pieces.size(); ++s) {
+        Cut cut;
+        cut.bottom.assign(pieces.begin(), pieces.begin() + static_cast<long>(s));
+        cut.top.assign(pieces.begin() + static_cast<long>(s), pieces.end());
+        cut.describe = "cut before piece " + std::to_string(s);
+        cuts.push_back(cut);
+    }
     for (std::size_t s = 0; s < pieces.size(); ++s) {
         if (stacks[s].chain) {
             const Chain& c = *stacks[s].chain;
+            std::vector<std::vector<Slot>> others;
+            for (std::size_t o = 0; o < pieces.size(); ++o)
+                if (o != s) others.push_back(pieces[o]);
             for (int k = 1; k < c.count(); ++k)
-                cuts.push_back({s, foldedSlots(c, 0, k), foldedSlots(c, k, c.count()),
-                                "piece " + std::to_string(s) + " split after finger " + std::to_string(k)});
+                for (bool first : {false, true})
+                    for (std::size_t j = 0; j <= others.size(); ++j) {
+                        Cut cut;
+                        cut.bottom.assign(others.begin(), others.begin() + static_cast<long>(j));
+                        cut.top.assign(others.begin() + static_cast<long>(j), others.end());
+                        cut.bottom.insert(first ? cut.bottom.begin() : cut.bottom.end(), foldedSlots(c, 0, k));
+                        cut.top.insert(first ? cut.top.begin() : cut.top.end(), foldedSlots(c, k, c.count()));
+                        cut.chain[0] = first ? 0 : static_cast<int>(cut.bottom.size()) - 1;
+                        cut.chain[1] = first ? 0 : static_cast<int>(cut.top.size()) - 1;
+                        cut.describe = "piece " + std::to_string(s) + " split after finger " + std::to_string(k) + " " +
+                                       (first ? "first" : "last") + " in both halves, " + std::to_string(j) +
+                                       " other piece(s) below";
+                        cuts.push_back(cut);
+                    }
             continue;
         }
         for (std::size_t i = 2; i + 2 < pieces[s].size(); i += 2)
-            if (pieces[s][i].contacted[kN] && pieces[s][i].contacted[kP])
-                cuts.push_back({s, std::vector<Slot>(pieces[s].begin(), pieces[s].begin() + static_cast<long>(i) + 1),
-                                std::vector<Slot>(pieces[s].begin() + static_cast<long>(i), pieces[s].end()),
-                                "piece " + std::to_string(s) + " cut at slot " + std::to_string(i)});
-    }
-    for (const Cut& cut : cuts) {
-        const bool inside = !cut.bottom.empty();
-        std::vector<std::vector<Slot>> bottom, top;
-        for (std::size_t s = 0; s < pieces.size(); ++s) {
-            if (s < cut.stack) bottom.push_back(pieces[s]);
-            else if (s > cut.stack || !inside) top.push_back(pieces[s]);
-            else {
-                bottom.push_back(cut.bottom);
-                top.push_back(cut.top);
+            if (pieces[s][i].contacted[kN] && pieces[s][i].contacted[kP]) {
+                Cut cut;
+                cut.bottom.assign(pieces.begin(), pieces.begin() + static_cast<long>(s));
+                cut.bottom.push_back(std::vector<Slot>(pieces[s].begin(), pieces[s].begin() + static_cast<long>(i) + 1));
+                cut.top.push_back(std::vector<Slot>(pieces[s].begin() + static_cast<long>(i), pieces[s].end()));
+                cut.top.insert(cut.top.end(), pieces.begin() + static_cast<long>(s) + 1, pieces.end());
+                cut.describe = "piece " + std::to_string(s) + " cut at slot " + std::to_string(i);
+                cuts.push_back(cut);
             }
+    }
+
+    // a piece with a wall (one net contacted in both rows at one region, which no
+    // channel wire can cross) is tried both ways round when it lies between others
+    auto walled = [](const std::vector<Slot>& piece) {
+        for (std::size_t i = 1; i + 1 < piece.size(); ++i)
+            if (!piece[i].gate && piece[i].contacted[kN] && piece[i].contacted[kP] && piece[i].net[kN] == piece[i].net[kP])
+                return true;
+        return piece.size() > 2 && std::any_of(piece.begin(), piece.end(), [](const Slot& x) {
+                   return !x.gate && x.contacted[kN] && x.contacted[kP] && x.net[kN] == x.net[kP];
+               });
+    };
+    std::vector<Cut> turned;
+    for (const Cut& cut : cuts) {
+        turned.push_back(cut);
+        std::vector<std::pair<int, std::size_t>> flippable;  // (half, piece)
+        for (int h = 0; h < 2; ++h) {
+            const auto& half = h == 0 ? cut.bottom : cut.top;
+            if (half.size() < 2) continue;
+            for (std::size_t k = 0; k < half.size(); ++k)
+                if (static_cast<int>(k) != cut.chain[h] && walled(half[k])) flippable.push_back({h, k});
         }
-        std::vector<Slot> b = joined(bottom), t = joined(top);
+        if (flippable.size() > kFlippedPieces) flippable.resize(kFlippedPieces);
+        for (unsigned mask = 1; mask < (1u << flippable.size()); ++mask) {
+            Cut t = cut;
+            for (std::size_t b = 0; b < flippable.size(); ++b) {
+                if (!(mask & (1u << b))) continue;
+                auto& piece = (flippable[b].first == 0 ? t.bottom : t.top)[flippable[b].second];
+                std::reverse(piece.begin(), piece.end());
+                t.describe += ", " + std::string(flippable[b].first == 0 ? "bottom" : "top") + " piece " +
+                              std::to_string(flippable[b].second) + " turned";
+            }
+            turned.push_back(t);
+        }
+    }
+
+    for (const Cut& cut : turned) {
+        std::vector<Slot> b = joined(cut.bottom), t = joined(cut.top);
         place(b, 0);
         // offsets that line up at least one gate column of one net, and zero
         std::set<long> offsets = {0};
         for (const Slot& x : b)
             for (std::size_t j = 0; j < t.size(); ++j)
                 if (x.gate && t[j].gate && x.gateNet == t[j].gateNet) offsets.insert(x.position - static_cast<long>(j));
+        // a split chain is one poly column a gate where its fingers lie one above the other
+        const bool split = cut.chain[0] >= 0;
+        long aligned = 0;
+        if (split) {
+            aligned = firstSlot(cut.bottom, cut.chain[0]) - firstSlot(cut.top, cut.chain[1]);
+            offsets.insert(aligned);
+        }
         for (long o : offsets) {
             Plan p;
             p.half[0].slots = b;
             p.half[1].slots = t;
             place(p.half[1].slots, o);
             p.describe = cut.describe + ", top offset " + std::to_string(o);
+            p.splitsChain = split && o == aligned;
+            if (p.splitsChain) p.describe += " (chain fingers one above the other)";
             plans.push_back(p);
         }
     }
     return plans;
-}
-
-// ROUTE
-
-std::map<std::string, int> sourceTrackOrder(const Cell& source) {
-    std::map<std::string, std::int64_t> lowest;
-    for (const LayRect& r : source.rects) {
-        const Box& b = r.rect.box;
-        if (r.rect.layer != "li1" || !r.rect.net || (b.x2 - b.x1) <= (b.y2 - b.y1)) continue;
-        const std::int64_t y = (b.y1.nm() + b.y2.nm()) / 2;
-        auto it = lowest.find(*r.rect.net);
-        if (it == lowest.end() || y < it->second) lowest[*r.rect.net] = y;
-    }
-    std::vector<std::pair<std::int64_t, std::string>> byY;
-    for (const auto& [net, y] : lowest) byY.push_back({y, net});
-    std::sort(byY.begin(), byY.end());
-    std::map<std::string, int> rank;
-    for (std::size_t i = 0; i < byY.size(); ++i) rank[byY[i].second] = static_cast<int>(i);
-    return rank;
-}
-
-namespace {
-
-struct NetTerminals {
-    std::vector<Terminal> t[2];  // per channel
-    std::vector<long> shared;    // positions of gate columns shared by both halves
-};
-
-bool spans(const Trunk& t, long p) { return t.left <= p && p <= t.right; }
-
-// Constrained left edge, false on a cycle; with `rank`, trunks ready at a level are taken in
-// that order first (the source's track order), else by their left end.
-bool assignLevels(Channel& ch, const std::map<std::string, int>* rank, std::string& why) {
-    const std::size_t n = ch.trunks.size();
-    std::vector<std::set<std::size_t>> below(n);  // below[b] holds the trunks that must lie under b
-    for (std::size_t a = 0; a < n; ++a)
-        for (std::size_t b = 0; b < n; ++b) {
-            if (a == b) continue;
-            for (const Terminal& t : ch.trunks[a].terminals) {
-                if (!spans(ch.trunks[b], t.position)) continue;
-                if (t.side == Side::Low) below[b].insert(a);
-                if (t.side == Side::High) below[a].insert(b);
-            }
-        }
-    std::vector<bool> done(n, false);
-    std::size_t placed = 0;
-    int level = 0;
-    while (placed < n) {
-        std::vector<std::size_t> ready;
-        for (std::size_t i = 0; i < n; ++i) {
-            if (done[i]) continue;
-            bool ok = true;
-            for (std::size_t j : below[i]) ok = ok && done[j] && ch.trunks[j].level < level;
-            if (ok) ready.push_back(i);
-        }
-        auto order = [&](std::size_t i) {
-            int r = 1 << 20;
-            if (rank) {
-                auto it = rank->find(ch.trunks[i].net);
-                if (it != rank->end()) r = it->second;
-            }
-            return std::make_tuple(r, ch.trunks[i].left, ch.trunks[i].right);
-        };
-        std::sort(ready.begin(), ready.end(), [&](std::size_t a, std::size_t b) { return order(a) < order(b); });
-        std::vector<std::pair<long, long>> taken;
-        bool any = false;
-        for (std::size_t i : ready) {
-            const Trunk& t = ch.trunks[i];
-            bool free = true;
-            for (auto [l, r] : taken) free = free && (t.right < l || r < t.left);
-            if (!free) continue;
-            ch.trunks[i].level = level;
-            done[i] = true;
-            taken.push_back({t.left, t.right});
-            ++placed;
-            any = true;
-        }
-        if (!any) {
-            why = "vertical constraints form a cycle among";
-            for (std::size_t i = 0; i < n; ++i)
-                if (!done[i]) why += " " + ch.trunks[i].net;
-            return false;
-        }
-        ++level;
-    }
-    ch.levels = level;
-    return true;
-}
-
-}  // namespace
-
-std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
-                             const std::string& power, const std::set<std::pair<int, std::string>>& metal,
-                             const std::map<std::string, int>& sourceOrder,
-                             std::vector<std::pair<int, std::string>>& metalCandidates, std::string& why) {
-    metalCandidates.clear();
-    std::vector<std::pair<int, std::string>> trunkCandidates;
-    std::map<std::string, NetTerminals> nets;
-    Routing r;
-    // terminals
-    for (int h = 0; h < 2; ++h)
-        for (const Slot& s : plan.half[h].slots) {
-            if (s.gate) {
-                if (s.gateNet == ground || s.gateNet == power) {
-                    why = "gate tied to " + s.gateNet + " (not built)";
-                    return std::nullopt;
-                }
-                nets[s.gateNet].t[h].push_back({s.position, Side::Any});
-                continue;
-            }
-            for (int row : {kN, kP}) {
-                if (!s.net[row] || !s.contacted[row]) continue;
-                const std::string& net = *s.net[row];
-                if ((row == kN && net == ground) || (row == kP && net == power)) continue;
-                if (net == ground || net == power) {
-                    why = net + " on the wrong row";
-                    return std::nullopt;
-                }
-                nets[net].t[h].push_back({s.position, row == kN ? Side::Low : Side::High});
-            }
-        }
-    // gate columns of one net with only diffusion between them: a poly bar, one terminal
-    for (int h = 0; h < 2; ++h) {
-        const std::vector<Slot>& slots = plan.half[h].slots;
-        for (std::size_t i = 0; i + 2 < slots.size(); ++i) {
-            const Slot& a = slots[i];
-            const Slot& b = slots[i + 2];
-            if (!a.gate || !b.gate || a.gateNet != b.gateNet) continue;
-            r.bars.push_back({h, a.gateNet, a.position, b.position});
-            auto& t = nets[a.gateNet].t[h];
-            t.erase(std::remove_if(t.begin(), t.end(), [&](const Terminal& x) { return x.position == b.position; }), t.end());
-        }
-    }
-    // gate columns at one place in both halves with one net share one poly column
-    for (const Slot& b : plan.half[0].slots)
-        for (const Slot& t : plan.half[1].slots)
-            if (b.gate && t.gate && b.position == t.position && b.gateNet == t.gateNet) {
-                nets[b.gateNet].shared.push_back(b.position);
-                r.sharedColumns.push_back(b.gateNet);
-            }
-
-    std::set<std::string> pinSet(pins.begin(), pins.end());
-    for (auto& [net, nt] : nets) {
-        const bool pin = pinSet.count(net) > 0;
-        bool riser = false;
-        // a shared column alone in a channel needs no contact there
-        auto alone = [&](int h) {
-            for (const Terminal& t : nt.t[h])
-                if (std::find(nt.shared.begin(), nt.shared.end(), t.position) == nt.shared.end()) return false;
-            return true;
-        };
-        if (!nt.shared.empty()) {
-            bool aloneB = alone(0), aloneT = alone(1);
-            if (aloneB && aloneT) {
-                nt.t[1].clear();
-                if (!pin) nt.t[0].clear();
-                else nt.t[0].resize(1);
-            } else {
-                if (aloneT) nt.t[1].clear();
-                if (aloneB && !(pin && nt.t[1].empty())) nt.t[0].clear();
-            }
-        } else if (!nt.t[0].empty() && !nt.t[1].empty()) {
-            riser = true;
-        }
-        // pin channel: the bottom when the net is there
-        int pinHalf = nt.t[0].empty() ? 1 : 0;
-        long riserAt[2] = {0, 0};
-        if (riser) {
-            for (int h = 0; h < 2; ++h) {
-                const Terminal* best = nullptr;
-                for (const Terminal& t : nt.t[h])
-                    if (t.side == Side::High) best = best ? best : &t;
-                for (const Terminal& t : nt.t[h])
-                    if (t.side == Side::Any) best = best ? best : &t;
-                if (!best) {
-                    why = "net " + net + " has no place to rise to the middle in the " + (h == 0 ? "bottom" : "top") + " half";
-                    return std::nullopt;
-                }
-                riserAt[h] = best->position;
-            }
-            r.middle.runs.push_back({net, std::min(riserAt[0], riserAt[1]), std::max(riserAt[0], riserAt[1])});
-        }
-        for (int h = 0; h < 2; ++h) {
-            if (nt.t[h].empty()) continue;
-            const bool pinHere = pin && pinHalf == h;
-            if (nt.t[h].size() < 2 && !pinHere && !riser) continue;
-            // contacts of one row only: met1 over the row can join them
-            bool low = true, high = true;
-            for (const Terminal& t : nt.t[h]) {
-                low = low && t.side == Side::Low;
-                high = high && t.side == Side::High;
-            }
-            if ((low || high) && !pinHere && !riser) {
-                metalCandidates.push_back({h, net});
-                if (metal.count({h, net})) {
-                    Bridge b;
-                    b.half = h;
-                    b.row = low ? kN : kP;
-                    b.net = net;
-                    for (const Terminal& t : nt.t[h]) b.positions.push_back(t.position);
-                    std::sort(b.positions.begin(), b.positions.end());
-                    r.bridges.push_back(b);
-                    continue;
-                }
-            } else if (!riser && nt.t[h].size() >= 2) {
-                trunkCandidates.push_back({h, net});
-                if (metal.count({h, net})) {
-                    // a met1 trunk; a pin keeps a li1 stripe at its first gate, joined from below
-                    Trunk m;
-                    m.net = net;
-                    m.terminals = nt.t[h];
-                    if (pinHere) {
-                        auto gate = std::find_if(m.terminals.begin(), m.terminals.end(),
-                                                 [](const Terminal& t) { return t.side == Side::Any; });
-                        if (gate == m.terminals.end()) {
-                            why = "pin " + net + " on met1 has no gate to carry its li1 stripe";
-                            return std::nullopt;
-                        }
-                        Trunk p;
-                        p.net = net;
-                        p.terminals.push_back(*gate);
-                        p.pin = true;
-                        p.left = p.right = gate->position;
-                        r.channel[h].trunks.push_back(p);
-                        gate->side = Side::Low;
-                    }
-                    m.left = m.right = m.terminals[0].position;
-                    for (const Terminal& t : m.terminals) {
-                        m.left = std::min(m.left, t.position);
-                        m.right = std::max(m.right, t.position);
-                    }
-                    r.metal[h].trunks.push_back(m);
-                    continue;
-                }
-            }
-            Trunk tr;
-            tr.net = net;
-            tr.terminals = nt.t[h];
-            tr.pin = pinHere;
-            tr.riser = riser;
-            tr.riserPosition = riserAt[h];
-            if (riser) {
-                bool have = false;
-                for (const Terminal& t : tr.terminals) have = have || (t.position == riserAt[h] && t.side == Side::High);
-                if (!have) tr.terminals.push_back({riserAt[h], Side::High});
-            }
-            tr.left = tr.right = tr.terminals[0].position;
-            for (const Terminal& t : tr.terminals) {
-                tr.left = std::min(tr.left, t.position);
-                tr.right = std::max(tr.right, t.position);
-            }
-            r.channel[h].trunks.push_back(tr);
-        }
-    }
-    metalCandidates.insert(metalCandidates.end(), trunkCandidates.begin(), trunkCandidates.end());
-    for (int h = 0; h < 2; ++h)
-        if (!assignLevels(r.metal[h], nullptr, why)) {
-            why = std::string("met1 of the ") + (h == 0 ? "bottom" : "top") + " channel: " + why;
-            return std::nullopt;
-        }
-    // a bridge over the P row would cross the met1 of a power contact
-    for (const Bridge& b : r.bridges) {
-        if (b.row != kP) continue;
-        for (const Slot& s : plan.half[b.half].slots)
-            if (!s.gate && s.contacted[kP] && s.net[kP] && *s.net[kP] == power && s.position > b.positions.front() &&
-                s.position < b.positions.back()) {
-                why = "met1 of " + b.net + " would cross the met1 of a " + power + " contact";
-                return std::nullopt;
-            }
-    }
-    // middle: one level, runs of different nets apart
-    auto& runs = r.middle.runs;
-    std::sort(runs.begin(), runs.end(), [](const Middle::Run& a, const Middle::Run& b) { return a.left < b.left; });
-    for (std::size_t i = 1; i < runs.size(); ++i)
-        if (runs[i].left <= runs[i - 1].right) {
-            why = "nets " + runs[i - 1].net + " and " + runs[i].net + " both need the middle level";
-            return std::nullopt;
-        }
-    // a riser crosses the P row: the region there must not be another net's contact
-    for (int h = 0; h < 2; ++h)
-        for (const Trunk& t : r.channel[h].trunks) {
-            if (!t.riser) continue;
-            for (const Slot& s : plan.half[h].slots)
-                if (s.position == t.riserPosition && !s.gate && s.contacted[kP] && s.net[kP] && *s.net[kP] != t.net) {
-                    why = "net " + t.net + " would rise through a contact of " + *s.net[kP];
-                    return std::nullopt;
-                }
-        }
-
-    // pins reach one slot beyond their terminals, to the side that routes
-    for (int h = 0; h < 2; ++h) {
-        Channel& ch = r.channel[h];
-        std::vector<std::size_t> pinTrunks;
-        for (std::size_t i = 0; i < ch.trunks.size(); ++i)
-            if (ch.trunks[i].pin) pinTrunks.push_back(i);
-        if (plan.half[h].slots.empty()) continue;
-        const long lo = plan.half[h].slots.front().position, hi = plan.half[h].slots.back().position;
-        std::optional<Channel> best;
-        std::string lastWhy;
-        for (unsigned mask = 0; mask < (1u << pinTrunks.size()); ++mask) {
-            Channel trial = ch;
-            for (std::size_t k = 0; k < pinTrunks.size(); ++k) {
-                Trunk& t = trial.trunks[pinTrunks[k]];
-                if (mask & (1u << k)) t.right = std::min(hi, t.right + 1);
-                else t.left = std::max(lo, t.left - 1);
-            }
-            std::string w;
-            if (!assignLevels(trial, nullptr, w)) {
-                lastWhy = w;
-                continue;
-            }
-            // the source's track order where it needs no more levels
-            Channel ranked = ch;
-            ranked.trunks = trial.trunks;
-            if (assignLevels(ranked, &sourceOrder, w) && ranked.levels <= trial.levels) trial = ranked;
-            if (!best || trial.levels < best->levels) best = trial;
-        }
-        if (!best) {
-            why = std::string(h == 0 ? "bottom" : "top") + " channel: " + lastWhy;
-            return std::nullopt;
-        }
-        ch = *best;
-    }
-    return r;
 }
 
 }  // namespace vr

@@ -59,6 +59,7 @@ struct Half {
 struct Plan {
     Half half[2];          // bottom, top (top in its own mirrored frame)
     std::string describe;  // cut and offset, for messages
+    bool splitsChain = false;  // a folded chain has fingers in both halves
 };
 
 // A run of gate columns between two contacted regions, folded as a whole:
@@ -92,82 +93,9 @@ Subckt withChainFingers(const Subckt& schematic, const std::vector<Stack>& stack
 
 // Every plan the halves allow: a cut of the stacks' sequence into a bottom
 // and a top part, and an offset of the top part that lines up gate columns
-// of one net.
+// of one net. A folded chain split between the fingers ends both halves, its
+// first fingers in the bottom and the others in the top, with the other
+// pieces in the source's order before them, cut at any piece.
 std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves);
-
-// ROUTE
-
-enum class Side { Low, High, Any };  // Low: from the N row, High: from the P row
-
-struct Terminal {
-    long position;
-    Side side;
-};
-
-// One net's wiring in one channel: a trunk on a level over its terminals.
-struct Trunk {
-    std::string net;
-    std::vector<Terminal> terminals;  // a met1 trunk's Low terminal at a gate is its li1 pin's contact
-    long left = 0, right = 0;  // span in slots
-    int level = -1;            // 0 nearest the N row
-    bool pin = false;
-    bool riser = false;        // continues to the middle channel through the P row
-    long riserPosition = 0;
-};
-
-struct Channel {
-    std::vector<Trunk> trunks;
-    int levels = 0;
-};
-
-struct Middle {
-    struct Run {
-        std::string net;
-        long left, right;
-    };
-    std::vector<Run> runs;  // on the one middle level
-};
-
-// A net whose contacts in one half are all on one row, joined on met1 over
-// that row where li1 in the channel cannot take it.
-struct Bridge {
-    int half = 0;
-    int row = 0;  // kN or kP
-    std::string net;
-    std::vector<long> positions;
-};
-
-// Gate columns of one net with only diffusion between them (the fingers of
-// one device), joined by poly across the channel.
-struct PolyBar {
-    int half = 0;
-    std::string net;
-    long left = 0, right = 0;
-};
-
-struct Routing {
-    Channel channel[2];
-    Channel metal[2];  // met1 trunks in the channel of each half, levels of their own above the li1 ones
-    Middle middle;
-    std::vector<Bridge> bridges;
-    std::vector<PolyBar> bars;
-    std::vector<std::string> sharedColumns;  // gate nets joined by one poly column through the middle
-};
-
-// Routes a plan; returns nothing when a channel has a cycle of vertical
-// constraints or the middle level is needed twice at one place, with the
-// reason in `why`.
-// `metal` names the (half, net) pairs to join on met1: over their row when
-// their contacts lie on one row, else by a met1 trunk in the channel;
-// `metalCandidates` gets the pairs that could be, those of one row first.
-// `sourceOrder` ranks nets by the height of their li1 in the source's
-// channel, lowest first.
-std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
-                             const std::string& power, const std::set<std::pair<int, std::string>>& metal,
-                             const std::map<std::string, int>& sourceOrder,
-                             std::vector<std::pair<int, std::string>>& metalCandidates, std::string& why);
-
-// Nets ranked by the lowest horizontal li1 the source draws for them.
-std::map<std::string, int> sourceTrackOrder(const Cell& source);
 
 }  // namespace vr

@@ -22,6 +22,7 @@
 #include "io/template.hpp"
 #include "recognise/recognise.hpp"
 #include "retarget/layout.hpp"
+#include "retarget/route.hpp"
 #include "retarget/plan.hpp"
 
 namespace vr {
@@ -73,12 +74,6 @@ std::string drawnModel(const Template& t, const TemplateRow& row) {
         if (b.layer == "hvtp") model += "_hvt";
     }
     return model;
-}
-
-std::string metalNames(const std::set<std::pair<int, std::string>>& nets) {
-    std::string s = "on met1:";
-    for (const auto& [half, net] : nets) s += std::string(" ") + net + (half == 0 ? " (bottom)" : " (top)");
-    return s;
 }
 
 // The source cell's Verilog model, beside its .lay, with the new cell's name.
@@ -158,7 +153,6 @@ RetargetResult retarget(const RetargetOptions& o) {
     const std::vector<Stack> stacks = stacksOf(source, rec, schematic, sizes);
     resized = withChainFingers(resized, stacks);
     const std::vector<Plan> plans = candidatePlans(stacks, halves);
-    const std::map<std::string, int> sourceOrder = sourceTrackOrder(source);
     std::vector<std::string> pins;
     for (const std::string& name : rec.pins)
         for (const LayPin& p : source.pins)
@@ -166,52 +160,28 @@ RetargetResult retarget(const RetargetOptions& o) {
 
     struct Candidate {
         std::int64_t width;
-        int levels;
+        int metal;  // met1 wires
         std::size_t index;
         Layout layout;
     };
+    const Heights heights = heightsOf(rules, t, power);
     std::vector<Candidate> ranked;
     std::string firstWhy;
     RetargetResult result;
     for (std::size_t i = 0; i < plans.size(); ++i) {
         std::string why;
-        std::vector<std::pair<int, std::string>> candidates;
-        std::optional<Routing> routing = route(plans[i], pins, ground, power, {}, sourceOrder, candidates, why);
         ++result.plansTried;
-        // met1 only where li1 cannot reach: the fewest nets on met1 that route and compact in x
-        std::vector<std::set<std::pair<int, std::string>>> choices = {{}};
-        const std::size_t k = std::min<std::size_t>(candidates.size(), 6);
-        for (unsigned count = 1; count <= k; ++count)
-            for (unsigned mask = 1; mask < (1u << k); ++mask) {
-                if (static_cast<unsigned>(__builtin_popcount(mask)) != count) continue;
-                std::set<std::pair<int, std::string>> chosen;
-                for (std::size_t b = 0; b < k; ++b)
-                    if (mask & (1u << b)) chosen.insert(candidates[b]);
-                choices.push_back(chosen);
-            }
         std::optional<Layout> layout;
-        int levels = 0;
-        for (const auto& chosen : choices) {
-            std::vector<std::pair<int, std::string>> unused;
-            std::string w;
-            std::optional<Routing> r = chosen.empty() ? routing : route(plans[i], pins, ground, power, chosen, sourceOrder, unused, w);
-            if (!r) {
-                if (why.empty()) why = w;
-                if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << metalNames(chosen) << ": " << w << "\n";
-                continue;
-            }
+        int metal = 0;
+        if (std::optional<Routing> r = route(plans[i], pins, ground, power, heights, why)) {
             Layout l = generate(plans[i], *r, ground, power, rules, t);
             try {
                 compact(l, rules, t, true);
+                layout = l;
+                for (const Wire& w : r->wires) metal += w.layer == kMet1;
             } catch (const CompactError& e) {
-                if (why.empty()) why = e.what();
-                if (o.verbose && !chosen.empty()) std::cerr << plans[i].describe << " with " << metalNames(chosen) << ": " << e.what() << "\n";
-                continue;
+                why = e.what();
             }
-            layout = l;
-            levels = r->channel[0].levels + r->channel[1].levels + r->metal[0].levels + r->metal[1].levels +
-                     static_cast<int>(chosen.size());
-            break;
         }
         if (!layout) {
             if (firstWhy.empty()) firstWhy = plans[i].describe + ": " + why;
@@ -219,11 +189,13 @@ RetargetResult retarget(const RetargetOptions& o) {
             continue;
         }
         if (o.verbose) std::cerr << plans[i].describe << ": " << formatNmAsUm(layout->width) << " um\n";
-        ranked.push_back({layout->width, levels, i, *layout});
+        ranked.push_back({layout->width, metal, i, *layout});
     }
     if (ranked.empty()) throw InputError(o.lay, 0, o.name + ": no plan routes and compacts; the first: " + firstWhy);
-    std::stable_sort(ranked.begin(), ranked.end(), [](const Candidate& a, const Candidate& b) {
-        return std::make_pair(a.width, a.levels) < std::make_pair(b.width, b.levels);
+    // a folded chain goes to both halves where a plan allows, then the narrowest
+    std::stable_sort(ranked.begin(), ranked.end(), [&](const Candidate& a, const Candidate& b) {
+        return std::make_tuple(!plans[a.index].splitsChain, a.width, a.metal) <
+               std::make_tuple(!plans[b.index].splitsChain, b.width, b.metal);
     });
 
     // COMPACT the narrowest plan that compacts in both axes

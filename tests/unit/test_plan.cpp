@@ -1,7 +1,10 @@
 #include <algorithm>
 
 #include "check.hpp"
+#include "io/rules.hpp"
+#include "io/template.hpp"
 #include "retarget/plan.hpp"
+#include "retarget/route.hpp"
 
 using vrtest::um;
 
@@ -52,7 +55,9 @@ std::string nets(const std::vector<vr::Slot>& slots, int row) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    vrtest::sourceDir(argc, argv);
+    const std::string src = vrtest::sourceDir(argc, argv);
+    const vr::Heights heights =
+        vr::heightsOf(vr::readRules(src + "/tech/sky130A.rules"), vr::readTemplate(src + "/tech/templates/dh1.tmpl"), "VPWR");
 
     // FOLDED CHAIN: every other finger mirrored, the fingers share their end regions
     const vr::Chain c = chain(2, 2);
@@ -75,24 +80,32 @@ int main(int argc, char** argv) {
     const std::vector<vr::Plan> plans = vr::candidatePlans({stack}, 2);
     const vr::Plan* split = nullptr;
     for (const vr::Plan& p : plans)
-        if (p.describe == "piece 0 split after finger 1, top offset 0") split = &p;
+        if (p.splitsChain && !split) split = &p;
     CHECK(split != nullptr);
     if (split) {
         CHECK(nets(split->half[0].slots, vr::kP) == "VPWR A p1 B Y");
         CHECK(nets(split->half[1].slots, vr::kP) == "VPWR A p1 B Y");
         CHECK(split->half[0].slots[1].width[vr::kP].um() == "0.505");  // finger 1 below
         CHECK(split->half[1].slots[1].width[vr::kP].um() == "0.500");  // finger 2 above
+        CHECK(split->half[0].slots[1].position == split->half[1].slots[1].position);
         std::string why;
-        std::vector<std::pair<int, std::string>> candidates;
-        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", {}, {}, candidates, why);
+        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", heights, why);
         CHECK(routing.has_value());
         if (routing) {
             std::vector<std::string> shared = routing->sharedColumns;
             std::sort(shared.begin(), shared.end());
             CHECK((shared == std::vector<std::string>{"A", "B"}));
-            CHECK(routing->middle.runs.size() == 1 && routing->middle.runs[0].net == "Y");
+            // Y joins its halves on li1 under the middle rail
+            bool middle = false;
+            for (const vr::Wire& w : routing->wires)
+                for (int r = w.r1; r <= w.r2; ++r)
+                    middle = middle || (w.net == "Y" && routing->grid.rows[r].kind == vr::RowKind::Middle);
+            CHECK(middle);
         }
     }
+    // a split whose fingers do not lie one above the other is no split of the chain
+    for (const vr::Plan& p : plans)
+        if (p.splitsChain) CHECK(p.half[0].slots[1].position == p.half[1].slots[1].position);
     // the same chain kept whole in one half is a candidate too
     bool whole = false;
     for (const vr::Plan& p : plans)
@@ -121,46 +134,68 @@ int main(int argc, char** argv) {
                                                  "MPA_2 p1_2 VPWR 0.500", "MPB_1 Y p1_1 0.505", "MPB_2 Y p1_2 0.500"}));
     }
 
+    auto placed = [](std::vector<vr::Slot> slots) {
+        vr::Plan plan;
+        plan.half[0].slots = std::move(slots);
+        for (std::size_t i = 0; i < plan.half[0].slots.size(); ++i) plan.half[0].slots[i].position = static_cast<long>(i);
+        return plan;
+    };
+    auto sized = [](vr::Slot s, const char* n, const char* p) {
+        s.width[vr::kN] = um(n);
+        s.width[vr::kP] = um(p);
+        return s;
+    };
+
     // A POLY BAR joins gates of one net with only diffusion between them
     {
-        vr::Plan plan;
-        plan.half[0].slots = {region("VGND", "VPWR", true), gate("A", 0, 2), region("X", "X", true), gate("A", 1, 3),
-                              region("VGND", "VPWR", true)};
-        for (std::size_t i = 0; i < plan.half[0].slots.size(); ++i) plan.half[0].slots[i].position = static_cast<long>(i);
+        const vr::Plan plan = placed({region("VGND", "VPWR", true), sized(gate("A", 0, 2), "0.42", "0.42"), region("X", "X", true),
+                                      sized(gate("A", 1, 3), "0.42", "0.42"), region("VGND", "VPWR", true)});
         std::string why;
-        std::vector<std::pair<int, std::string>> candidates;
-        auto r = vr::route(plan, {}, "VGND", "VPWR", {}, {}, candidates, why);
+        auto r = vr::route(plan, {}, "VGND", "VPWR", heights, why);
         CHECK(r.has_value());
         if (r) CHECK(r->bars.size() == 1 && r->bars[0].net == "A" && r->bars[0].left == 1 && r->bars[0].right == 3);
     }
 
-    // MET1 WHERE LI1 FAILS: A on both sides of the full X column, B between
+    // ROUND A WALL: A on both sides of the X column that joins X's contacts in both rows
     {
-        vr::Plan plan;
-        plan.half[0].slots = {region("VGND", "VPWR", true), gate("A", 0, 3), region("X", "X", true), gate("B", 1, 4),
-                              region("Y", "Y", true), gate("A", 2, 5), region("VGND", "VPWR", true)};
-        for (std::size_t i = 0; i < plan.half[0].slots.size(); ++i) plan.half[0].slots[i].position = static_cast<long>(i);
+        const vr::Plan plan =
+            placed({region("VGND", "VPWR", true), sized(gate("A", 0, 3), "0.42", "0.42"), region("X", "X", true),
+                    sized(gate("B", 1, 4), "0.42", "0.42"), region("Y", "Y", true), sized(gate("A", 2, 5), "0.42", "0.42"),
+                    region("VGND", "VPWR", true)});
         std::string why;
-        std::vector<std::pair<int, std::string>> candidates;
-        CHECK(!vr::route(plan, {}, "VGND", "VPWR", {}, {}, candidates, why));
-        CHECK(why.find("cycle") != std::string::npos && why.find("A") != std::string::npos && why.find("X") != std::string::npos);
-        CHECK(std::count(candidates.begin(), candidates.end(), std::make_pair(0, std::string("A"))) == 1);
-        std::vector<std::pair<int, std::string>> unused;
-        auto r = vr::route(plan, {}, "VGND", "VPWR", {{0, "A"}}, {}, unused, why);
-        CHECK(r.has_value());
-        if (r) {
-            CHECK(r->metal[0].trunks.size() == 1 && r->metal[0].trunks[0].net == "A");
-            for (const vr::Trunk& t : r->channel[0].trunks) CHECK(t.net != "A");
-        }
-        // a pin on met1 keeps a li1 stripe at its first gate, joined to the met1 trunk from below
-        r = vr::route(plan, {"A"}, "VGND", "VPWR", {{0, "A"}}, {}, unused, why);
+        auto r = vr::route(plan, {"A"}, "VGND", "VPWR", heights, why);
         CHECK(r.has_value());
         if (r) {
             bool stripe = false;
-            for (const vr::Trunk& t : r->channel[0].trunks) stripe = stripe || (t.net == "A" && t.pin);
-            CHECK(stripe);
-            CHECK(r->metal[0].trunks.size() == 1 && r->metal[0].trunks[0].terminals[0].side == vr::Side::Low);
+            long left = 99, right = -1;
+            for (const vr::Wire& w : r->wires) {
+                stripe = stripe || (w.net == "A" && w.pin && w.layer == vr::kLi1 && w.c2 > w.c1);
+                if (w.net == "A") left = std::min(left, w.c1), right = std::max(right, w.c2);
+            }
+            CHECK(left <= 1 && right >= 5);
+            CHECK(stripe);  // a pin keeps a li1 stripe over two columns
         }
+    }
+
+    // CAPACITY: a gate beside a P row as tall as the template allows takes its contact on the first level
+    {
+        const vr::Plan plan = placed({region("VGND", "VPWR", true), sized(gate("A", 0, 2), "0.42", "1.0"), region("X", "X", true),
+                                      sized(gate("A", 1, 3), "0.42", "0.42"), region("VGND", "VPWR", true),
+                                      sized(gate("X", 4, 5), "0.42", "0.42"), region("Z", "Z", true)});
+        std::string why;
+        auto r = vr::route(plan, {"A", "Z"}, "VGND", "VPWR", heights, why);
+        CHECK(r.has_value());
+        if (r)
+            for (const vr::NetNode& c : r->contacts)
+                if (c.column == 1) CHECK(r->grid.rows[c.row].kind == vr::RowKind::Level && r->grid.rows[c.row].level == 0);
+    }
+
+    // GROUND ON A GATE: not built
+    {
+        const vr::Plan plan = placed({region("X", "X", true), sized(gate("VGND", 0, 1), "0.42", "0.42"), region("VGND", "VPWR", true)});
+        std::string why;
+        CHECK(!vr::route(plan, {}, "VGND", "VPWR", heights, why));
+        CHECK(why == "gate tied to VGND (not built)");
     }
 
     // ONE FINGER: nothing to split
