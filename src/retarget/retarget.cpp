@@ -29,6 +29,9 @@ namespace vr {
 
 namespace {
 
+// met1 dear and cheap: dear keeps the channel on li1, cheap frees it for gate contacts
+const RouteCosts kRouteCosts[] = {{2.0, 4.0}, {1.2, 2.0}};
+
 // the supply rails: ground and power nets of the template's met1 rail pins
 std::pair<std::string, std::string> supplies(const Template& t, int& halves) {
     std::string ground, power;
@@ -171,17 +174,24 @@ RetargetResult retarget(const RetargetOptions& o) {
     for (std::size_t i = 0; i < plans.size(); ++i) {
         std::string why;
         ++result.plansTried;
+        // each plan routed at each cost of met1, the narrowest that compacts in x kept
         std::optional<Layout> layout;
         int metal = 0;
-        if (std::optional<Routing> r = route(plans[i], pins, ground, power, heights, why)) {
-            Layout l = generate(plans[i], *r, ground, power, rules, t);
-            try {
-                compact(l, rules, t, true);
-                layout = l;
-                for (const Wire& w : r->wires) metal += w.layer == kMet1;
-            } catch (const CompactError& e) {
-                why = e.what();
+        for (const RouteCosts& costs : kRouteCosts) {
+            std::string w;
+            std::optional<Routing> r = route(plans[i], pins, ground, power, heights, costs, w);
+            if (r) {
+                Layout l = generate(plans[i], *r, ground, power, rules, t);
+                try {
+                    compact(l, rules, t, true);
+                    int m = 0;
+                    for (const Wire& x : r->wires) m += x.layer == kMet1;
+                    if (!layout || std::make_pair(l.width, m) < std::make_pair(layout->width, metal)) layout = l, metal = m;
+                } catch (const CompactError& e) {
+                    w = e.what();
+                }
             }
+            if (why.empty()) why = w;
         }
         if (!layout) {
             if (firstWhy.empty()) firstWhy = plans[i].describe + ": " + why;

@@ -14,8 +14,6 @@ namespace {
 constexpr int kLevels = 3;        // channel levels a half
 constexpr int kIterations = 40;   // rounds of negotiated congestion
 constexpr double kLi1Step = 1.0;
-constexpr double kMet1Step = 2.0;  // met1 only where li1 cannot reach
-constexpr double kViaCost = 4.0;
 constexpr double kContactRise = 0.5;  // a gate contact a level further from the N row
 constexpr double kFirstPresent = 0.5, kPresentGrowth = 1.6, kHistory = 1.0;
 constexpr double kInfinite = std::numeric_limits<double>::infinity();
@@ -81,7 +79,8 @@ private:
 
 class Graph {
 public:
-    Graph(const Plan& plan, const std::string& ground, const std::string& power, const Heights& heights) {
+    Graph(const Plan& plan, const std::string& ground, const std::string& power, const Heights& heights, const RouteCosts& costs)
+        : costs_(costs) {
         grid_.levels = kLevels;
         bool first = true;
         for (int h = 0; h < 2; ++h)
@@ -188,7 +187,7 @@ public:
         const GridRow& row = grid_.rows[r];
         const bool along = (row.kind == RowKind::Level) || (row.kind == RowKind::Middle && l == kLi1) ||
                            (row.kind == RowKind::N && l == kMet1);
-        const double step = l == kLi1 ? kLi1Step : kMet1Step;
+        const double step = l == kLi1 ? kLi1Step : costs_.met1Step;
         if (along) {
             if (c > grid_.left) f(id(c - 1, r, l), step);
             if (c < grid_.right) f(id(c + 1, r, l), step);
@@ -198,10 +197,11 @@ public:
             if (q < 0 || q >= rows_) continue;
             f(id(c, q, l), step);
         }
-        if (row.kind != RowKind::Middle) f(id(c, r, 1 - l), kViaCost);
+        if (row.kind != RowKind::Middle) f(id(c, r, 1 - l), costs_.via);
     }
 
 private:
+    RouteCosts costs_;
     Grid grid_;
     int rows_ = 0;
     std::vector<std::string> owner_;  // the net of a pad, empty when free
@@ -433,7 +433,7 @@ Heights heightsOf(const Rules& rules, const Template& t, const std::string& powe
 }
 
 std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
-                             const std::string& power, const Heights& heights, std::string& why) {
+                             const std::string& power, const Heights& heights, const RouteCosts& costs, std::string& why) {
     Routing out;
     // TERMINALS
     for (int h = 0; h < 2; ++h)
@@ -452,7 +452,7 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
                 }
             }
         }
-    const Graph g(plan, ground, power, heights);
+    const Graph g(plan, ground, power, heights, costs);
     out.grid = g.grid();
 
     // gate columns: one group each, joined by poly bars between fingers and

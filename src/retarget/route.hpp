@@ -83,11 +83,17 @@ struct Heights {
 // The heights of a template's device rows and its power rail, and the rules between them.
 Heights heightsOf(const Rules& rules, const Template& t, const std::string& power);
 
+// Costs of a step on met1 and of an mcon, a li1 step costing 1.
+struct RouteCosts {
+    double met1Step = 2.0;
+    double via = 4.0;
+};
+
 // Routes every net of a plan on li1 and met1 over the grid by negotiated
 // congestion; nothing when a net cannot be routed or the nets keep sharing
 // a node, with the reason in `why`. A pin gets a li1 stripe over two columns
 // on a channel level.
 std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& pins, const std::string& ground,
-                             const std::string& power, const Heights& heights, std::string& why);
+                             const std::string& power, const Heights& heights, const RouteCosts& costs, std::string& why);
 
 }  // namespace vr

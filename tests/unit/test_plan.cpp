@@ -89,7 +89,7 @@ int main(int argc, char** argv) {
         CHECK(split->half[1].slots[1].width[vr::kP].um() == "0.500");  // finger 2 above
         CHECK(split->half[0].slots[1].position == split->half[1].slots[1].position);
         std::string why;
-        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", heights, why);
+        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", heights, {}, why);
         CHECK(routing.has_value());
         if (routing) {
             std::vector<std::string> shared = routing->sharedColumns;
@@ -151,7 +151,7 @@ int main(int argc, char** argv) {
         const vr::Plan plan = placed({region("VGND", "VPWR", true), sized(gate("A", 0, 2), "0.42", "0.42"), region("X", "X", true),
                                       sized(gate("A", 1, 3), "0.42", "0.42"), region("VGND", "VPWR", true)});
         std::string why;
-        auto r = vr::route(plan, {}, "VGND", "VPWR", heights, why);
+        auto r = vr::route(plan, {}, "VGND", "VPWR", heights, {}, why);
         CHECK(r.has_value());
         if (r) CHECK(r->bars.size() == 1 && r->bars[0].net == "A" && r->bars[0].left == 1 && r->bars[0].right == 3);
     }
@@ -163,7 +163,7 @@ int main(int argc, char** argv) {
                     sized(gate("B", 1, 4), "0.42", "0.42"), region("Y", "Y", true), sized(gate("A", 2, 5), "0.42", "0.42"),
                     region("VGND", "VPWR", true)});
         std::string why;
-        auto r = vr::route(plan, {"A"}, "VGND", "VPWR", heights, why);
+        auto r = vr::route(plan, {"A"}, "VGND", "VPWR", heights, {}, why);
         CHECK(r.has_value());
         if (r) {
             bool stripe = false;
@@ -183,7 +183,7 @@ int main(int argc, char** argv) {
                                       sized(gate("A", 1, 3), "0.42", "0.42"), region("VGND", "VPWR", true),
                                       sized(gate("X", 4, 5), "0.42", "0.42"), region("Z", "Z", true)});
         std::string why;
-        auto r = vr::route(plan, {"A", "Z"}, "VGND", "VPWR", heights, why);
+        auto r = vr::route(plan, {"A", "Z"}, "VGND", "VPWR", heights, {}, why);
         CHECK(r.has_value());
         if (r)
             for (const vr::NetNode& c : r->contacts)
@@ -194,7 +194,7 @@ int main(int argc, char** argv) {
     {
         const vr::Plan plan = placed({region("X", "X", true), sized(gate("VGND", 0, 1), "0.42", "0.42"), region("VGND", "VPWR", true)});
         std::string why;
-        CHECK(!vr::route(plan, {}, "VGND", "VPWR", heights, why));
+        CHECK(!vr::route(plan, {}, "VGND", "VPWR", heights, {}, why));
         CHECK(why == "gate tied to VGND (not built)");
     }
 
