@@ -13,18 +13,19 @@ BUILD := build/cmake
 TOOL := $(BUILD)/viaretarget
 
 # CELLS
-GENERATORS := cells/th22/gen_th22.py cells/tap/gen_tap.py
-LAYS := cells/th22/th22.lay cells/tap/tap.lay
+SOURCES := th22 th23w2 th34w2 thand0
+GENERATORS := $(foreach c,$(SOURCES),cells/$(c)/gen_$(c).py) cells/tap/gen_tap.py
+LAYS := $(foreach c,$(SOURCES),cells/$(c)/$(c).lay) cells/tap/tap.lay
 SITES := tech/templates/dh1.tmpl
 # retargeted cells: NAME:TEMPLATE:SOURCE.lay:SOURCE.cdl
-RETARGETS := vr_dh__th22_1:dh1:cells/th22/th22.lay:cells/th22/th22.cdl
+RETARGETS := $(foreach c,$(SOURCES),vr_dh__$(c)_1:dh1:cells/$(c)/$(c).lay:cells/$(c)/$(c).cdl)
 TABLE := sizing/table.tsv
-CELLS := vr_sh/vr_sh__th22_1 vr_dh/vr_dh__tap_1 $(foreach r,$(RETARGETS),vr_dh/$(word 1,$(subst :, ,$(r))))
+CELLS := $(foreach c,$(SOURCES),vr_sh/vr_sh__$(c)_1) vr_dh/vr_dh__tap_1 $(foreach r,$(RETARGETS),vr_dh/$(word 1,$(subst :, ,$(r))))
 GDS := $(foreach c,$(CELLS),build/$(dir $(c))gds/$(notdir $(c)).gds)
 
 STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all install tool cells retarget extract test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean
+.PHONY: all install tool cells retarget extract pictures test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean
 .DELETE_ON_ERROR:
 
 all: install tool cells retarget
@@ -55,6 +56,9 @@ retarget: tool
 # the netlists that signoff simulates, for the own benches (char/)
 extract: retarget
 	@$(call STAGE,extract) signoff extract signoff/vr_dh.toml $(foreach r,$(RETARGETS),$(word 1,$(subst :, ,$(r)))) >/dev/null
+
+pictures: cells retarget
+	@$(call STAGE,pictures) $(PYTHON) scripts/pictures.py $(GDS)
 
 check-template: cells retarget
 	@$(call STAGE,check-template) $(PYTHON) checks/template.py $(GDS)

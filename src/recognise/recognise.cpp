@@ -251,6 +251,24 @@ private:
     }
 
     // MATCH
+    // the devices of the gate's type that its regions fit, with their gate nets, else those of its gate net
+    std::string nearest(int g) const {
+        const Gate& gate = out_.gates[g];
+        const std::vector<CdlDevice>& devices = schematic_.devices;
+        std::string byRegions, byGate;
+        for (int d = 0; d < int(devices.size()); ++d) {
+            const CdlDevice& device = devices[d];
+            if (deviceTypes_[d] != gate.type) continue;
+            bool fits = false;
+            for (int o = 0; o < 2; ++o) fits = fits || (sideFits(left_[g], leftNet(device, o)) && sideFits(right_[g], rightNet(device, o)));
+            if (fits) byRegions += (byRegions.empty() ? "" : ", ") + device.name + " (gate " + device.gate + ")";
+            if (device.gate == gate.net) byGate += (byGate.empty() ? "" : ", ") + device.name;
+        }
+        if (!byRegions.empty()) return "; by its regions it is " + byRegions;
+        if (!byGate.empty()) return "; the devices of gate net " + gate.net + " are " + byGate;
+        return "";
+    }
+
     std::string describe(int g) const {
         const Gate& gate = out_.gates[g];
         auto net = [&](int r) { return out_.regions[r].contacted ? out_.regions[r].net : std::string("?"); };
@@ -324,7 +342,7 @@ private:
             }
         }
         for (int g = 0; g < gates; ++g)
-            if (candidates_[g].empty()) failLay(out_.gates[g].line, describe(g) + " matches no device of the schematic");
+            if (candidates_[g].empty()) failLay(out_.gates[g].line, describe(g) + " matches no device of the schematic" + nearest(g));
         for (int d = 0; d < int(devices.size()); ++d)
             if (!taken[d]) failCdl(devices[d], describeDevice(d));
 

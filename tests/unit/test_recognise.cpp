@@ -225,5 +225,33 @@ int main(int argc, char** argv) {
                     "contact on diffusion at (2.100, 0.445) has no net");
     }
 
+    // SOURCE CELLS: one gate for each device, one device for each gate
+    for (const std::string gate : {"th22", "th23w2", "th34w2", "thand0"}) {
+        const std::string base = src + "/cells/" + gate + "/" + gate;
+        bool refused = false;
+        try {
+            const vr::Subckt s = vr::readCdl(base + ".cdl");
+            const vr::Recognised r = vr::recognise(vr::drawTemplate(vr::readLay(base + ".lay", tmpl)), s);
+            std::vector<int> count(s.devices.size(), 0);
+            bool everyGateMatched = true;
+            for (const vr::Gate& g : r.gates) {
+                if (g.device >= 0 && g.device < static_cast<int>(count.size())) {
+                    ++count[g.device];
+                } else {
+                    everyGateMatched = false;
+                    std::cerr << base << ".lay:" << g.line << ": gate without a device\n";
+                }
+            }
+            CHECK(everyGateMatched);
+            for (std::size_t i = 0; i < count.size(); ++i)
+                if (count[i] != 1) std::cerr << base << ".cdl: " << s.devices[i].name << ": " << count[i] << " gates\n";
+            CHECK(std::all_of(count.begin(), count.end(), [](int n) { return n == 1; }));
+        } catch (const vr::InputError& e) {
+            std::cerr << e.what() << "\n";
+            refused = true;
+        }
+        CHECK(!refused);
+    }
+
     return vrtest::finish("recognise");
 }
