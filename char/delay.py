@@ -15,7 +15,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
 
-import study_th22 as study  # noqa: E402
+import study  # noqa: E402
 import table  # noqa: E402
 
 PROG = "delay.py"

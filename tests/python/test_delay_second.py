@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import delay  # noqa: E402
-import study_th22 as study  # noqa: E402
+import study  # noqa: E402
 import table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "char"
@@ -245,7 +245,7 @@ def p045():
     rows = [r for r in rows if r[0] == "vr_dh" and r[1] == CELL]
     widths = {r[2]: table.nm(SIZES, 0, r[4]) for r in rows}
     fingers = {r[2]: int(r[6]) for r in rows}
-    for devices in study.GROUPS.values():
+    for devices in study.CELLS["th22"].groups.values():
         assert len({widths[d] for d in devices}) == 1, f"{SIZES}: a group of {devices} has unequal widths"
     return study.Point("p045", widths, fingers)
 
@@ -262,7 +262,7 @@ def test_extracted_agrees_with_plain_netlist_at_tt(tmp_path):
     assert 2 * extracted.phase < extracted.cross_fall < 3 * extracted.phase
 
     point = p045()
-    circuit = study.Circuit(pdk_root=pdk_root)
+    circuit = study.Circuit(study.CELLS["th22"], pdk_root=pdk_root)
     code, log, _ = study.ngspice(tmp_path / "plain", study.deck(circuit, [point], "tt"), study.spiceinit(pdk_root))
     assert code == 0, f"plain deck: ngspice exited with {code}"
     study.judge(point, study.read_measures(log, study.measure_names([point]), "plain"))

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import subprocess
 import sys
@@ -8,14 +9,15 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "sizing"))
 
-import study_th22 as study  # noqa: E402
+import study  # noqa: E402
 import table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 STEP = 5  # nm, one grid step
 N_LIMITS = (420, 455)  # Wmin, Fmax of tests/cases/sizing/limits.*
 P_LIMITS = (420, 1000)
-DEVICES = [d for group in study.GROUPS.values() for d in group]
+TH22 = study.CELLS["th22"]
+DEVICES = [d for group in TH22.groups.values() for d in group]
 
 
 def point(name, tr, tf, extra=0, reason=None):
@@ -125,8 +127,8 @@ def test_empty_or_garbled_measure_file_fails(log):
 
 
 def test_failed_shared_deck_runs_points_one_by_one(monkeypatch, tmp_path):
-    circuit = types.SimpleNamespace(pins=("A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"), cell="th22",
-                                    subckt=lambda: [])
+    circuit = types.SimpleNamespace(pins=("A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"), inputs=("A", "B"),
+                                    cell="vr_sh__th22_1", description=TH22, subckt=lambda: [])
     points = [point("p001", None, None), point("p002", None, None)]
     runs = []
 
@@ -176,6 +178,10 @@ def test_finger_count_at_limits(limits, w, count):
         assert table.fingers("MX", w, *limits) == count
 
 
+def case_limits():
+    return table.limits(CASES / "limits.rules", CASES / "limits.tmpl")
+
+
 def study_file(tmp_path, rows):
     path = tmp_path / "th22_0v5.tsv"
     lines = [table.STUDY_FIRST_LINE, "\t".join(table.STUDY_HEADER)]
@@ -185,7 +191,7 @@ def study_file(tmp_path, rows):
 
 
 def rows_of_cdl(w_of=None):
-    _, _, devices = table.read_cdl(table.CDL)
+    _, _, devices = table.read_cdl(TH22.cdl)
     model = {"n": "nfet_01v8_lvt", "p": "pfet_01v8"}
     return [(d.name, model[d.model[0]], (w_of or {}).get(d.name, "0.42"), d.l) for d in devices]
 
@@ -193,13 +199,13 @@ def rows_of_cdl(w_of=None):
 def test_unbuildable_width_fails_naming_the_device(tmp_path):
     path = study_file(tmp_path, rows_of_cdl({"MNSB": "0.5"}))
     with pytest.raises(table.InputError, match=r"th22_0v5.tsv:4: MNSB: W 0.5 um"):
-        table.rows(study=path, rules=CASES / "limits.rules", template=CASES / "limits.tmpl")
+        table.cell_rows("th22", case_limits(), study=path)
 
 
 def test_table_rows_follow_cdl_order_with_fingers(tmp_path):
     path = study_file(tmp_path, rows_of_cdl({"MPO": "1.3"})[::-1])
-    out = table.rows(study=path, rules=CASES / "limits.rules", template=CASES / "limits.tmpl")
-    _, _, devices = table.read_cdl(table.CDL)
+    out = table.cell_rows("th22", case_limits(), study=path)
+    _, _, devices = table.read_cdl(TH22.cdl)
     names = [d.name for d in devices]
     assert [r[2] for r in out if r[0] == "vr_sh"] == names
     assert [r[2] for r in out if r[0] == "vr_dh"] == names
@@ -219,23 +225,210 @@ def test_bad_study_file_fails(tmp_path, change):
     if change == "header":
         path.write_text(path.read_text().replace("w_um", "width"))
     with pytest.raises(table.InputError, match="th22_0v5.tsv"):
-        table.rows(study=path, rules=CASES / "limits.rules", template=CASES / "limits.tmpl")
+        table.cell_rows("th22", case_limits(), study=path)
+
+
+# CELL DESCRIPTIONS
+
+def cdl_copy(tmp_path, cell, old=None, new=None):
+    text = study.CELLS[cell].cdl.read_text()
+    if old:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / f"{cell}.cdl"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("cell", sorted(study.CELLS))
+def test_description_matches_its_cdl(cell):
+    circuit = study.Circuit(study.CELLS[cell])
+    assert [d.name for d in circuit.devices] and circuit.cell == f"vr_sh__{cell}_1"
+    assert set(circuit.model.values()) == {"nfet_01v8_lvt", "pfet_01v8"}
+
+
+@pytest.mark.parametrize("cell,old,new", [
+    ("th34w2", "MNSC2 n1 C n2", "MNSX n1 C n2"),
+    ("thand0", "MPHC p5 C p6 VPB pfet_01v8 w=0.94 l=0.15\n", ""),
+    ("th23w2", "MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15\n",
+     "MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15\nMNO2 Z X VGND VNB nfet_01v8 w=0.42 l=0.15\n"),
+])
+def test_description_with_other_devices_than_the_cdl_fails_naming_the_file(tmp_path, cell, old, new):
+    path = cdl_copy(tmp_path, cell, old, new)
+    with pytest.raises(table.InputError, match=rf"{cell}\.cdl: devices .* are not those of the study"):
+        study.Circuit(study.CELLS[cell], cdl=path)
+
+
+def test_group_mixing_n_and_p_fails(tmp_path):
+    groups = dict(TH22.groups, nhold=("MNHZ", "MNHA", "MNHB", "MPHZ"), phold=("MPHA", "MPHB"))
+    with pytest.raises(table.InputError, match=r"th22\.cdl: group nhold mixes N and P"):
+        study.Circuit(study.dataclasses.replace(TH22, groups=groups), cdl=cdl_copy(tmp_path, "th22"))
+
+
+def test_cdl_with_an_unknown_pin_fails(tmp_path):
+    path = cdl_copy(tmp_path, "th23w2", "vr_sh__th23w2_1 A B C VGND", "vr_sh__th23w2_1 A B E VGND")
+    with pytest.raises(table.InputError, match=r"th23w2\.cdl: pins A B E VGND"):
+        study.Circuit(study.CELLS["th23w2"], cdl=path)
+
+
+def test_deck_drives_every_input_of_a_four_input_cell(monkeypatch):
+    circuit = study.Circuit(study.CELLS["thand0"])
+    monkeypatch.setattr(circuit, "subckt", lambda: [])
+    widths = {d.name: 420 for d in circuit.devices}
+    point = study.Point("p001", widths, {d: 1 for d in widths})
+    text = study.deck(circuit, [point], "tt").splitlines()
+    assert text[0].startswith("* THand0 at 0.5 V, sizing point p001 at tt 27 C; generated by sizing/study.py")
+    assert [line.split()[0] for line in text if line.startswith("V")] == ["Vddp001", "Vap001", "Vbp001",
+                                                                          "Vcp001", "Vdp001"]
+    assert "Xp001 ap001 bp001 cp001 dp001 0 0 vddp001 vddp001 zp001 thand0" in text
 
 
 # GRID
 
-def test_grid_is_buildable_and_short():
-    circuit = study.Circuit()
-    bounds = table.limits(CASES / "limits.rules", CASES / "limits.tmpl")
-    points, values, _ = study.grid(circuit, bounds)
+@pytest.mark.parametrize("cell", sorted(study.CELLS))
+def test_grid_is_buildable_and_short(cell):
+    description = study.CELLS[cell]
+    circuit = study.Circuit(description)
+    points, values, _ = study.grid(circuit, case_limits())
     assert len(points) <= study.GRID_LIMIT
-    assert values["set"] == [420, 455] and values["reset"][0] == 420 and values["reset"][-1] == 1000
+    assert values["set"] == [420, 455] and values["reset"][0] == 420
+    assert values["reset"][-1] == 1000 * description.folds["reset"]
     assert min(values["pout"]) == 420 and max(values["pout"]) == 2000
     for p in points:
-        assert all(p.fingers[d] == 1 for g in study.CHAINS for d in study.GROUPS[g])
+        for g in study.CHAINS:
+            assert all(p.fingers[d] <= description.folds[g] for d in description.groups[g])
+    if description.folds["reset"] == 2:
+        assert {p.fingers[description.lead("reset")] for p in points} == {1, 2}
+
+
+@pytest.mark.parametrize("cell", sorted(study.CELLS))
+def test_committed_deck_is_what_the_description_gives(cell):
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    description = study.CELLS[cell]
+    circuit = study.Circuit(description, pdk_root=pdk_root)
+    points, _, _ = study.grid(circuit, table.limits())
+    assert study.deck(circuit, points, "tt") == description.deck.read_text()
+
+
+def test_reset_widths_step_through_fmax():
+    assert study.reset_widths(((100, 1),), 420, 1000) == [420, 500, 600, 700, 800, 900, 1000]
+    assert study.reset_widths(((100, 1), (200, 2)), 420, 1000) == [420, 500, 600, 700, 800, 900, 1000,
+                                                                  1200, 1400, 1600, 1800, 2000]
+
+
+def chain_widths(circuit, reset):
+    widths = {d.name: 420 for d in circuit.devices}
+    widths.update({d: reset for d in circuit.description.groups["reset"]})
+    return widths
+
+
+@pytest.mark.parametrize("cell", ["th23w2", "th34w2", "thand0"])
+def test_two_finger_reset_chain_is_buildable_up_to_twice_fmax(cell):
+    circuit = study.Circuit(study.CELLS[cell])
+    bounds = case_limits()
+    counts = study.finger_counts(circuit, chain_widths(circuit, 2000), bounds)
+    assert {counts[d] for d in circuit.description.groups["reset"]} == {2}
+    assert study.finger_counts(circuit, chain_widths(circuit, 840), bounds)["MPRA"] == 1
+    assert study.finger_counts(circuit, chain_widths(circuit, 1000 + STEP), bounds)["MPRA"] == 2
+    with pytest.raises(study.StudyError, match=r"MPRA of the reset chain in 3 fingers, over 2"):
+        study.finger_counts(circuit, chain_widths(circuit, 2000 + STEP), bounds)
+
+
+def test_th22_reset_chain_stays_at_one_finger():
+    circuit = study.Circuit(TH22)
+    assert study.finger_counts(circuit, chain_widths(circuit, 1000), case_limits())["MPRB"] == 1
+    with pytest.raises(study.StudyError, match=r"MPRA of the reset chain in 2 fingers, over 1"):
+        study.finger_counts(circuit, chain_widths(circuit, 1000 + STEP), case_limits())
+
+
+def test_set_network_over_fmax_is_not_buildable():
+    circuit = study.Circuit(study.CELLS["th34w2"])
+    widths = {d.name: 420 for d in circuit.devices}
+    widths["MNSC2"] = 455 + STEP
+    with pytest.raises(study.StudyError, match="MNSC2: W 0.46 um cannot be laid"):
+        study.finger_counts(circuit, widths, case_limits())
+
+
+def test_grid_over_its_limit_fails():
+    fine = study.dataclasses.replace(study.CELLS["th34w2"], reset_bands=((50, 1), (100, 2)))
+    with pytest.raises(study.StudyError, match=r"grid of \d+ points is over 150"):
+        study.grid(study.Circuit(fine), case_limits())
+
+
+def test_selection_of_folded_and_unfolded_reset_is_order_free():
+    circuit = study.Circuit(study.CELLS["th34w2"])
+    bounds = case_limits()
+    cases = [("one", 840, 0.104, 250e-9), ("two", 1600, 0.100, 300e-9), ("wide", 2000, 0.020, 305e-9),
+             ("wider", 1800, 0.024, 310e-9)]
+    points = []
+    for name, reset, imbalance, tr in cases:
+        widths = chain_widths(circuit, reset)
+        points.append(study.Point(name, widths, study.finger_counts(circuit, widths, bounds),
+                                  tr=tr, tf=tr * (1 - imbalance), dr=1e-9, df=1e-9))
+    for order in (points, points[::-1]):
+        assert study.select(order).name == "wider"
+        assert [p.name for p in study.ranking(order)] == ["wider", "wide", "one", "two"]
+
+
+def run_of(chosen, others, cell="th34w2"):
+    circuit = study.Circuit(study.CELLS[cell])
+    return {"circuit": circuit, "chosen": chosen, "order": [chosen] + others}
+
+
+def folded_point(circuit, name, reset, imbalance):
+    widths = chain_widths(circuit, reset)
+    return study.Point(name, widths, study.finger_counts(circuit, widths, case_limits()),
+                       tr=100e-9, tf=100e-9 * (1 - imbalance), dr=1e-9, df=1e-9)
+
+
+def test_report_says_when_the_chosen_reset_chain_has_one_finger():
+    circuit = study.Circuit(study.CELLS["th34w2"])
+    chosen = folded_point(circuit, "p010", 900, 0.05)
+    others = [folded_point(circuit, "p011", 1000, 0.06), folded_point(circuit, "p020", 1400, 0.07),
+              folded_point(circuit, "p030", 2000, 0.08)]
+    text = study.folding_text(run_of(chosen, others))
+    assert text.startswith("The chosen reset chain has one finger per device.")
+    assert "per device is p020 (reset 1.4 um" in text and "imbalance 7.000 %, delay fall 1 ns" in text
+
+
+def test_report_says_when_the_chosen_reset_chain_folds():
+    circuit = study.Circuit(study.CELLS["th34w2"])
+    chosen = folded_point(circuit, "p030", 1600, 0.01)
+    text = study.folding_text(run_of(chosen, [folded_point(circuit, "p002", 500, 0.2)]))
+    assert text.startswith("The chosen reset chain has 2 fingers per device, 1.6 um in all.")
+    assert "1 finger per device is p002" in text
+
+
+def test_unknown_cell_is_refused(capsys):
+    with pytest.raises(SystemExit) as e:
+        study.main(["th99"])
+    assert e.value.code == 2
+    assert "invalid choice: 'th99'" in capsys.readouterr().err
 
 
 # GENERATED TABLE
+
+def test_table_holds_every_cell_in_both_libraries():
+    out = table.rows(rules=CASES / "limits.rules", template=CASES / "limits.tmpl")
+    cells = []
+    for r in out:
+        if (r[0], r[1]) not in cells:
+            cells.append((r[0], r[1]))
+    assert cells == [(lib, f"{lib}__{c}_1") for c in table.CELLS for lib in ("vr_sh", "vr_dh")]
+    for r in out:
+        cell = r[1].split("__")[1][:-2]
+        assert r[7] == (f"cells/{cell}/{cell}.cdl" if r[0] == "vr_sh" else f"reports/{cell}-0v5-study.md")
+
+
+def test_cdl_of_another_library_fails(tmp_path, monkeypatch):
+    cdl = tmp_path / "th22.cdl"
+    cdl.write_text(TH22.cdl.read_text().replace("vr_sh__th22_1", "vr_xx__th22_1"))
+    files = (cdl, TH22.sizes, TH22.report)
+    monkeypatch.setattr(table, "sources", lambda cell: files)
+    with pytest.raises(table.InputError, match=r"th22\.cdl: cell vr_xx__th22_1 is not of vr_sh"):
+        table.cell_rows("th22", case_limits())
+
 
 def test_committed_table_is_what_table_py_writes(tmp_path):
     out = tmp_path / "table.tsv"

@@ -13,18 +13,15 @@ import time
 import table
 from table import InputError, shown, um
 
-PROG = "study_th22.py"
+PROG = "study.py"
 ROOT = table.ROOT
-DECK = ROOT / "tests" / "cases" / "sizing" / "th22_0v5.sp"
-SIZES = table.STUDY
-REPORT = ROOT / "reports" / "th22-0v5-study.md"
+DECKS = ROOT / "tests" / "cases" / "sizing"
 RUNS = ROOT / "build" / "sizing"
 
 KIT_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_SPINIT = "sky130A/libs.tech/ngspice/spinit"
 KIT_SYMBOLS = "sky130A/libs.tech/xschem/sky130_fd_pr"
 MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8"}  # by the first letter of the source model
-SUBCKT = "th22"
 
 # BENCH
 VDD = 0.5  # V
@@ -36,18 +33,12 @@ RAMP = 10e-9  # s, input edge 0 to 100 %
 LOW, HIGH, HALF = 0.1, 0.9, 0.5  # of VDD
 
 # GRID
-GROUPS = {
-    "set": ("MNSA", "MNSB"),
-    "reset": ("MPRA", "MPRB"),
-    "nhold": ("MNHZ", "MNHA", "MNHB"),
-    "phold": ("MPHZ", "MPHA", "MPHB"),
-    "nout": ("MNO",),
-    "pout": ("MPO",),
-}
-CHAINS = ("set", "reset")  # one finger per device until the layout folds a chain
-RESET_STEP = 100  # nm
+GROUP_NAMES = ("set", "reset", "nhold", "phold", "nout", "pout")
+CHAINS = ("set", "reset")
 OUTPUT_P = (700, 1300, 1600)  # nm, besides Wmin, Fmax and 2 Fmax
 GRID_LIMIT = 150
+INPUTS = ("A", "B", "C", "D")
+RAILS = {"VGND": "0", "VNB": "0", "VPB": "vdd{}", "VPWR": "vdd{}"}
 
 # SELECTION
 TIE = 0.005  # imbalance within which the smaller total width wins
@@ -59,6 +50,90 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\Z")
 
 class StudyError(Exception):
     pass
+
+
+# CELLS
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str  # cells/NAME/NAME.cdl
+    title: str
+    groups: dict  # group -> devices of one width
+    folds: dict  # chain -> most fingers a device
+    reset_bands: tuple  # (step nm, top in Fmax), from Wmin up
+    set_label: str = "set network (N)"
+
+    @property
+    def cdl(self):
+        return table.sources(self.name)[0]
+
+    @property
+    def sizes(self):
+        return table.sources(self.name)[1]
+
+    @property
+    def report(self):
+        return table.sources(self.name)[2]
+
+    @property
+    def deck(self):
+        return DECKS / f"{self.name}_0v5.sp"
+
+    def lead(self, group):
+        return self.groups[group][0]
+
+
+CELLS = {
+    "th22": Cell(
+        "th22", "TH22",
+        groups={
+            "set": ("MNSA", "MNSB"),
+            "reset": ("MPRA", "MPRB"),
+            "nhold": ("MNHZ", "MNHA", "MNHB"),
+            "phold": ("MPHZ", "MPHA", "MPHB"),
+            "nout": ("MNO",),
+            "pout": ("MPO",),
+        },
+        folds={"set": 1, "reset": 1},  # as run before the layout folded a chain
+        reset_bands=((100, 1),),
+        set_label="set chain (N)"),
+    "th23w2": Cell(
+        "th23w2", "TH23w2",
+        groups={
+            "set": ("MNSA", "MNSB", "MNSC"),
+            "reset": ("MPRA", "MPRB", "MPRC"),
+            "nhold": ("MNHZ", "MNHA", "MNHB", "MNHC"),
+            "phold": ("MPHZ", "MPHA", "MPHB", "MPHC"),
+            "nout": ("MNO",),
+            "pout": ("MPO",),
+        },
+        folds={"set": 1, "reset": 2},
+        reset_bands=((100, 1), (200, 2))),
+    "th34w2": Cell(
+        "th34w2", "TH34w2",
+        groups={
+            "set": ("MNSA", "MNSB1", "MNSC1", "MNSD1", "MNSB2", "MNSC2", "MNSD2"),
+            "reset": ("MPRA", "MPRB", "MPRC", "MPRD"),
+            "nhold": ("MNHZ", "MNHA", "MNHB", "MNHC", "MNHD"),
+            "phold": ("MPHZ", "MPHB2", "MPHC2", "MPHD2", "MPHA", "MPHB1", "MPHC1", "MPHD1"),
+            "nout": ("MNO",),
+            "pout": ("MPO",),
+        },
+        folds={"set": 1, "reset": 2},
+        reset_bands=((100, 1), (200, 2))),
+    "thand0": Cell(
+        "thand0", "THand0",
+        groups={
+            "set": ("MNSB", "MNSA1", "MNSC", "MNSA2", "MNSD"),
+            "reset": ("MPRA", "MPRB", "MPRC", "MPRD"),
+            "nhold": ("MNHZ", "MNHA", "MNHB", "MNHC", "MNHD"),
+            "phold": ("MPHZ", "MPHA2", "MPHD", "MPHB", "MPHA1", "MPHC"),
+            "nout": ("MNO",),
+            "pout": ("MPO",),
+        },
+        folds={"set": 1, "reset": 2},
+        reset_bands=((100, 1), (200, 2))),
+}
 
 
 class MeasureError(Exception):
@@ -90,8 +165,8 @@ class Point:
             return None
         return abs(self.tr - self.tf) / max(self.tr, self.tf)
 
-    def group(self, name):
-        return self.widths[GROUPS[name][0]], self.fingers[GROUPS[name][0]]
+    def size(self, device):
+        return self.widths[device], self.fingers[device]
 
 
 # CIRCUIT
@@ -99,18 +174,27 @@ class Point:
 class Circuit:
     """The source schematic mapped to the kit's 0.5 V devices."""
 
-    def __init__(self, cdl=table.CDL, pdk_root=None):
+    def __init__(self, description, cdl=None, pdk_root=None):
+        cdl = cdl or description.cdl
+        self.description = description
         self.cell, self.pins, self.devices = table.read_cdl(cdl)
         names = [d.name for d in self.devices]
-        grouped = [n for devices in GROUPS.values() for n in devices]
+        groups = description.groups
+        grouped = [n for devices in groups.values() for n in devices]
+        if tuple(groups) != GROUP_NAMES:
+            raise StudyError(f"groups of {description.name} are not {' '.join(GROUP_NAMES)}")
         if sorted(names) != sorted(grouped):
             raise InputError(shown(cdl), 0, f"devices {' '.join(names)} are not those of the study "
                              f"({' '.join(grouped)})")
-        self.group_of = {n: g for g, devices in GROUPS.items() for n in devices}
+        self.group_of = {n: g for g, devices in groups.items() for n in devices}
         self.model = {d.name: MODELS[d.model[0]] for d in self.devices}
-        for g, devices in GROUPS.items():
+        for g, devices in groups.items():
             if len({self.model[n] for n in devices}) != 1:
                 raise InputError(shown(cdl), 0, f"group {g} mixes N and P devices")
+        self.inputs = [pin for pin in self.pins if pin in INPUTS]
+        if not self.inputs or set(self.pins) != set(self.inputs) | set(RAILS) | {"Z"}:
+            raise InputError(shown(cdl), 0, f"pins {' '.join(self.pins)} are not inputs of "
+                             f"{' '.join(INPUTS)}, then {' '.join(RAILS)} Z")
         self.diffusion = None
         if pdk_root:
             folder = pathlib.Path(pdk_root) / KIT_SYMBOLS
@@ -119,8 +203,8 @@ class Circuit:
     def subckt(self):
         if self.diffusion is None:
             raise StudyError("the kit's symbols were not read")
-        params = " ".join(f"w{g}=1 nf{g}=1" for g in GROUPS)
-        out = [f".subckt {SUBCKT} {' '.join(self.pins)} {params}"]
+        params = " ".join(f"w{g}=1 nf{g}=1" for g in GROUP_NAMES)
+        out = [f".subckt {self.description.name} {' '.join(self.pins)} {params}"]
         for d in self.devices:
             g = self.group_of[d.name]
             model = self.model[d.name]
@@ -130,7 +214,7 @@ class Circuit:
                              for k, v in fields.items())
             out.append(f"X{d.name} {' '.join(d.nets)} sky130_fd_pr__{model} L={d.l} W={{w{g}}} nf={{nf{g}}}")
             out.append(f"+ {sized}")
-        out.append(f".ends {SUBCKT}")
+        out.append(f".ends {self.description.name}")
         return out
 
 
@@ -152,15 +236,39 @@ def symbol_expressions(path):
     return {k: found[k] for k in keys}
 
 
+def reset_widths(bands, wmin, fmax):
+    """Wmin, then each band in its step from above the last width up to its top in Fmax."""
+    widths = [wmin]
+    for step, top in bands:
+        first = (widths[-1] // step + 1) * step
+        widths += range(first, top * fmax + 1, step)
+    return widths
+
+
+def finger_counts(circuit, widths, bounds):
+    """Fingers of each device of a point; a chain device over the folds of its chain is not buildable."""
+    folds = circuit.description.folds
+    counts = {}
+    for device, w in widths.items():
+        try:
+            counts[device] = table.fingers(device, w, *bounds[circuit.model[device]])
+        except ValueError as e:
+            raise StudyError(f"grid point is not buildable: {e}")
+        chain = circuit.group_of[device]
+        if chain in CHAINS and counts[device] > folds[chain]:
+            raise StudyError(f"grid point puts {device} of the {chain} chain in {counts[device]} fingers, "
+                             f"over {folds[chain]}")
+    return counts
+
+
 def grid(circuit, bounds):
     """Points of the sweep in nm, every one buildable."""
     n_model, p_model = MODELS["n"], MODELS["p"]
     wmin_n, fmax_n = bounds[n_model]
     wmin_p, fmax_p = bounds[p_model]
-    first_step = (wmin_p // RESET_STEP + 1) * RESET_STEP
     values = {
         "set": [wmin_n, fmax_n],
-        "reset": [wmin_p] + list(range(first_step, fmax_p + 1, RESET_STEP)),
+        "reset": reset_widths(circuit.description.reset_bands, wmin_p, fmax_p),
         "pout": sorted({wmin_p, fmax_p, 2 * fmax_p, *OUTPUT_P}),
     }
     fixed = {"nhold": wmin_n, "phold": wmin_p, "nout": wmin_n}
@@ -170,15 +278,7 @@ def grid(circuit, bounds):
             for p in values["pout"]:
                 chosen = dict(fixed, set=s, reset=r, pout=p)
                 widths = {d.name: chosen[circuit.group_of[d.name]] for d in circuit.devices}
-                counts = {}
-                for device, w in widths.items():
-                    try:
-                        counts[device] = table.fingers(device, w, *bounds[circuit.model[device]])
-                    except ValueError as e:
-                        raise StudyError(f"grid point is not buildable: {e}")
-                    if circuit.group_of[device] in CHAINS and counts[device] != 1:
-                        raise StudyError(f"grid point puts {device} of a series chain in {counts[device]} fingers")
-                points.append(Point(f"p{len(points) + 1:03d}", widths, counts))
+                points.append(Point(f"p{len(points) + 1:03d}", widths, finger_counts(circuit, widths, bounds)))
     if len(points) > GRID_LIMIT:
         raise StudyError(f"grid of {len(points)} points is over {GRID_LIMIT}")
     return points, values, fixed
@@ -201,8 +301,10 @@ def deck(circuit, points, corner):
     pwl = (f"PWL(0 0 {seconds(phase)} 0 {seconds(phase + RAMP)} {volts(VDD)} "
            f"{seconds(2 * phase)} {volts(VDD)} {seconds(2 * phase + RAMP)} 0)")
     what = "sweep" if len(points) > 1 else f"point {points[0].name}"
+    cell = circuit.description
     out = [
-        f"* TH22 at {VDD:g} V, sizing {what} at {corner} {CORNERS[corner]} C; generated by sizing/{PROG}; do not edit",
+        f"* {cell.title} at {VDD:g} V, sizing {what} at {corner} {CORNERS[corner]} C; generated by sizing/{PROG}; "
+        "do not edit",
         "* Run with the kit's spinit lines (ngbehavior=hsa) and set num_threads=1 in .spiceinit.",
         "* Without hsa, ngspice bins a device of two fingers on its total width.",
         f'.lib "$PDK_ROOT/{KIT_LIB}" {corner}',
@@ -212,19 +314,15 @@ def deck(circuit, points, corner):
     ]
     out += circuit.subckt()
     out += ["", "* POINTS"]
-    nets = {"A": "a{}", "B": "b{}", "VGND": "0", "VNB": "0", "VPB": "vdd{}", "VPWR": "vdd{}", "Z": "z{}"}
-    if set(circuit.pins) != set(nets):
-        raise StudyError(f"pins {' '.join(circuit.pins)} of {circuit.cell} are not {' '.join(nets)}")
+    nets = dict(RAILS, Z="z{}", **{pin: pin.lower() + "{}" for pin in circuit.inputs})
     for p in points:
         i = p.name
-        sizes = ", ".join(f"{g} {um(p.group(g)[0])}" for g in GROUPS)
-        params = " ".join(f"w{g}={um(p.group(g)[0])} nf{g}={p.group(g)[1]}" for g in GROUPS)
+        sizes = ", ".join(f"{g} {um(p.size(cell.lead(g))[0])}" for g in GROUP_NAMES)
+        params = " ".join(f"w{g}={um(p.size(cell.lead(g))[0])} nf{g}={p.size(cell.lead(g))[1]}" for g in GROUP_NAMES)
+        out += [f"* {i}: {sizes}", f"Vdd{i} vdd{i} 0 {volts(VDD)}"]
+        out += [f"V{pin.lower()}{i} {pin.lower()}{i} 0 {pwl}" for pin in circuit.inputs]
         out += [
-            f"* {i}: {sizes}",
-            f"Vdd{i} vdd{i} 0 {volts(VDD)}",
-            f"Va{i} a{i} 0 {pwl}",
-            f"Vb{i} b{i} 0 {pwl}",
-            f"X{i} {' '.join(nets[pin].format(i) for pin in circuit.pins)} {SUBCKT}",
+            f"X{i} {' '.join(nets[pin].format(i) for pin in circuit.pins)} {cell.name}",
             f"+ {params}",
             f"Cl{i} z{i} 0 {LOAD}f",
         ]
@@ -412,17 +510,68 @@ def sizes_text(circuit, point):
     return "\n".join(rows) + "\n"
 
 
+def words(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def chains_text(cell, bounds):
+    if all(n == 1 for n in cell.folds.values()):
+        pairs = ", ".join(" with ".join(cell.groups[g]) for g in CHAINS)
+        return (f"The series chains ({pairs}) are kept at one finger per device in this study, which was set up "
+                "before the layout could fold a chain. The other devices may take more fingers.")
+    wmin_n, fmax_n = bounds[MODELS["n"]]
+    wmin_p, fmax_p = bounds[MODELS["p"]]
+    folds = cell.folds["reset"]
+    return (f"The layout folds a series chain as a whole, so the reset chain ({', '.join(cell.groups['reset'])}) "
+            f"may take up to {folds} fingers per device, each finger between {um(wmin_p)} and {um(fmax_p)} um. "
+            f"Its grid reaches {um(folds * fmax_p)} um. The set network is swept at one finger per device, "
+            f"{um(wmin_n)} and {um(fmax_n)} um, as for TH22. The other devices may take more fingers.")
+
+
+def balance_table(points, first, cell, group, label):
+    out = [f"| {label} (um) | fingers | tr (ns) | tf (ns) | imbalance (%) |", "|---|---|---|---|---|"]
+    for p in points:
+        if all(p.size(cell.lead(g)) == first.size(cell.lead(g)) for g in GROUP_NAMES if g != group):
+            width, count = p.size(cell.lead(group))
+            out.append(f"| {um(width)} | {count} | {ns(p.tr)} | {ns(p.tf)} | {percent(p.imbalance)} |")
+    return out
+
+
+def folding_text(run):
+    """Whether the chosen reset chain folds, with the best point of the other finger count."""
+    cell, chosen = run["circuit"].description, run["chosen"]
+    lead = cell.lead("reset")
+    count = chosen.fingers[lead]
+    others = [p for p in run["order"] if p.fingers[lead] != count]
+    if count == 1:
+        text = "The chosen reset chain has one finger per device."
+    else:
+        text = (f"The chosen reset chain has {count} fingers per device, "
+                f"{um(chosen.widths[lead])} um in all.")
+    if others:
+        best = others[0]
+        text += (f" The best point whose reset chain has {best.fingers[lead]} finger"
+                 f"{'s' if best.fingers[lead] > 1 else ''} per device is {best.name} (reset "
+                 f"{um(best.widths[lead])} um, total {um(best.total)} um, imbalance {percent(best.imbalance)} %, "
+                 f"delay fall {ns(best.df)} ns), against {um(chosen.total)} um, {percent(chosen.imbalance)} % and "
+                 f"{ns(chosen.df)} ns for {chosen.name}.")
+    return text
+
+
 def report_text(run):
     c, chosen = run["circuit"], run["chosen"]
+    cell = c.description
     bounds, values, fixed = run["bounds"], run["values"], run["fixed"]
     n_model, p_model = MODELS["n"], MODELS["p"]
+    dh_cell = table.LIBRARIES[1] + c.cell[len(table.LIBRARIES[0]):]
+    folded = cell.folds["reset"] > 1
     commit, changed = run["revision"]
     tree = (f"The working tree had {changed} changed or untracked files, so the figures may not be "
             "those of the commit alone." if changed else "The working tree was clean.")
     out = [
-        "# TH22 at 0.5 V: first sizing of vr_dh__th22_1",
+        f"# {cell.title} at {VDD:g} V: first sizing of {dh_cell}",
         "",
-        f"vr_dh__th22_1 is the circuit of {c.cell} (the source schematic, {len(c.devices)} devices) "
+        f"{dh_cell} is the circuit of {c.cell} (the source schematic, {len(c.devices)} devices) "
         f"re-sized for a {VDD:g} V supply, with {n_model} for every N device and {p_model} for every P "
         f"device, L {c.devices[0].l} um. This study picks the widths of its first layout from a short "
         "grid of buildable points at tt and checks the choice at ss. The ss figures stand in for the "
@@ -439,23 +588,24 @@ def report_text(run):
     ]
     for model in (n_model, p_model):
         out.append(f"| {model} | {um(bounds[model][0])} | {um(bounds[model][1])} |")
+    inputs = c.inputs
     out += [
         "",
-        "The series chains (MNSA with MNSB, MPRA with MPRB) are kept at one finger per device in this "
-        "study, which was set up before the layout could fold a chain. The other devices may take more fingers.",
+        chains_text(cell, bounds),
         "",
         "## Bench",
         "",
         f"- Corner tt at {CORNERS['tt']} C, VDD {VDD:g} V, section tt of the kit's combined model "
         "library (sky130.lib.spice).",
-        f"- Every point of the grid is in one deck with its own supply, its own sources on A and B and "
+        f"- Every point of the grid is in one deck with its own supply, its own sources on {words(inputs)} and "
         f"{LOAD} fF on Z. The models are loaded once.",
         "- Diffusion areas, perimeters and squares of each device follow the template of the kit's "
         "xschem symbol of its model, as in the inverter study (\"Chapter 5: Measuring characteristics\"). "
         "Note that each device of a series chain gets the full diffusion of its own at the inner node.",
-        f"- Three phases of {us(PHASE['tt'])} us each: NULL (A = B = 0, from the operating point), DATA "
-        f"(A and B rise together) and NULL (both fall). Input edges are linear ramps of {ns(RAMP)} ns from "
-        f"0 to VDD. The time step is the phase over {STEPS} and is also the largest step.",
+        f"- Three phases of {us(PHASE['tt'])} us each: NULL ({' = '.join(inputs)} = 0, from the operating point), "
+        f"DATA ({words(inputs)} rise together) and NULL ({'both' if len(inputs) == 2 else 'all'} fall). Input "
+        f"edges are linear ramps of {ns(RAMP)} ns from 0 to VDD. The time step is the phase over {STEPS} and is "
+        "also the largest step.",
         "- tr and tf are the 10 % to 90 % times of Z, the delays run from 50 % of A to 50 % of Z, and the "
         "imbalance is |tr - tf| / max(tr, tf).",
         "- A point is out when any measure fails, when Z is not under 10 % at the end of the first NULL, "
@@ -465,12 +615,12 @@ def report_text(run):
         "",
         "| group | devices | widths (um) |",
         "|---|---|---|",
-        f"| set chain (N) | {', '.join(GROUPS['set'])} | {', '.join(um(w) for w in values['set'])} |",
-        f"| reset chain (P) | {', '.join(GROUPS['reset'])} | {', '.join(um(w) for w in values['reset'])} |",
-        f"| N hold | {', '.join(GROUPS['nhold'])} | {um(fixed['nhold'])} |",
-        f"| P hold | {', '.join(GROUPS['phold'])} | {um(fixed['phold'])} |",
-        f"| output N | {', '.join(GROUPS['nout'])} | {um(fixed['nout'])} |",
-        f"| output P | {', '.join(GROUPS['pout'])} | {', '.join(um(w) for w in values['pout'])} |",
+        f"| {cell.set_label} | {', '.join(cell.groups['set'])} | {', '.join(um(w) for w in values['set'])} |",
+        f"| reset chain (P) | {', '.join(cell.groups['reset'])} | {', '.join(um(w) for w in values['reset'])} |",
+        f"| N hold | {', '.join(cell.groups['nhold'])} | {um(fixed['nhold'])} |",
+        f"| P hold | {', '.join(cell.groups['phold'])} | {um(fixed['phold'])} |",
+        f"| output N | {', '.join(cell.groups['nout'])} | {um(fixed['nout'])} |",
+        f"| output P | {', '.join(cell.groups['pout'])} | {', '.join(um(w) for w in values['pout'])} |",
         "",
         f"That is {len(run['points'])} points. Devices of a group have equal widths.",
         "",
@@ -480,17 +630,21 @@ def report_text(run):
     out += [f"{note}" for note in run["notes"]]
     if run["notes"]:
         out.append("")
+    reset_column = " fingers reset |" if folded else ""
     out += [
         "Times in ns, widths in um, imbalance in %. The total is the sum of the widths of all "
         f"{len(c.devices)} devices.",
         "",
-        "| point | set | reset | output P | fingers P | total | tr | delay rise | tf | delay fall | imbalance | status |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        f"| point | set | reset |{reset_column} output P | fingers P | total | tr | delay rise | tf | delay fall | "
+        "imbalance | status |",
+        "|---|---|---|" + ("---|" if folded else "") + "---|---|---|---|---|---|---|---|---|",
     ]
     for p in run["points"]:
         status = "chosen" if p is chosen else ("pass" if p.ok else f"out: {p.reason}")
-        width, count = p.group("pout")
-        out.append(f"| {p.name} | {um(p.group('set')[0])} | {um(p.group('reset')[0])} | {um(width)} | {count} | "
+        width, count = p.size(cell.lead("pout"))
+        reset_width, reset_count = p.size(cell.lead("reset"))
+        reset = f"{um(reset_width)} | {reset_count}" if folded else um(reset_width)
+        out.append(f"| {p.name} | {um(p.size(cell.lead('set'))[0])} | {reset} | {um(width)} | {count} | "
                    f"{um(p.total)} | {ns(p.tr)} | {ns(p.dr)} | {ns(p.tf)} | {ns(p.df)} | "
                    f"{percent(p.imbalance)} | {status} |")
     failed = [p for p in run["points"] if not p.ok]
@@ -503,6 +657,7 @@ def report_text(run):
     out.append("")
     least = min(p.imbalance for p in run["points"] if p.ok)
     tied = [p for p in run["points"] if p.ok and p.imbalance - least <= TIE]
+    first = run["order"][0]
     out += [
         "## Choice",
         "",
@@ -513,25 +668,24 @@ def report_text(run):
         "",
         f"At tt the least imbalance is {percent(least)} %. The points at most {TIE * 100:g} % above it are "
         + ", ".join(f"{p.name} (total {um(p.total)} um, {percent(p.imbalance)} %)" for p in tied)
-        + f", and the selector takes {run['order'][0].name}.",
+        + f", and the selector takes {first.name}.",
         "",
-        f"With the chains of {run['order'][0].name}, the output P device sets the balance:",
+        f"With the chains of {first.name}, the output P device sets the balance:",
         "",
-        "| output P (um) | fingers | tr (ns) | tf (ns) | imbalance (%) |",
-        "|---|---|---|---|---|",
     ]
-    first = run["order"][0]
-    for p in run["points"]:
-        if all(p.group(g) == first.group(g) for g in GROUPS if g != "pout"):
-            width, count = p.group("pout")
-            out.append(f"| {um(width)} | {count} | {ns(p.tr)} | {ns(p.tf)} | {percent(p.imbalance)} |")
+    out += balance_table(run["points"], first, cell, "pout", "output P")
+    if folded:
+        out += ["", f"With the set network and output P of {first.name}, the reset chain sets the balance:", ""]
+        out += balance_table(run["points"], first, cell, "reset", "reset")
     for attempt in run["ss"]:
         if attempt["point"] is not chosen:
             out += ["", f"{attempt['point'].name} does not pass at ss ({attempt['point_ss'].reason}), "
                     "so the next point by the same order is taken."]
+    if folded:
+        out += ["", folding_text(run)]
     out += [
         "",
-        f"The chosen point is {chosen.name}. Its sizes are written to sizing/study/th22_0v5.tsv.",
+        f"The chosen point is {chosen.name}. Its sizes are written to {shown(cell.sizes)}.",
         "",
         "| device | model | W (um) | L (um) | fingers |",
         "|---|---|---|---|---|",
@@ -562,7 +716,7 @@ def report_text(run):
         f"- Commit {commit}. {tree}",
         f"- The tt sweep took {run['seconds']['tt']:.1f} s and the ss runs {run['seconds']['ss']:.1f} s of wall "
         f"time, {run['seconds']['all']:.1f} s in all.",
-        f"- The sweep deck is tests/cases/sizing/th22_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the "
+        f"- The sweep deck is {shown(cell.deck)}. It runs as it is with ngspice given PDK_ROOT and the "
         ".spiceinit above.",
         "- Not run: other corners, supplies or loads, and the extracted cell.",
     ]
@@ -571,9 +725,9 @@ def report_text(run):
 
 # MAIN
 
-def study(pdk_root):
+def study(description, pdk_root, runs):
     started = time.monotonic()
-    circuit = Circuit(pdk_root=pdk_root)
+    circuit = Circuit(description, pdk_root=pdk_root)
     lib = pathlib.Path(pdk_root) / KIT_LIB
     if not lib.is_file():
         raise InputError(shown(lib), 0, "no such file")
@@ -582,7 +736,7 @@ def study(pdk_root):
     bounds = table.limits()
     points, values, fixed = grid(circuit, bounds)
 
-    notes, tt_seconds = simulate(circuit, points, "tt", init, RUNS / "tt-sweep")
+    notes, tt_seconds = simulate(circuit, points, "tt", init, runs / "tt-sweep")
     sweep_deck = deck(circuit, points, "tt")
     order = ranking(points)
     if not order:
@@ -591,7 +745,7 @@ def study(pdk_root):
     ss_runs, ss_seconds, chosen = [], 0.0, None
     for candidate in order[:SS_TRIES]:
         check = Point(candidate.name, dict(candidate.widths), dict(candidate.fingers))
-        _, spent = simulate(circuit, [check], "ss", init, RUNS / f"ss-{candidate.name}")
+        _, spent = simulate(circuit, [check], "ss", init, runs / f"ss-{candidate.name}")
         ss_seconds += spent
         ss_runs.append({"point": candidate, "point_ss": check})
         if check.ok:
@@ -611,24 +765,27 @@ def study(pdk_root):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog=PROG, description="Size vr_dh__th22_1 for 0.5 V with ngspice.")
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(prog=PROG, description="Size a vr_dh cell for 0.5 V with ngspice.")
+    parser.add_argument("cell", choices=sorted(CELLS), help="cell of the study")
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders, one a cell")
+    args = parser.parse_args(argv)
+    description = CELLS[args.cell]
     pdk_root = os.environ.get("PDK_ROOT")
     try:
         if not pdk_root:
             raise StudyError("PDK_ROOT is not set")
         if shutil.which("ngspice") is None:
             raise StudyError("ngspice is not on PATH")
-        run = study(pdk_root)
+        run = study(description, pdk_root, pathlib.Path(args.runs).resolve() / description.name)
     except (InputError, StudyError) as e:
         print(f"{PROG}: {e}", file=sys.stderr)
         return 2
-    table.write(DECK, run["deck"])
-    table.write(SIZES, sizes_text(run["circuit"], run["chosen"]))
-    table.write(REPORT, report_text(run))
+    table.write(description.deck, run["deck"])
+    table.write(description.sizes, sizes_text(run["circuit"], run["chosen"]))
+    table.write(description.report, report_text(run))
     c = run["chosen"]
-    print(f"{PROG}: chose {c.name} (imbalance {percent(c.imbalance)} % at tt); wrote {shown(DECK)}, "
-          f"{shown(SIZES)}, {shown(REPORT)} in {run['seconds']['all']:.1f} s")
+    print(f"{PROG}: chose {c.name} (imbalance {percent(c.imbalance)} % at tt); wrote {shown(description.deck)}, "
+          f"{shown(description.sizes)}, {shown(description.report)} in {run['seconds']['all']:.1f} s")
     return 0
 
 

@@ -25,9 +25,9 @@ What stands today:
   files in `tech/templates/`. `checks/template.py` holds every written cell
   to its template (`make check-template`), and `checks/sizes.py` holds the
   gates of every written cell to the sizing table (`make check-sizes`).
-- The first sizes of `vr_dh__th22_1` come from a short ngspice study of the
-  plain TH22 netlist at 0.5 V (`sizing/study_th22.py`, report in
-  `reports/th22-0v5-study.md`).
+- The first sizes of the `vr_dh` gates come from a short ngspice study of
+  each plain netlist at 0.5 V (`sizing/study.py CELL`, reports in
+  `reports/CELL-0v5-study.md`).
 - `vr_sh__th22_1` (fully static TH22 at 1.8 V, 10 sites of `unithd`) is
   signed off in `signoff/vr_sh.toml` for drc, lvs, abutment with the kit's
   cells, lef, original, pex and logic.
@@ -145,7 +145,7 @@ and `signoff run` compares them with the lock.
                                  CDL writers, the CLI
     src/recognise/               gates matched to schematic devices
     src/retarget/ src/compact/   fold, plan, route, shapes and compaction (LEMON)
-    sizing/                      the sizing table, its generator and the TH22 study
+    sizing/                      the sizing table, its generator and the 0.5 V study
     char/                        benches on extracted cells (delay.py: delays and slews at a corner)
     reports/                     study reports, each naming the run that made it
     scripts/install.sh           installs what make and .ci/run need, when missing
@@ -183,7 +183,7 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 | whole `.ci/run` | 149 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-f9a5084, 2 cores. The TH22 sizing study (`sizing/study_th22.py`, 92 s) and
+f9a5084, 2 cores. The TH22 sizing study (`sizing/study.py th22`, 92 s) and
 the extracted delay bench (`char/delay.py`, 37 s for both corners) are not
 part of CI; their reports name their own runs. No Liberty or block stage
 exists yet.

@@ -175,9 +175,9 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 ## Run
 
-- Command: `python3 sizing/study_th22.py` from the project root, with PDK_ROOT set to the kit.
+- Command: `python3 sizing/study.py th22 --runs build/h-sizing/runs` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit d31b392. The working tree was clean.
-- The tt sweep took 88.1 s and the ss runs 4.3 s of wall time, 92.4 s in all.
+- Commit 4ad7b1b. The working tree had 23 changed or untracked files, so the figures may not be those of the commit alone.
+- The tt sweep took 99.8 s and the ss runs 4.7 s of wall time, 104.5 s in all.
 - The sweep deck is tests/cases/sizing/th22_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.
