@@ -151,7 +151,7 @@ FET_ALIASES = ("allnfets", "allpfets")
 # Device classes this project can make.  Magic's cifinput reads an nfet
 # inside areaid.sc as scnfet but keeps nfetlvt there, so nfetlvt has no
 # standard-cell class.
-MADE_CLASSES = ("nfet", "nfetlvt", "pfet", "scnfet", "scpfet")
+MADE_CLASSES = ("nfet", "nfetlvt", "pfet", "pfethvt", "scnfet", "scpfet", "scpfethvt")
 
 LAYER_ORDER = ("diff", "tap", "poly", "gate", "licon1", "li1", "mcon", "met1",
                "nwell", "nsdm", "psdm", "lvtn", "hvtp", "npc")

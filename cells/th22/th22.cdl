@@ -17,11 +17,11 @@ MNSB X B n1 VNB nfet_01v8 w=0.42 l=0.15
 MNHZ X Z n2 VNB nfet_01v8 w=0.42 l=0.15
 MNHA n2 A VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHB n2 B VGND VNB nfet_01v8 w=0.42 l=0.15
-MPRA p1 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPRB X B p1 VPB pfet_01v8 w=0.94 l=0.15
-MPHZ X Z p2 VPB pfet_01v8 w=0.94 l=0.15
-MPHA p2 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPHB p2 B VPWR VPB pfet_01v8 w=0.94 l=0.15
+MPRA p1 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRB X B p1 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHZ X Z p2 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHA p2 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHB p2 B VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
 MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15
-MPO Z X VPWR VPB pfet_01v8 w=0.94 l=0.15
+MPO Z X VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
 .ENDS vr_sh__th22_1

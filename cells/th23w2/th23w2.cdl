@@ -14,13 +14,13 @@ MNHZ X Z n2 VNB nfet_01v8 w=0.42 l=0.15
 MNHA n2 A VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHB n2 B VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHC n2 C VGND VNB nfet_01v8 w=0.42 l=0.15
-MPRA p1 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPRB p2 B p1 VPB pfet_01v8 w=0.94 l=0.15
-MPRC X C p2 VPB pfet_01v8 w=0.94 l=0.15
-MPHZ X Z p4 VPB pfet_01v8 w=0.94 l=0.15
-MPHA p3 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPHB p4 B p3 VPB pfet_01v8 w=0.94 l=0.15
-MPHC p4 C p3 VPB pfet_01v8 w=0.94 l=0.15
+MPRA p1 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRB p2 B p1 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRC X C p2 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHZ X Z p4 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHA p3 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHB p4 B p3 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHC p4 C p3 VPB pfet_01v8_hvt w=0.94 l=0.15
 MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15
-MPO Z X VPWR VPB pfet_01v8 w=0.94 l=0.15
+MPO Z X VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
 .ENDS vr_sh__th23w2_1

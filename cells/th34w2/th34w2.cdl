@@ -20,18 +20,18 @@ MNHA n4 A VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHB n4 B VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHC n4 C VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHD n4 D VGND VNB nfet_01v8 w=0.42 l=0.15
-MPRA p1 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPRB p2 B p1 VPB pfet_01v8 w=0.94 l=0.15
-MPRC p3 C p2 VPB pfet_01v8 w=0.94 l=0.15
-MPRD X D p3 VPB pfet_01v8 w=0.94 l=0.15
-MPHZ X Z p7 VPB pfet_01v8 w=0.94 l=0.15
-MPHB2 p7 B p4 VPB pfet_01v8 w=0.94 l=0.15
-MPHC2 p7 C p4 VPB pfet_01v8 w=0.94 l=0.15
-MPHD2 p7 D p4 VPB pfet_01v8 w=0.94 l=0.15
-MPHA p4 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPHB1 p5 B VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPHC1 p6 C p5 VPB pfet_01v8 w=0.94 l=0.15
-MPHD1 p4 D p6 VPB pfet_01v8 w=0.94 l=0.15
+MPRA p1 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRB p2 B p1 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRC p3 C p2 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRD X D p3 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHZ X Z p7 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHB2 p7 B p4 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHC2 p7 C p4 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHD2 p7 D p4 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHA p4 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHB1 p5 B VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHC1 p6 C p5 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHD1 p4 D p6 VPB pfet_01v8_hvt w=0.94 l=0.15
 MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15
-MPO Z X VPWR VPB pfet_01v8 w=0.94 l=0.15
+MPO Z X VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
 .ENDS vr_sh__th34w2_1

@@ -18,16 +18,16 @@ MNHA n3 A VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHB n3 B VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHC n3 C VGND VNB nfet_01v8 w=0.42 l=0.15
 MNHD n3 D VGND VNB nfet_01v8 w=0.42 l=0.15
-MPRA p1 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPRB p2 B p1 VPB pfet_01v8 w=0.94 l=0.15
-MPRC p3 C p2 VPB pfet_01v8 w=0.94 l=0.15
-MPRD X D p3 VPB pfet_01v8 w=0.94 l=0.15
-MPHZ X Z p7 VPB pfet_01v8 w=0.94 l=0.15
-MPHA2 p7 A p5 VPB pfet_01v8 w=0.94 l=0.15
-MPHD p7 D p5 VPB pfet_01v8 w=0.94 l=0.15
-MPHB p5 B VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPHA1 p6 A VPWR VPB pfet_01v8 w=0.94 l=0.15
-MPHC p5 C p6 VPB pfet_01v8 w=0.94 l=0.15
+MPRA p1 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRB p2 B p1 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRC p3 C p2 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPRD X D p3 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHZ X Z p7 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHA2 p7 A p5 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHD p7 D p5 VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHB p5 B VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHA1 p6 A VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
+MPHC p5 C p6 VPB pfet_01v8_hvt w=0.94 l=0.15
 MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15
-MPO Z X VPWR VPB pfet_01v8 w=0.94 l=0.15
+MPO Z X VPWR VPB pfet_01v8_hvt w=0.94 l=0.15
 .ENDS vr_sh__thand0_1

@@ -21,7 +21,7 @@ const std::vector<std::string>& rulePurposes() {
 }
 
 const std::vector<std::string>& ruleClasses() {
-    static const std::vector<std::string> classes = {"nfet", "nfetlvt", "pfet", "scnfet", "scpfet"};
+    static const std::vector<std::string> classes = {"nfet", "nfetlvt", "pfet", "pfethvt", "scnfet", "scpfet", "scpfethvt"};
     return classes;
 }
 

@@ -233,9 +233,10 @@ def test_licon11_by_device_class(kit, tmp_path):
     assert rule_value(rows, *key, "nfet") == decimal.Decimal("0.055")
     assert rule_value(rows, *key, "scnfet") == decimal.Decimal("0.050")
     assert rule_value(rows, *key, "scpfet") == decimal.Decimal("0.050")
+    assert rule_value(rows, *key, "scpfethvt") == decimal.Decimal("0.050")  # the hd1 source cells' P devices
     # no SRAM (0.04), SONOS (0.075) or MV row
     assert sorted(r[3] for r in rows if r[0] == "licon.11") == [
-        ("nfet", "nfetlvt", "pfet"), ("scnfet", "scpfet")]
+        ("nfet", "nfetlvt", "pfet", "pfethvt"), ("scnfet", "scpfet", "scpfethvt")]
 
 
 @pytest.mark.parametrize("rid,kind,layers,cls,value", [
@@ -267,7 +268,7 @@ def test_rule_rows_name_their_tech_lines(kit, tmp_path):
         else:
             assert words[0] in ("grow", "bridge", "bloat-or"), (rid, text)
         assert set(layers.split(",")) <= kit_layers
-        assert set(classes) <= {"nfet", "nfetlvt", "pfet", "scnfet", "scpfet"}
+        assert set(classes) <= {"nfet", "nfetlvt", "pfet", "pfethvt", "scnfet", "scpfet", "scpfethvt"}
         if kind != "area":
             assert value > 0 and (value * 1000) % 5 == 0, (rid, value)
 

@@ -72,8 +72,8 @@ int main(int argc, char** argv) {
         }
         if (r.type == 0x19) ++strings[r.data.substr(0, r.data.find('\0'))];
     }
-    // 18 own rects + 13 of the template + 4 pins x 2 boxes + 2 body boxes; 4 pin texts + 2 body texts
-    CHECK(boundaries == 18 + 13 + 8 + 2);
+    // 18 own rects + 14 of the template + 4 pins x 2 boxes + 2 body boxes; 4 pin texts + 2 body texts
+    CHECK(boundaries == 18 + 14 + 8 + 2);
     CHECK(texts == 6);
     CHECK(onGrid);
     CHECK(closed);

@@ -33,7 +33,7 @@ int main(int argc, char** argv) {
     // sections in the order of the tech file's types
     std::size_t last = 0;
     bool ordered = true;
-    for (const char* type : {"nwell", "pwell", "scnmos", "scpmos", "ndiff", "pdiff", "ndiffc", "pdiffc", "poly",
+    for (const char* type : {"nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc", "poly",
                              "polycont", "locali", "viali", "metal1", "labels", "properties"}) {
         std::size_t at = mag.find(std::string("<< ") + type + " >>\n");
         ordered = ordered && at != std::string::npos && at > last;
@@ -68,7 +68,8 @@ int main(int argc, char** argv) {
     CHECK(has(mag, "\nstring MASKHINTS_NSDM 0 -38 276 203\n"));
     CHECK(has(mag, "\nstring MASKHINTS_PSDM 0 271 276 582\n"));
     CHECK(has(mag, "\nstring MASKHINTS_STDCELL 0 0 276 544\n"));
-    CHECK(!has(mag, "MASKHINTS_LVTN") && !has(mag, "MASKHINTS_HVTP"));
+    CHECK(has(mag, "\nstring MASKHINTS_HVTP 0 250 276 544\n"));  // the hd1 band 1.25..2.72
+    CHECK(!has(mag, "MASKHINTS_LVTN"));
 
     // REPRODUCIBLE
     CHECK(vr::writeMag(cell, rules, "viaretarget write clean.lay") == mag);

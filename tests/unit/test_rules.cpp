@@ -68,7 +68,7 @@ int main(int argc, char** argv) {
     fails("rule_kind.rules", 3, "unknown rule kind 'gap'");
     fails("rule_layer.rules", 3, "unknown layer 'met2'");
     fails("rule_layer_count.rules", 3, "a spacing rule names 2 layers");
-    fails("rule_class.rules", 3, "unknown device class 'pfethvt'");
+    fails("rule_class.rules", 3, "unknown device class 'pfetlvt'");
     fails("rule_class_twice.rules", 3, "device class 'nfet' twice");
     fails("rule_value.rules", 3, "'0.l50' is not a number");
     fails("rule_off_grid.rules", 3, "0.151 is not a multiple of 0.005");

@@ -17,9 +17,10 @@ int main(int argc, char** argv) {
     CHECK(t.outline.size() == 2);
     CHECK(t.rails.size() == 4 && t.rails[0].use == "ground" && t.rails[2].use.empty());
     CHECK(t.vias.size() == 2 && t.vias[1].net == "VPWR" && t.vias[1].y1.um() == "2.635");
-    CHECK(t.bands.size() == 3 && t.bands[0].layer == "nwell" && t.bands[0].side.um() == "0.190");
-    CHECK(t.bands.size() == 3 && t.bands[0].net && *t.bands[0].net == "VPB");
-    CHECK(t.bands.size() == 3 && t.bands[1].cells == vr::CellClass::Logic);
+    CHECK(t.bands.size() == 4 && t.bands[0].layer == "nwell" && t.bands[0].side.um() == "0.190");
+    CHECK(t.bands.size() == 4 && t.bands[0].net && *t.bands[0].net == "VPB");
+    CHECK(t.bands.size() == 4 && t.bands[3].layer == "hvtp" && t.bands[3].y1.um() == "1.250" && t.bands[3].y2.um() == "2.720");
+    CHECK(t.bands.size() == 4 && t.bands[1].cells == vr::CellClass::Logic);
     CHECK(t.body.size() == 2 && t.body[0].name == "VNB" && t.body[0].layer == "pwell" && t.body[0].box.y1.um() == "-0.085");
     CHECK(t.body.size() == 2 && t.body[1].name == "VPB" && t.body[1].layer == "nwell");
 
