@@ -51,11 +51,14 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - The A/B swap is planted in the label writer and the channel merge in
        the compactor. The swapped ``.lay`` stays as a case that ``recognise``
        must refuse.
-     - ``[[fault]]`` entries with ``fails = "lvs"`` in the label writer and
-       the compactor, and a TH23w2 ``.lay`` in ``tests/cases/`` with A and B
-       swapped that ``recognise`` refuses. Not built yet
-       (``brief:fault:channel-merge``, ``brief:fault:label-swap``,
-       ``brief:case:th23w2-swap``).
+     - Built. ``tests/faults/label_swap.patch`` exchanges the A and B labels
+       of ``vr_dh__th23w2_1`` in the GDS writer and
+       ``tests/faults/channel_merge.patch`` joins two signal nets of a
+       channel. Both are ``[[fault]]`` entries with ``fails = "lvs"`` in
+       ``signoff/vr_dh.toml``. The channel merge is planted in the plan, not
+       in the compactor (row F3). ``tests/cases/recognise/th23w2_swapped.lay``
+       is refused by ``recognise``, which names the gate, its place and the
+       device its regions fit (``tests/python/test_recognise_cases.py``).
    * - O4
      - The sizing loop could not get grid points through ``size`` or
        ``signoff extract``. ``size`` needs a table row that only the loop
@@ -96,12 +99,13 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        unbuildable table row. ``tests/python/test_retarget.py`` retargets
        TH22 twice more, once with its output P device in two fingers (a poly
        bar joins the gates) and once with its reset chain in two fingers
-       folded as a whole (a met1 trunk joins the A gates). On commit 5ab1986
-       both cells passed drc, lvs, abutment and lef of ``signoff run
-       tests/cases/retarget/folded.toml``, which is not part of CI. A chain
-       split across the halves with one poly column a gate is planned and
-       tested in ``tests/unit/test_plan.cpp``, but no cell has been built
-       with one (``brief:tool:fold-split``).
+       folded as a whole. On commit 5ab1986 both cells passed drc, lvs,
+       abutment and lef of ``signoff run tests/cases/retarget/folded.toml``,
+       which is not part of CI. A chain wider than a half is split across
+       the halves with its fingers one above the other
+       (``tests/python/test_fold_split.py``: TH34w2 with its reset chain at
+       W = 1.005 in both halves, and at W = 1.0 in one), and the signed-off
+       ``vr_dh__th23w2_1`` has its reset chain split this way.
    * - L4
      - Grid points shared a cell name, a file and a deck. Two points overwrite
        one extracted netlist, and one out-of-bin instance in a shared deck
@@ -222,17 +226,66 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        from its side edges, and ``make check-template`` passes on it.
    * - F1
      - The compactor fault of the plan drops one poly-to-diffusion spacing
-       arc (poly.4). In ``vr_dh__th22_1`` no poly.4 arc binds: the closest
-       poly to diffusion that is not a gate is 0.110, where licon.14 holds
-       the gate contact and licon.8a its poly pad. Dropping poly.4 changes no
-       shape, and the fault would not be caught.
+       arc (poly.4). In the first ``vr_dh__th22_1`` no poly.4 arc bound, so
+       the fault would not have been caught.
      - medium
-     - The planted fault drops the licon.14 arc between a gate contact and N
-       diffusion instead. poly.4 of the contact's poly pad then binds alone
-       and leaves the contact 0.155 from the diffusion. The design was not
-       changed to make poly.4 bind.
-     - Partly built. ``tests/faults/poly_diff_arc.patch`` is caught by the
-       drc check in the ``faults`` check of ``signoff run
-       signoff/vr_dh.toml`` (Magic's licon.14 at five places). The fault as
-       the plan states it waits for a signed-off cell in which poly.4 binds
-       (``brief:fault:poly-diff-arc``).
+     - A diffusion region between gates of two widths now steps down beside
+       the narrower gate, and poly.4 holds that gate's poly from the taller
+       part (row F4). The planted fault drops this arc as the plan states it.
+     - Built. ``tests/faults/poly_diff_arc.patch`` is caught by the drc
+       check in the ``faults`` check of ``signoff run signoff/vr_dh.toml``
+       (Magic's poly.4 in ``vr_dh__th22_1``, ``vr_dh__th23w2_1`` and
+       ``vr_dh__th34w2_1`` when tried on 73a57cf).
+   * - F2
+     - The channel router gave each net one trunk a channel and crossed the
+       halves on one li1 level. It found no routing for TH23w2, TH34w2 or
+       THand0, whose inputs reach three to five gate columns each.
+     - high
+     - A grid router: one column a slot over both halves, rows for the N
+       row, three channel levels, the P row and the level under the middle
+       rail, li1 and met1 on every level, nets routed by negotiated
+       congestion. Gate contacts only take the levels that fit under the P
+       row beside them. Each plan is routed with met1 dear and cheap.
+     - Built. ``tests/unit/test_plan.cpp`` routes a split chain, a poly bar,
+       a net round a full-height column with its pin stripe and a gate beside
+       a 1.0 um P row. All four gates pass drc, lvs and abutment in
+       ``signoff run signoff/vr_dh.toml``.
+   * - F3
+     - The channel merge planted in the compactor (row O3 / L3) is stopped
+       by the compactor's own check of the abstract layout: a wire that takes
+       another net's name still touches its own net's wires, which the check
+       reports as a short, and a stopped build is no catch.
+     - medium
+     - The fault is planted one step earlier, in the plan, where the router,
+       the compactor and the writer all see the same wrong net. The first
+       signal contact in the N row of each half takes the net of the next
+       one, and the router joins both nets in the channel.
+     - Built. ``tests/faults/channel_merge.patch`` fails lvs on
+       ``vr_dh__thand0_1`` when tried on 73a57cf, and is a ``[[fault]]`` of
+       ``signoff/vr_dh.toml``.
+   * - F4
+     - A diffusion region between gates of two widths took the taller width
+       along its whole length, so it met the narrower gate's poly. Magic
+       flagged poly.4 in ``vr_dh__th22_1`` and ``vr_dh__th23w2_1``.
+     - high
+     - The region is drawn at the narrower width along its length and at the
+       taller width from its contact to the taller gate, with a poly.4 arc
+       from the narrower gate.
+     - Built. drc of ``signoff run signoff/vr_dh.toml`` on all cells, and
+       the ``poly_diff_arc`` fault.
+   * - F5
+     - ``vr_sh`` cells carried no hvtp. Between kit cells in rows above and
+       below, the kit's hvtp (y 1.25 to 2.72 in every logic cell) then met
+       corner to corner, and the abutment check of ``signoff/vr_sh.toml``
+       failed hvtp.1 and hvtp.2 once all four source cells were in it.
+     - high
+     - ``hd1.tmpl`` draws the kit's hvtp band, and the source schematics
+       name ``pfet_01v8_hvt`` as the kit's cells do.
+     - Built. abutment of ``signoff run signoff/vr_sh.toml``.
+   * - F6
+     - The sizing study balanced only the output edges. For TH34w2 and
+       THand0 it took the narrowest reset chain, whose NULL delay was 3.2
+       times its DATA delay.
+     - medium
+     - The selection takes the larger of the edge and the delay imbalance.
+     - ``tests/python/test_sizing_study.py``, and the four study reports.

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import operator
 import os
 import pathlib
 import re
@@ -140,6 +141,10 @@ class MeasureError(Exception):
     pass
 
 
+def spread(rise, fall):
+    return abs(rise - fall) / max(rise, fall)
+
+
 @dataclasses.dataclass
 class Point:
     name: str
@@ -160,10 +165,19 @@ class Point:
         return self.reason is None and None not in (self.tr, self.tf, self.dr, self.df)
 
     @property
+    def edge_imbalance(self):
+        return spread(self.tr, self.tf) if self.ok else None
+
+    @property
+    def delay_imbalance(self):
+        return spread(self.dr, self.df) if self.ok else None
+
+    @property
     def imbalance(self):
+        """The larger of the edge and delay imbalances; the selector ranks by it."""
         if not self.ok:
             return None
-        return abs(self.tr - self.tf) / max(self.tr, self.tf)
+        return max(self.edge_imbalance, self.delay_imbalance)
 
     def size(self, device):
         return self.widths[device], self.fingers[device]
@@ -400,24 +414,47 @@ def judge(point, values):
 
 # SELECTION
 
-def select(points):
-    """Least imbalance; within TIE of it, the smaller total width."""
+def select(points, rate=operator.attrgetter("imbalance")):
+    """Least rate; within TIE of it, the smaller total width."""
     good = [p for p in points if p.ok]
     if not good:
         raise StudyError("no point passed")
-    least = min(p.imbalance for p in good)
-    tied = [p for p in good if p.imbalance - least <= TIE]
-    return min(tied, key=lambda p: (p.total, p.imbalance, tuple(sorted(p.widths.items()))))
+    least = min(rate(p) for p in good)
+    tied = [p for p in good if rate(p) - least <= TIE]
+    return min(tied, key=lambda p: (p.total, rate(p), tuple(sorted(p.widths.items()))))
 
 
-def ranking(points):
+def ranking(points, rate=operator.attrgetter("imbalance")):
     """Passing points in the order the selector takes them."""
     left, order = [p for p in points if p.ok], []
     while left:
-        chosen = select(left)
+        chosen = select(left, rate)
         order.append(chosen)
         left.remove(chosen)
     return order
+
+
+def check_at_ss(circuit, order, init, runs):
+    """The first of the ranked points that completes every transition at ss; (point, attempts, seconds)."""
+    attempts, spent = [], 0.0
+    for candidate in order[:SS_TRIES]:
+        check = Point(candidate.name, dict(candidate.widths), dict(candidate.fingers))
+        _, seconds_taken = simulate(circuit, [check], "ss", init, runs / f"ss-{candidate.name}")
+        spent += seconds_taken
+        attempts.append({"point": candidate, "point_ss": check})
+        if check.ok:
+            return candidate, attempts, spent
+    raise StudyError(f"none of the first {len(attempts)} points completes every transition at ss: "
+                     + "; ".join(f"{a['point'].name}: {a['point_ss'].reason}" for a in attempts))
+
+
+def previous_point(description, points):
+    """The grid point of the sizes written before this run; (found, point or None)."""
+    if not description.sizes.exists():
+        return False, None
+    sizes = table.read_study(description.sizes)
+    widths = {device: table.nm(shown(description.sizes), line, w) for device, (line, _, w, _) in sizes.items()}
+    return True, next((p for p in points if p.widths == widths), None)
 
 
 # RUNS
@@ -528,12 +565,36 @@ def chains_text(cell, bounds):
             f"{um(wmin_n)} and {um(fmax_n)} um, as for TH22. The other devices may take more fingers.")
 
 
+def fingers_text(count):
+    return f"{count} finger" + ("s" if count > 1 else "")
+
+
+def place(cell, point):
+    """Set, reset and output P widths of a point."""
+    set_width = point.size(cell.lead("set"))[0]
+    reset_width, reset_count = point.size(cell.lead("reset"))
+    pout_width, pout_count = point.size(cell.lead("pout"))
+    return (f"set {um(set_width)} um, reset {um(reset_width)} um in {fingers_text(reset_count)}, "
+            f"output P {um(pout_width)} um in {fingers_text(pout_count)}")
+
+
+def figures(point):
+    return (f"tr {ns(point.tr)} ns, tf {ns(point.tf)} ns, delay rise {ns(point.dr)} ns, delay fall {ns(point.df)} ns, "
+            f"edge imbalance {percent(point.edge_imbalance)} %, delay imbalance {percent(point.delay_imbalance)} %")
+
+
+def imbalance_cells(point):
+    return f"{percent(point.edge_imbalance)} | {percent(point.delay_imbalance)} | {percent(point.imbalance)}"
+
+
 def balance_table(points, first, cell, group, label):
-    out = [f"| {label} (um) | fingers | tr (ns) | tf (ns) | imbalance (%) |", "|---|---|---|---|---|"]
+    out = [f"| {label} (um) | fingers | tr (ns) | tf (ns) | delay rise (ns) | delay fall (ns) | edge (%) | "
+           "delay (%) | imbalance (%) |", "|---|---|---|---|---|---|---|---|---|"]
     for p in points:
         if all(p.size(cell.lead(g)) == first.size(cell.lead(g)) for g in GROUP_NAMES if g != group):
             width, count = p.size(cell.lead(group))
-            out.append(f"| {um(width)} | {count} | {ns(p.tr)} | {ns(p.tf)} | {percent(p.imbalance)} |")
+            out.append(f"| {um(width)} | {count} | {ns(p.tr)} | {ns(p.tf)} | {ns(p.dr)} | {ns(p.df)} | "
+                       f"{imbalance_cells(p)} |")
     return out
 
 
@@ -550,12 +611,42 @@ def folding_text(run):
                 f"{um(chosen.widths[lead])} um in all.")
     if others:
         best = others[0]
-        text += (f" The best point whose reset chain has {best.fingers[lead]} finger"
-                 f"{'s' if best.fingers[lead] > 1 else ''} per device is {best.name} (reset "
-                 f"{um(best.widths[lead])} um, total {um(best.total)} um, imbalance {percent(best.imbalance)} %, "
-                 f"delay fall {ns(best.df)} ns), against {um(chosen.total)} um, {percent(chosen.imbalance)} % and "
-                 f"{ns(chosen.df)} ns for {chosen.name}.")
+        text += (f" The best point whose reset chain has {fingers_text(best.fingers[lead])} per device is "
+                 f"{best.name} (reset {um(best.widths[lead])} um, total {um(best.total)} um, edge "
+                 f"{percent(best.edge_imbalance)} %, delay {percent(best.delay_imbalance)} %, imbalance "
+                 f"{percent(best.imbalance)} %, delay fall {ns(best.df)} ns), against {um(chosen.total)} um, "
+                 f"{percent(chosen.imbalance)} % and {ns(chosen.df)} ns for {chosen.name}.")
     return text
+
+
+def rule_text(run):
+    """The edge-only choice and the sizes written before this run, against the chosen point."""
+    cell, chosen, edge_only = run["circuit"].description, run["chosen"], run["edge_only"]
+    out = [
+        "Earlier runs of this study ranked the points by the edge imbalance alone. The delay imbalance was "
+        "added because an NCL gate passes DATA and NULL wavefronts in turn, and its rise and fall delays "
+        "matter as much as its two edges.",
+        "",
+    ]
+    if edge_only is chosen:
+        out.append(f"By the edge imbalance alone the selector would also take {chosen.name} at tt.")
+    else:
+        ratio = max(edge_only.dr, edge_only.df) / min(edge_only.dr, edge_only.df)
+        out.append(f"By the edge imbalance alone the selector would take {edge_only.name} at tt "
+                   f"({place(cell, edge_only)}; {figures(edge_only)}). Its slower delay is {ratio:.2f} times "
+                   "its faster one.")
+    found, before = run["before"]
+    out.append("")
+    if not found:
+        out.append("No sizes of this cell were written before this run.")
+    elif before is None:
+        out.append(f"The sizes written before this run ({shown(cell.sizes)}) match no point of this grid.")
+    elif before is chosen:
+        out.append(f"The sizes written before this run were those of {before.name}, and this run keeps them.")
+    else:
+        out.append(f"The sizes written before this run were those of {before.name} ({place(cell, before)}). "
+                   f"This run replaces them with those of {chosen.name} ({place(cell, chosen)}).")
+    return out
 
 
 def report_text(run):
@@ -606,8 +697,10 @@ def report_text(run):
         f"DATA ({words(inputs)} rise together) and NULL ({'both' if len(inputs) == 2 else 'all'} fall). Input "
         f"edges are linear ramps of {ns(RAMP)} ns from 0 to VDD. The time step is the phase over {STEPS} and is "
         "also the largest step.",
-        "- tr and tf are the 10 % to 90 % times of Z, the delays run from 50 % of A to 50 % of Z, and the "
-        "imbalance is |tr - tf| / max(tr, tf).",
+        "- tr and tf are the 10 % to 90 % times of Z. The delays dr (rise) and df (fall) run from 50 % of A "
+        "to 50 % of Z.",
+        "- The edge imbalance is |tr - tf| / max(tr, tf) and the delay imbalance is |dr - df| / max(dr, df). "
+        "The imbalance of a point is the larger of the two.",
         "- A point is out when any measure fails, when Z is not under 10 % at the end of the first NULL, "
         "or when Z has not passed 90 % at the end of DATA or 10 % at the end of the second NULL.",
         "",
@@ -632,12 +725,13 @@ def report_text(run):
         out.append("")
     reset_column = " fingers reset |" if folded else ""
     out += [
-        "Times in ns, widths in um, imbalance in %. The total is the sum of the widths of all "
-        f"{len(c.devices)} devices.",
+        "Times in ns, widths in um, imbalances in %. The total is the sum of the widths of all "
+        f"{len(c.devices)} devices. The last three figures are the edge imbalance, the delay imbalance and "
+        "the imbalance the selector ranks by.",
         "",
         f"| point | set | reset |{reset_column} output P | fingers P | total | tr | delay rise | tf | delay fall | "
-        "imbalance | status |",
-        "|---|---|---|" + ("---|" if folded else "") + "---|---|---|---|---|---|---|---|---|",
+        "edge | delay | imbalance | status |",
+        "|---|---|---|" + ("---|" if folded else "") + "---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for p in run["points"]:
         status = "chosen" if p is chosen else ("pass" if p.ok else f"out: {p.reason}")
@@ -646,18 +740,21 @@ def report_text(run):
         reset = f"{um(reset_width)} | {reset_count}" if folded else um(reset_width)
         out.append(f"| {p.name} | {um(p.size(cell.lead('set'))[0])} | {reset} | {um(width)} | {count} | "
                    f"{um(p.total)} | {ns(p.tr)} | {ns(p.dr)} | {ns(p.tf)} | {ns(p.df)} | "
-                   f"{percent(p.imbalance)} | {status} |")
+                   f"{imbalance_cells(p)} | {status} |")
     failed = [p for p in run["points"] if not p.ok]
     passed = [p for p in run["points"] if p.ok]
     out += ["", f"{len(passed)} points pass and {len(failed)} are out."]
     if passed:
         out += ["", f"Over the passing points tr runs from {ns(min(p.tr for p in passed))} to "
                 f"{ns(max(p.tr for p in passed))} ns and tf from {ns(min(p.tf for p in passed))} to "
-                f"{ns(max(p.tf for p in passed))} ns."]
+                f"{ns(max(p.tf for p in passed))} ns. The delay rise runs from {ns(min(p.dr for p in passed))} to "
+                f"{ns(max(p.dr for p in passed))} ns and the delay fall from {ns(min(p.df for p in passed))} to "
+                f"{ns(max(p.df for p in passed))} ns."]
     out.append("")
     least = min(p.imbalance for p in run["points"] if p.ok)
     tied = [p for p in run["points"] if p.ok and p.imbalance - least <= TIE]
     first = run["order"][0]
+    larger = "delay" if first.delay_imbalance >= first.edge_imbalance else "edge"
     out += [
         "## Choice",
         "",
@@ -668,19 +765,20 @@ def report_text(run):
         "",
         f"At tt the least imbalance is {percent(least)} %. The points at most {TIE * 100:g} % above it are "
         + ", ".join(f"{p.name} (total {um(p.total)} um, {percent(p.imbalance)} %)" for p in tied)
-        + f", and the selector takes {first.name}.",
-        "",
-        f"With the chains of {first.name}, the output P device sets the balance:",
+        + f", and the selector takes {first.name}. At {first.name} the {larger} imbalance is the larger "
+        f"({percent(first.edge_imbalance)} % edge, {percent(first.delay_imbalance)} % delay).",
         "",
     ]
+    out += rule_text(run)
+    out += ["", f"With the chains of {first.name}, the output P device sets the balance:", ""]
     out += balance_table(run["points"], first, cell, "pout", "output P")
     if folded:
         out += ["", f"With the set network and output P of {first.name}, the reset chain sets the balance:", ""]
         out += balance_table(run["points"], first, cell, "reset", "reset")
     for attempt in run["ss"]:
         if attempt["point"] is not chosen:
-            out += ["", f"{attempt['point'].name} does not pass at ss ({attempt['point_ss'].reason}), "
-                    "so the next point by the same order is taken."]
+            out += ["", f"{attempt['point'].name} does not complete every transition at ss "
+                    f"({attempt['point_ss'].reason}). The next point by the same order is taken."]
     if folded:
         out += ["", folding_text(run)]
     out += [
@@ -702,12 +800,12 @@ def report_text(run):
         "transition completes. The ss delays and slews stand in for the cell until the extracted cell is "
         "measured.",
         "",
-        "| corner | tr (ns) | delay rise (ns) | tf (ns) | delay fall (ns) | imbalance (%) |",
-        "|---|---|---|---|---|---|",
+        "| corner | tr (ns) | delay rise (ns) | tf (ns) | delay fall (ns) | edge (%) | delay (%) | imbalance (%) |",
+        "|---|---|---|---|---|---|---|---|",
         f"| tt, {CORNERS['tt']} C | {ns(chosen.tr)} | {ns(chosen.dr)} | {ns(chosen.tf)} | {ns(chosen.df)} | "
-        f"{percent(chosen.imbalance)} |",
+        f"{imbalance_cells(chosen)} |",
         f"| ss, {CORNERS['ss']} C | {ns(last.tr)} | {ns(last.dr)} | {ns(last.tf)} | {ns(last.df)} | "
-        f"{percent(last.imbalance)} |",
+        f"{imbalance_cells(last)} |",
         "",
         "## Run",
         "",
@@ -735,6 +833,7 @@ def study(description, pdk_root, runs):
     version = ngspice_version()
     bounds = table.limits()
     points, values, fixed = grid(circuit, bounds)
+    before = previous_point(description, points)
 
     notes, tt_seconds = simulate(circuit, points, "tt", init, runs / "tt-sweep")
     sweep_deck = deck(circuit, points, "tt")
@@ -742,22 +841,12 @@ def study(description, pdk_root, runs):
     if not order:
         raise StudyError("no point passed at tt")
 
-    ss_runs, ss_seconds, chosen = [], 0.0, None
-    for candidate in order[:SS_TRIES]:
-        check = Point(candidate.name, dict(candidate.widths), dict(candidate.fingers))
-        _, spent = simulate(circuit, [check], "ss", init, runs / f"ss-{candidate.name}")
-        ss_seconds += spent
-        ss_runs.append({"point": candidate, "point_ss": check})
-        if check.ok:
-            chosen = candidate
-            break
-    if chosen is None:
-        raise StudyError(f"none of the first {len(ss_runs)} points completes every transition at ss: "
-                         + "; ".join(f"{r['point'].name}: {r['point_ss'].reason}" for r in ss_runs))
+    chosen, ss_runs, ss_seconds = check_at_ss(circuit, order, init, runs)
 
     return {
         "circuit": circuit, "bounds": bounds, "values": values, "fixed": fixed, "points": points,
-        "order": order, "chosen": chosen, "ss": ss_runs, "notes": notes, "ngspice": version,
+        "order": order, "chosen": chosen, "ss": ss_runs, "before": before,
+        "edge_only": select(points, operator.attrgetter("edge_imbalance")), "notes": notes, "ngspice": version,
         "revision": revision(), "deck": sweep_deck,
         "command": " ".join(["python3", f"sizing/{PROG}"] + sys.argv[1:]),
         "seconds": {"tt": tt_seconds, "ss": ss_seconds, "all": time.monotonic() - started},
@@ -780,11 +869,17 @@ def main(argv):
     except (InputError, StudyError) as e:
         print(f"{PROG}: {e}", file=sys.stderr)
         return 2
-    table.write(description.deck, run["deck"])
-    table.write(description.sizes, sizes_text(run["circuit"], run["chosen"]))
-    table.write(description.report, report_text(run))
+    outputs = {description.deck: run["deck"], description.sizes: sizes_text(run["circuit"], run["chosen"]),
+               description.report: report_text(run)}
+    for path, text in outputs.items():
+        table.write(path, text)
     c = run["chosen"]
-    print(f"{PROG}: chose {c.name} (imbalance {percent(c.imbalance)} % at tt); wrote {shown(description.deck)}, "
+    print("point\tedge %\tdelay %\timbalance %\tstatus")
+    for p in run["points"]:
+        status = "chosen" if p is c else ("pass" if p.ok else f"out: {p.reason}")
+        print(f"{p.name}\t{percent(p.edge_imbalance)}\t{percent(p.delay_imbalance)}\t{percent(p.imbalance)}\t{status}")
+    print(f"{PROG}: chose {c.name} at tt (edge {percent(c.edge_imbalance)} %, delay {percent(c.delay_imbalance)} %, "
+          f"imbalance {percent(c.imbalance)} %), complete at ss; wrote {shown(description.deck)}, "
           f"{shown(description.sizes)}, {shown(description.report)} in {run['seconds']['all']:.1f} s")
     return 0
 

@@ -1,3 +1,4 @@
+import collections
 import os
 import pathlib
 import re
@@ -15,10 +16,10 @@ import table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "char"
 CELL = "vr_dh__th22_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 SIZES = ROOT / "sizing" / "table.tsv"
-FASTER, SLOWER = 0.95, 2.0  # extracted over plain
+FASTER, SLOWER = 1.0, 1.8  # extracted over plain
 TT = delay.Corner("tt_027C_0v50", "tt", 0.5, 27.0)
+PORTS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Z")
 
 
 # CORNERS
@@ -97,7 +98,7 @@ def stand_in_kit(tmp_path):
     spinit.parent.mkdir(parents=True)
     spinit.write_text("set ngbehavior=hsa\n")
     netlist = tmp_path / f"{CELL}.spice"
-    netlist.write_text(f".subckt {CELL} A B VGND VNB VPB VPWR Z\n.ends {CELL}\n")
+    netlist.write_text(f".subckt {CELL} {' '.join(PORTS)}\n.ends {CELL}\n")
     return tmp_path / "kit", netlist
 
 
@@ -144,9 +145,52 @@ def test_netlist_without_the_cell_fails(tmp_path):
     kit, netlist = stand_in_kit(tmp_path)
     with pytest.raises(delay.DelayError, match=rf"{CELL}\.spice: no subcircuit vr_dh__th22_2"):
         delay.bench(netlist, "vr_dh__th22_2", TT, tmp_path / "run", kit)
-    netlist.write_text(f".subckt {CELL} A B VGND VPWR Z\n.ends {CELL}\n")
-    with pytest.raises(delay.DelayError, match=rf"{CELL}\.spice:1: {CELL} has ports A B VGND VPWR Z"):
+
+
+@pytest.mark.parametrize("ports,message", [
+    ("A B VGND VNB VPB VPWR", "has no port Z"),
+    ("A B VGND VPB VPWR Z", "has no port VNB"),
+    ("A B VGND VPWR Z", "has no port VNB VPB"),
+    ("A B VGND VNB VPB VPWR Z VSUBS", r"has port VSUBS, which is no input \(A B C D\), supply "
+                                      r"\(VGND VNB VPB VPWR\) or Z"),
+    ("A E VGND VNB VPB VPWR Z", "has port E, which is no input"),
+    ("a B VGND VNB VPB VPWR Z", "has port a, which is no input"),
+    ("A B VGND VNB VPB VPWR Z B", "has port B twice"),
+    ("VGND VNB VPB VPWR Z", r"has no input \(A B C D\)"),
+])
+def test_netlist_with_wrong_ports_fails_at_its_line(tmp_path, ports, message):
+    kit, netlist = stand_in_kit(tmp_path)
+    netlist.write_text(f"* {CELL}\n\n.subckt {CELL} {ports}\n.ends {CELL}\n")
+    with pytest.raises(delay.DelayError, match=rf"{CELL}\.spice:3: {CELL} {message}"):
         delay.bench(netlist, CELL, TT, tmp_path / "run", kit)
+
+
+def test_ports_go_on_over_continuation_lines(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A B C\n+ D VGND VNB\n+ VPB VPWR Z\n.ends cell\n")
+    assert delay.ports(netlist, "cell") == ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Z")
+    netlist.write_text(".subckt cell A B C\n+ D VGND VNB\n.ends cell\n")
+    with pytest.raises(delay.DelayError, match=r"cell\.spice:1: cell has no port VPB VPWR Z"):
+        delay.ports(netlist, "cell")
+
+
+def test_deck_follows_the_input_order_of_the_netlist(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell Z VPWR C A VGND B VNB VPB\n.ends cell\n")
+    order = delay.ports(netlist, "cell")
+    assert order == ("Z", "VPWR", "C", "A", "VGND", "B", "VNB", "VPB")
+    text = delay.deck(netlist, "cell", order, TT, 1e-6)
+    assert re.findall(r"^X1 (.*)$", text, re.M) == ["z vdd c a 0 b 0 vdd cell"]
+    sources = re.findall(r"^V(\w+) (\w+) 0 (PWL.*)$", text, re.M)
+    assert [(name, net) for name, net, _ in sources] == [("c", "c"), ("a", "a"), ("b", "b")]
+    assert len({pwl for _, _, pwl in sources}) == 1
+    assert re.search(r"^\.save v\(c\) v\(a\) v\(b\) v\(z\)$", text, re.M)
+    assert re.search(r"^\.meas tran delay_rise TRIG v\(c\) ", text, re.M)
+
+
+def test_th22_deck_is_the_committed_one():
+    netlist = pathlib.Path("/netlist") / f"{CELL}.spice"
+    assert delay.deck(netlist, CELL, PORTS, TT, 1e-5) == (CASES / "th22_deck_tt.sp").read_text()
 
 
 def test_process_missing_from_the_kit_fails(tmp_path):
@@ -215,10 +259,137 @@ def test_run_at_another_temperature_fails(monkeypatch, tmp_path):
         delay.bench(netlist, CELL, TT, tmp_path / "run", kit)
 
 
+# RECORDS AND REPORT
+
+ABOUT = {"netlist": "build/extracted/vr_dh__th22_1.spice", "digest": "0" * 64,
+         "command": "python3 char/delay.py vr_dh__th22_1 tt_027C_0v50", "commit": "0000000", "changed": 0,
+         "ngspice": "ngspice-45"}
+SS = delay.Corner("ss_n40C_0v50", "ss", 0.5, -40.0)
+
+
+def figures_of(corner, rise=(30e-6, 20e-6), fall=(40e-6, 25e-6)):
+    phase = 1e-3
+    return delay.Figures(corner, phase, delay_rise=rise[0], slew_rise=rise[1], delay_fall=fall[0],
+                         slew_fall=fall[1], settle_rise=rise[0] + rise[1] / 2, settle_fall=fall[0] + fall[1] / 2,
+                         cross_rise=phase + rise[0], cross_fall=2 * phase + fall[0],
+                         runs=[(1e-6, 5.0), (1e-3, 6.25)], ports=PORTS)
+
+
+def write_record(folder, figures, **about):
+    path = folder / CELL / figures.corner.name / delay.RECORD
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(delay.record_text(CELL, figures, dict(ABOUT, **about)))
+    return path
+
+
+def test_record_reads_back_to_the_same_figures(tmp_path):
+    figures = figures_of(SS)
+    record = delay.read_record(write_record(tmp_path, figures))
+    assert record["ports"] == list(PORTS) and record["runs"] == [[1e-6, 5.0], [1e-3, 6.2]]
+    assert all(record[name] == getattr(figures, name) for name in delay.TIMES)
+    assert record["command"] == ABOUT["command"] and record["temp"] == -40.0
+
+
+@pytest.mark.parametrize("line,replacement,message", [
+    (r"# generated .*", "# figures", r"figures\.toml:1: first line must be"),
+    (r"slew_fall = .*\n", "", r"figures\.toml: slew_fall is missing or not a number"),
+    (r"slew_fall = .*", 'slew_fall = "fast"', r"figures\.toml:\d+: slew_fall is missing or not a number"),
+    (r"delay_rise = .*", "delay_rise = 0.0", r"figures\.toml:\d+: delay_rise is 0.0, not above 0"),
+    (r"ports = .*", 'ports = ["A", "VGND", "VNB", "VPB", "VPWR"]', r"figures\.toml:\d+: vr_dh__th22_1 has no port Z"),
+    (r"runs = .*", "runs = [[1e-06]]", r"figures\.toml:\d+: runs is not a list of \[phase, seconds\]"),
+    (r"phase = ", "phase = = ", r"figures\.toml:\d+: "),
+])
+def test_garbled_record_fails_at_its_line(tmp_path, line, replacement, message):
+    path = write_record(tmp_path, figures_of(SS))
+    path.write_text(re.sub(rf"^{line}", replacement, path.read_text(), count=1, flags=re.M))
+    with pytest.raises(delay.DelayError, match=message):
+        delay.read_record(path)
+
+
+def test_records_of_another_netlist_are_left_out(tmp_path):
+    write_record(tmp_path, figures_of(TT))
+    write_record(tmp_path, figures_of(SS), digest="1" * 64)
+    names = ["tt_027C_0v50", "ss_n40C_0v50"]
+    records, left_out = delay.records_for(tmp_path / CELL, CELL, "0" * 64, names)
+    assert [r["corner"] for r in records] == ["tt_027C_0v50"]
+    assert len(left_out) == 1 and "ss_n40C_0v50" in left_out[0] and "another netlist" in left_out[0]
+    records, _ = delay.records_for(tmp_path / CELL, CELL, "1" * 64, names[::-1])
+    assert [r["corner"] for r in records] == ["ss_n40C_0v50"]
+
+
+def test_record_in_the_folder_of_another_corner_fails(tmp_path):
+    path = write_record(tmp_path, figures_of(SS))
+    path.parent.rename(path.parent.parent / "tt_027C_0v50")
+    with pytest.raises(delay.DelayError, match="record of vr_dh__th22_1 at ss_n40C_0v50, not of vr_dh__th22_1 at "
+                                               "tt_027C_0v50"):
+        delay.records_for(tmp_path / CELL, CELL, "0" * 64, ["tt_027C_0v50", "ss_n40C_0v50"])
+
+
+@pytest.mark.parametrize("rise,fall,edge,slowest,step", [
+    ((30e-6, 20e-6), (40e-6, 25e-6), "fall", "65000", 130000),
+    ((40e-6, 25e-6), (30e-6, 20e-6), "rise", "65000", 130000),
+    ((45e-6, 20e-6), (40e-6, 25.0005e-6), "fall", "65000.5", 140000),
+])
+def test_report_takes_the_slower_ss_transition(tmp_path, rise, fall, edge, slowest, step):
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} {' '.join(PORTS)}\nX0 Z A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42\n.ends\n")
+    records = [delay.read_record(write_record(tmp_path, figures_of(SS, rise, fall)))]
+    text = delay.report_text(CELL, netlist, records, ["tt_027C_0v50", "ss_n40C_0v50"], [])
+    assert text.splitlines()[0] == "<!-- generated by char/delay.py; do not edit -->"
+    assert f"that of the {edge} at ss_n40C_0v50" in text and f"= {slowest} ns" in text
+    assert f"    step_ns = {step}\n" in text
+    assert "Not run on this netlist: tt_027C_0v50." in text and ABOUT["command"] in text
+
+
+def test_report_without_ss_gives_no_step(tmp_path):
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} {' '.join(PORTS)}\n.ends\n")
+    records = [delay.read_record(write_record(tmp_path, figures_of(TT)))]
+    text = delay.report_text(CELL, netlist, records, ["tt_027C_0v50", "ss_n40C_0v50"], [])
+    assert "step_ns =" not in text and "no step_ns" in text
+
+
+def test_report_path_drops_library_and_drive_1():
+    assert delay.report_path("vr_dh__th22_1") == delay.REPORTS / "th22-extracted-delay.md"
+    assert delay.report_path("vr_dh__th34w2_1") == delay.REPORTS / "th34w2-extracted-delay.md"
+    assert delay.report_path("vr_dh__th22_2") == delay.REPORTS / "th22_2-extracted-delay.md"
+
+
+def test_each_corner_adds_to_the_report_of_its_netlist(monkeypatch, tmp_path):
+    kit, netlist = stand_in_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setattr(study, "revision", lambda: ("0000000", 0))
+    monkeypatch.setattr(study, "ngspice_version", lambda: "ngspice-45")
+
+    def run(folder, name, deck_text):
+        phase = float(re.search(r"^\.tran \S+ (\S+)", deck_text, re.M).group(1)) / 3
+        temp = float(re.search(r"^\.temp (\S+)", deck_text, re.M).group(1))
+        return 0, log_of(phase, 3e-6 if phase > 5e-6 else None, temp=temp), 0.0
+
+    monkeypatch.setattr(delay, "ngspice", run)
+    report = tmp_path / "report.md"
+    options = ["--netlist", str(netlist), "--runs", str(tmp_path / "runs"), "--report", str(report)]
+    assert delay.main([CELL, "tt_027C_0v50", *options]) == 0
+    assert "Not run on this netlist: ss_n40C_0v50." in report.read_text()
+    assert delay.main([CELL, "ss_n40C_0v50", *options]) == 0
+    text = report.read_text()
+    assert "| tt_027C_0v50 | 50 |" in text and "| ss_n40C_0v50 |" in text and "step_ns = " in text
+    assert f"`python3 char/delay.py {CELL} ss_n40C_0v50 --netlist" in text
+
+    netlist.write_text(netlist.read_text() + "* changed\n")
+    assert delay.main([CELL, "tt_027C_0v50", *options]) == 0
+    text = report.read_text()
+    assert "| ss_n40C_0v50 |" not in text and "ss_n40C_0v50 (" in text and "another netlist" in text
+
+
 # SECOND SIMULATION
 
+class Disagreement(AssertionError):
+    pass
+
+
 def disagreements(extracted, plain):
-    """Figures where the extracted cell is faster than 95 % or slower than twice the plain netlist."""
+    """Figures where the extracted cell is faster than the plain netlist or slower than SLOWER times it."""
     found = []
     for name in extracted:
         e, p = extracted[name], plain[name]
@@ -230,7 +401,7 @@ def disagreements(extracted, plain):
 
 
 @pytest.mark.parametrize("ratio,agrees", [
-    (FASTER, True), (FASTER - 1e-4, False), (1.0, True), (SLOWER, True), (SLOWER + 1e-4, False),
+    (FASTER, True), (FASTER - 1e-4, False), (1.5, True), (SLOWER, True), (SLOWER + 1e-4, False), (2.0, False),
 ])
 def test_agreement_limits(ratio, agrees):
     plain = {"delay_rise": 160e-9, "slew_fall": 146e-9}
@@ -239,37 +410,80 @@ def test_agreement_limits(ratio, agrees):
         assert (disagreements(extracted, plain) == []) == agrees
 
 
-def p045():
-    """The plain-netlist study point of the vr_dh rows of sizing/table.tsv."""
+def table_point(cell, description):
+    """The plain-netlist point of the cell's vr_dh rows of sizing/table.tsv."""
     rows = [line.split("\t") for line in SIZES.read_text().splitlines()[2:]]
-    rows = [r for r in rows if r[0] == "vr_dh" and r[1] == CELL]
+    rows = [r for r in rows if r[0] == "vr_dh" and r[1] == cell]
     widths = {r[2]: table.nm(SIZES, 0, r[4]) for r in rows}
     fingers = {r[2]: int(r[6]) for r in rows}
-    for devices in study.CELLS["th22"].groups.values():
-        assert len({widths[d] for d in devices}) == 1, f"{SIZES}: a group of {devices} has unequal widths"
-    return study.Point("p045", widths, fingers)
+    devices = [d for group in description.groups.values() for d in group]
+    assert sorted(widths) == sorted(devices), f"{SIZES}: rows of {cell} are not the devices of the study"
+    for group in description.groups.values():
+        assert len({(widths[d], fingers[d]) for d in group}) == 1, f"{SIZES}: {' '.join(group)} differ in size"
+    return study.Point("table", widths, fingers), {r[2]: r[3] for r in rows}
 
 
-def test_extracted_agrees_with_plain_netlist_at_tt(tmp_path):
+def widths_by_model(netlist):
+    """Total W in nm of each model of an extracted netlist; a folded device is one line a finger."""
+    found = collections.Counter()
+    for line in netlist.read_text().splitlines():
+        device = re.match(r"X\S*\s.*\bsky130_fd_pr__(\S+)\s.*\bw=(\S+)", line)
+        if device:
+            found[device.group(1)] += round(float(device.group(2)) * 1000)
+    return found
+
+
+def swapped(figures):
+    """Rise and fall figures exchanged."""
+    other = {"rise": "fall", "fall": "rise"}
+    return {name: figures[re.sub(r"rise|fall", lambda m: other[m.group(0)], name)] for name in figures}
+
+
+# The extracted TH34w2 falls 2.1 times slower than its plain netlist at tt. Its node X carries 3.8 fF of
+# wiring against 1.3 fF in TH22, a real cost of the layout that the plain netlist does not see.
+SECOND = [
+    ("vr_dh__th22_1", "th22"),
+    pytest.param("vr_dh__th34w2_1", "th34w2", marks=pytest.mark.xfail(
+        raises=Disagreement, strict=True, reason="delay fall of the extracted cell is over 1.8 times plain")),
+]
+
+
+@pytest.mark.parametrize("cell,key", SECOND)
+def test_extracted_agrees_with_plain_netlist_at_tt(tmp_path, cell, key):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run signoff extract signoff/vr_dh.toml {CELL}"
+    netlist = delay.EXTRACTED / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run signoff extract signoff/vr_dh.toml {cell}"
     corner = delay.read_corner(delay.LIMITS, "tt_027C_0v50")
     assert (corner.process, corner.vdd, corner.temp) == ("tt", study.VDD, study.CORNERS["tt"])
 
-    extracted = delay.bench(NETLIST, CELL, corner, tmp_path / "extracted", pdk_root)
+    description = study.CELLS[key]
+    point, models = table_point(cell, description)
+    table_widths = collections.Counter()
+    for device, width in point.widths.items():
+        table_widths[models[device]] += width
+    assert widths_by_model(netlist) == table_widths, f"{netlist} is not built with the sizes of {SIZES}"
+
+    extracted = delay.bench(netlist, cell, corner, tmp_path / "extracted", pdk_root)
     assert extracted.phase < extracted.cross_rise < 2 * extracted.phase
     assert 2 * extracted.phase < extracted.cross_fall < 3 * extracted.phase
 
-    point = p045()
-    circuit = study.Circuit(study.CELLS["th22"], pdk_root=pdk_root)
+    circuit = study.Circuit(description, pdk_root=pdk_root)
+    assert list(circuit.inputs) == delay.inputs_of(extracted.ports)
     code, log, _ = study.ngspice(tmp_path / "plain", study.deck(circuit, [point], "tt"), study.spiceinit(pdk_root))
     assert code == 0, f"plain deck: ngspice exited with {code}"
     study.judge(point, study.read_measures(log, study.measure_names([point]), "plain"))
     assert point.ok, point.reason
 
-    found = disagreements(
-        {"delay_rise": extracted.delay_rise, "delay_fall": extracted.delay_fall,
-         "slew_rise": extracted.slew_rise, "slew_fall": extracted.slew_fall},
-        {"delay_rise": point.dr, "delay_fall": point.df, "slew_rise": point.tr, "slew_fall": point.tf})
-    assert found == []
+    measured = {"delay_rise": extracted.delay_rise, "delay_fall": extracted.delay_fall,
+                "slew_rise": extracted.slew_rise, "slew_fall": extracted.slew_fall}
+    plain = {"delay_rise": point.dr, "delay_fall": point.df, "slew_rise": point.tr, "slew_fall": point.tf}
+    # a cell whose rise and fall are close hides a swap from the ratios; the first crossings
+    # of Z, checked above to fall in DATA and in the last NULL, then hold the edges apart
+    if abs(plain["delay_rise"] - plain["delay_fall"]) > 0.25 * max(plain["delay_rise"], plain["delay_fall"]):
+        assert disagreements(swapped(measured), plain), "a swap of rise and fall would pass"
+    assert disagreements({k: 2 * v for k, v in measured.items()}, plain), "twice the figures would pass"
+    assert disagreements({k: v / 2 for k, v in measured.items()}, plain), "half the figures would pass"
+    found = disagreements(measured, plain)
+    if found:
+        raise Disagreement("; ".join(found))

@@ -1,3 +1,4 @@
+import itertools
 import os
 import pathlib
 import subprocess
@@ -29,6 +30,13 @@ def point(name, tr, tf, extra=0, reason=None):
 
 def imbalanced(name, imbalance, extra=0, reason=None):
     return point(name, 100e-9, 100e-9 * (1 - imbalance), extra, reason)
+
+
+def timed(name, edge, delay, extra=0, reason=None):
+    """A point of the given edge and delay imbalances, the fall slower than the rise."""
+    p = point(name, 100e-9, 100e-9 * (1 - edge), extra, reason)
+    p.dr, p.df = 200e-9 * (1 - delay), 200e-9
+    return p
 
 
 # SELECTOR
@@ -64,6 +72,60 @@ def test_failed_point_is_never_picked():
         study.select(failed)
 
 
+def test_imbalance_is_the_larger_of_edge_and_delay():
+    p = timed("p", 0.10, 0.30)
+    assert p.edge_imbalance == pytest.approx(0.10)
+    assert p.delay_imbalance == pytest.approx(0.30)
+    assert p.imbalance == pytest.approx(0.30)
+    q = timed("q", 0.25, 0.05)
+    assert q.imbalance == pytest.approx(0.25)
+    q.dr, q.df = q.df, q.dr
+    assert q.delay_imbalance == pytest.approx(0.05)
+
+
+def test_selection_on_a_table_is_the_same_in_every_order():
+    table_points = [timed("edge_only", 0.01, 0.60), timed("even", 0.20, 0.21, extra=600),
+                    timed("delay_only", 0.45, 0.02), timed("narrow_even", 0.213, 0.20),
+                    timed("failed", 0.00, 0.00, reason="measure df failed")]
+    for order in itertools.permutations(table_points):
+        assert study.select(order).name == "narrow_even"
+        assert [p.name for p in study.ranking(order)] == ["narrow_even", "even", "delay_only", "edge_only"]
+
+
+def test_least_edge_imbalance_with_a_large_delay_imbalance_is_not_picked():
+    points = [timed("fast_edges", 0.005, 0.69), timed("balanced", 0.12, 0.10, extra=1200)]
+    for order in (points, points[::-1]):
+        assert study.select(order).name == "balanced"
+        assert study.select(order, study.operator.attrgetter("edge_imbalance")).name == "fast_edges"
+
+
+def test_delay_tie_within_half_percent_goes_to_smaller_total_width():
+    points = [timed("wide", 0.02, 0.300, extra=300), timed("narrow", 0.02, 0.3049)]
+    for order in (points, points[::-1]):
+        assert study.select(order).name == "narrow"
+
+
+def test_delay_just_past_half_percent_is_no_tie():
+    points = [timed("wide", 0.02, 0.300, extra=300), timed("narrow", 0.02, 0.3051)]
+    for order in (points, points[::-1]):
+        assert study.select(order).name == "wide"
+
+
+@pytest.mark.parametrize("measure", ["tr", "tf", "dr", "df"])
+def test_point_with_a_failed_measure_is_never_picked(measure):
+    flagged = timed("flagged", 0.0, 0.0, reason=f"measure {measure} failed")
+    setattr(flagged, measure, None)
+    unflagged = timed("unflagged", 0.0, 0.0)
+    setattr(unflagged, measure, None)
+    good = timed("good", 0.40, 0.45, extra=900)
+    for order in itertools.permutations([flagged, unflagged, good]):
+        assert study.select(order).name == "good"
+        assert [p.name for p in study.ranking(order)] == ["good"]
+    assert flagged.imbalance is None and unflagged.delay_imbalance is None
+    with pytest.raises(study.StudyError):
+        study.select([flagged, unflagged])
+
+
 def test_ranking_follows_the_selector():
     points = [imbalanced("a", 0.100, extra=300), imbalanced("b", 0.103), imbalanced("c", 0.30)]
     assert [p.name for p in study.ranking(points)] == ["b", "a", "c"]
@@ -91,7 +153,9 @@ def test_measures_are_read():
     p = point("p001", None, None)
     study.judge(p, values)
     assert p.ok and p.reason is None
-    assert p.imbalance == pytest.approx(abs(8.464584e-08 - 1.412731e-07) / 1.412731e-07)
+    assert p.edge_imbalance == pytest.approx((1.412731e-07 - 8.464584e-08) / 1.412731e-07)
+    assert p.delay_imbalance == pytest.approx((1.798653e-07 - 1.307028e-07) / 1.798653e-07)
+    assert p.imbalance == p.edge_imbalance
 
 
 def test_failed_measure_puts_point_out():
@@ -146,6 +210,41 @@ def test_failed_shared_deck_runs_points_one_by_one(monkeypatch, tmp_path):
     assert notes and "own deck" in notes[0]
     assert points[0].ok
     assert not points[1].ok and "ngspice run failed" in points[1].reason
+
+
+def test_point_that_fails_at_ss_gives_way_to_the_next_in_order(monkeypatch, tmp_path):
+    order = [timed("p007", 0.01, 0.02), timed("p003", 0.02, 0.02), timed("p009", 0.03, 0.03)]
+    runs = []
+
+    def fake(circuit, points, corner, init, folder):
+        assert corner == "ss" and len(points) == 1
+        runs.append(folder.name)
+        check = points[0]
+        check.tr, check.tf, check.dr, check.df = 1e-6, 1e-6, 1e-6, 1e-6
+        if check.name == "p007":
+            check.reason = "Z does not pass 10 % in NULL"
+        return [], 1.0
+
+    monkeypatch.setattr(study, "simulate", fake)
+    chosen, attempts, spent = study.check_at_ss(None, order, "", tmp_path)
+    assert chosen is order[1] and runs == ["ss-p007", "ss-p003"] and spent == 2.0
+    assert [a["point"].name for a in attempts] == ["p007", "p003"]
+    assert attempts[0]["point_ss"].reason == "Z does not pass 10 % in NULL"
+
+
+def test_no_point_complete_at_ss_fails_after_its_count(monkeypatch, tmp_path):
+    order = [timed(f"p{i:03d}", 0.01 * i, 0.0) for i in range(1, study.SS_TRIES + 3)]
+    runs = []
+
+    def fake(circuit, points, corner, init, folder):
+        runs.append(folder.name)
+        points[0].reason = "measure tf failed"
+        return [], 1.0
+
+    monkeypatch.setattr(study, "simulate", fake)
+    with pytest.raises(study.StudyError, match=rf"none of the first {study.SS_TRIES} points .*p001: measure tf failed"):
+        study.check_at_ss(None, order, "", tmp_path)
+    assert len(runs) == study.SS_TRIES
 
 
 def test_spiceinit_holds_one_thread(tmp_path):
@@ -249,7 +348,7 @@ def test_description_matches_its_cdl(cell):
 
 @pytest.mark.parametrize("cell,old,new", [
     ("th34w2", "MNSC2 n1 C n2", "MNSX n1 C n2"),
-    ("thand0", "MPHC p5 C p6 VPB pfet_01v8 w=0.94 l=0.15\n", ""),
+    ("thand0", "MPHC p5 C p6 VPB pfet_01v8_hvt w=0.94 l=0.15\n", ""),
     ("th23w2", "MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15\n",
      "MNO Z X VGND VNB nfet_01v8 w=0.42 l=0.15\nMNO2 Z X VGND VNB nfet_01v8 w=0.42 l=0.15\n"),
 ])
@@ -398,6 +497,57 @@ def test_report_says_when_the_chosen_reset_chain_folds():
     text = study.folding_text(run_of(chosen, [folded_point(circuit, "p002", 500, 0.2)]))
     assert text.startswith("The chosen reset chain has 2 fingers per device, 1.6 um in all.")
     assert "1 finger per device is p002" in text
+
+
+def grid_points(pout_widths):
+    """TH22 points named by their MPO width in nm, every other device at 0.42 um."""
+    out = []
+    for pout in pout_widths:
+        widths = {d: 420 for d in DEVICES}
+        widths["MPO"] = pout
+        out.append(study.Point(f"p{pout}", widths, {d: 1 for d in DEVICES}))
+    return out
+
+
+def test_previous_sizes_name_their_grid_point(tmp_path, monkeypatch):
+    path = study_file(tmp_path, rows_of_cdl({"MPO": "1.0"}))
+    files = (TH22.cdl, path, TH22.report)
+    monkeypatch.setattr(table, "sources", lambda cell: files)
+    points = grid_points([700, 1000])
+    assert study.previous_point(TH22, points) == (True, points[1])
+    assert study.previous_point(TH22, points[::-1]) == (True, points[1])
+    path.write_text(path.read_text().replace("\t1.0\t", "\t1.3\t"))
+    assert study.previous_point(TH22, points) == (True, None)
+    path.unlink()
+    assert study.previous_point(TH22, points) == (False, None)
+
+
+def test_garbled_previous_sizes_fail_naming_the_file(tmp_path, monkeypatch):
+    path = study_file(tmp_path, rows_of_cdl({"MPO": "1.0x"}))
+    files = (TH22.cdl, path, TH22.report)
+    monkeypatch.setattr(table, "sources", lambda cell: files)
+    with pytest.raises(table.InputError, match=r"th22_0v5.tsv:\d+: '1.0x' is not a width"):
+        study.previous_point(TH22, grid_points([1000]))
+
+
+def rule_run(chosen, edge_only, before):
+    return {"circuit": study.Circuit(TH22), "chosen": chosen, "edge_only": edge_only, "before": before}
+
+
+def test_report_names_the_edge_only_choice_and_the_previous_sizes():
+    chosen, edge_only, before = grid_points([1300, 700, 1000])
+    chosen.tr, chosen.tf, chosen.dr, chosen.df = 100e-9, 95e-9, 120e-9, 110e-9
+    edge_only.tr, edge_only.tf, edge_only.dr, edge_only.df = 100e-9, 99e-9, 100e-9, 320e-9
+    text = " ".join(study.rule_text(rule_run(chosen, edge_only, (True, before))))
+    assert "ranked the points by the edge imbalance alone" in text
+    assert "the selector would take p700 at tt (set 0.42 um, reset 0.42 um in 1 finger, output P 0.7 um" in text
+    assert "delay imbalance 68.750 %). Its slower delay is 3.20 times its faster one." in text
+    assert ("were those of p1000 (set 0.42 um, reset 0.42 um in 1 finger, output P 1.0 um in 1 finger). "
+            "This run replaces them with those of p1300") in text
+    text = " ".join(study.rule_text(rule_run(chosen, chosen, (True, chosen))))
+    assert "would also take p1300" in text and "this run keeps them" in text
+    assert "match no point" in " ".join(study.rule_text(rule_run(chosen, chosen, (True, None))))
+    assert "No sizes of this cell" in " ".join(study.rule_text(rule_run(chosen, chosen, (False, None))))
 
 
 def test_unknown_cell_is_refused(capsys):

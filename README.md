@@ -106,12 +106,14 @@ time.
 | recognise | gates are poly over diff, typed by the implant under them, and each is matched to one CDL device by type, gate net and source/drain nets; an uncontacted diffusion takes its net from the match |
 | size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
 | fold | n fingers side by side, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a series chain folds as a whole, every other finger mirrored, and may be split across the halves |
-| plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate |
-| route | li1 in the channel of each half by a constrained left edge (the source's track order where it needs no more levels), one li1 level under the middle rail between the halves, and a poly bar between the gate fingers of one device; where li1 fails, the fewest nets go to met1, chosen among the first six candidates of a plan (over their row when their contacts lie on one row, else a met1 trunk above the li1 levels, a pin keeping a li1 stripe) |
+| plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate; a folded chain may end both halves with its fingers one above the other, and a piece with a column contacted to one net in both rows is also tried the other way round |
+| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns; every plan is routed with met1 dear and with met1 cheap |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
-The narrowest plan that routes and compacts is written. A plan that cannot
+A plan that splits a folded chain across the halves is taken before one that
+keeps it in one half; among the rest the narrowest plan that routes and
+compacts is written. A plan that cannot
 be routed or compacted is dropped with its reason; when none is left the run
 stops with the first reason, naming the arcs of a positive cycle or the
 chain that does not fit.
