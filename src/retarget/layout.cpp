@@ -291,7 +291,9 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             const int half = row.half;
             Shape s = shape(kind, w.net, half, slotX(w.c1) - hw, y - hw, slotX(w.c2) + hw, y + hw,
                             std::string(w.layer == kLi1 ? "li1" : "met1") + " along " + w.net);
-            s.h = w.layer == kLi1 ? li1 : 0;
+            // a pin stripe may grow upwards to reach its track, past what it joins
+            s.h = w.layer == kLi1 && !w.pin ? li1 : 0;
+            if (w.pin) s.a[3] += 1;
             s.bridge = w.layer == kMet1;
             s.pin = w.pin;
             if (half == 2) {

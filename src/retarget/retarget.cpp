@@ -29,8 +29,10 @@ namespace vr {
 
 namespace {
 
-// met1 dear and cheap: dear keeps the channel on li1, cheap frees it for gate contacts
-const RouteCosts kRouteCosts[] = {{2.0, 4.0}, {1.2, 2.0}};
+// met1 dear and cheap (dear keeps the channel on li1, cheap frees it for gate
+// contacts), each with one contact a gate column and with a contact where
+// each path meets a gate column
+const RouteCosts kRouteCosts[] = {{2.0, 4.0, true}, {1.2, 2.0, true}, {2.0, 4.0, false}, {1.2, 2.0, false}};
 
 // the supply rails: ground and power nets of the template's met1 rail pins
 std::pair<std::string, std::string> supplies(const Template& t, int& halves) {

@@ -157,6 +157,7 @@ public:
     }
 
     const Grid& grid() const { return grid_; }
+    const RouteCosts& costs() const { return costs_; }
     int rows() const { return rows_; }
     std::size_t size() const { return owner_.size(); }
 
@@ -295,7 +296,8 @@ private:
         }
     }
 
-    void addPath(std::size_t i, std::size_t end, const std::vector<std::size_t>& from, std::set<std::size_t>& tree) {
+    // the path to `end`; returns the tree node it leaves from
+    std::size_t addPath(std::size_t i, std::size_t end, const std::vector<std::size_t>& from, std::set<std::size_t>& tree) {
         NetRoute& r = routes_[i];
         std::size_t v = end;
         r.nodes.insert(v);
@@ -307,7 +309,7 @@ private:
             tree.insert(u);
             v = u;
         }
-        if (nets_[i].gateNodes.count(v)) r.contacts.insert(v);  // where the path leaves the tree
+        return v;
     }
 
     bool routeNet(std::size_t i, double present, std::string& why) {
@@ -315,10 +317,25 @@ private:
         NetRoute& r = routes_[i];
         std::set<std::size_t> tree;
         std::vector<bool> joined(n.groups.size(), false);
+        // one contact a gate group: the node where a path first meets it or leaves it
+        const std::size_t none = g_.size();
+        std::vector<std::size_t> contact(n.groups.size(), none);
+        std::map<std::size_t, std::size_t> groupOf;
+        for (std::size_t k = 0; k < n.groups.size(); ++k)
+            for (std::size_t v : n.groups[k])
+                if (n.gateNodes.count(v)) groupOf[v] = k;
+        const bool one = g_.costs().oneContact;
+        auto setContact = [&](std::size_t k, std::size_t v) {
+            r.contacts.insert(v);
+            if (!one) return;
+            contact[k] = v;
+            for (std::size_t u : n.groups[k])
+                if (u != v && !r.nodes.count(u)) tree.erase(u);
+        };
         auto join = [&](std::size_t k) {
             joined[k] = true;
             for (std::size_t v : n.groups[k])
-                if (g_.open(v, n.net)) tree.insert(v);
+                if (g_.open(v, n.net) && (contact[k] == none || contact[k] == v)) tree.insert(v);
         };
         // start from a pad where there is one, else from the lowest contact of a gate
         std::size_t start = 0;
@@ -347,8 +364,10 @@ private:
                 why = "net " + n.net + " cannot reach all its terminals";
                 return false;
             }
-            addPath(i, bestNode, from, tree);
-            if (n.gateNodes.count(bestNode)) r.contacts.insert(bestNode);
+            const std::size_t left = addPath(i, bestNode, from, tree);
+            auto leftGroup = groupOf.find(left);
+            if (leftGroup != groupOf.end() && (contact[leftGroup->second] == none || !one)) setContact(leftGroup->second, left);
+            if (n.gateNodes.count(bestNode)) setContact(bestGroup, bestNode);
             join(bestGroup);
         }
         // a one-terminal gate net still gets its contact

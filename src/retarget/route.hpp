@@ -83,10 +83,12 @@ struct Heights {
 // The heights of a template's device rows and its power rail, and the rules between them.
 Heights heightsOf(const Rules& rules, const Template& t, const std::string& power);
 
-// Costs of a step on met1 and of an mcon, a li1 step costing 1.
+// Costs of a step on met1 and of an mcon, a li1 step costing 1, and whether a
+// gate column takes one contact only (else one where each path meets it).
 struct RouteCosts {
     double met1Step = 2.0;
     double via = 4.0;
+    bool oneContact = true;
 };
 
 // Routes every net of a plan on li1 and met1 over the grid by negotiated
