@@ -1,4 +1,6 @@
+import inspect
 import os
+import sys
 import tempfile
 
 
@@ -39,3 +41,17 @@ class Cell:
         except BaseException:
             os.unlink(tmp)
             raise
+
+
+def main(build, name):
+    """Write the cell of build() to the one argument, else to name beside the generator."""
+    if len(sys.argv) > 2:
+        sys.exit(f"usage: {sys.argv[0]} [OUT]")
+    if len(sys.argv) == 2:
+        out = sys.argv[1]
+    else:
+        out = os.path.join(os.path.dirname(os.path.abspath(inspect.getfile(build))), name)
+    try:
+        build().write(out)
+    except OSError as e:
+        sys.exit(f"{sys.argv[0]}: cannot write {out}: {e.strerror}")

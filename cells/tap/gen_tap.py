@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
-from lay import Cell  # noqa: E402
+from lay import Cell, main  # noqa: E402
 
 H = 5.44               # dh1 height
 W = 0.46               # one vr_dh_site
@@ -51,10 +51,5 @@ def build():
     return cell
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "tap.lay")
-    build().write(out)
-
-
 if __name__ == "__main__":
-    main()
+    main(build, "tap.lay")

@@ -4,15 +4,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
-from lay import Cell  # noqa: E402
+from hd1 import (CT, L, SITE_W, VGND_LI, VPWR_LI, YG_CT, YN_CT, YP_HI, YP_MC,  # noqa: E402
+                 contact, diffusion, gate_centres, gates, licon, mcon, p_row)
+from lay import Cell, main  # noqa: E402
 
-SITE_W = 0.46          # unithd site width (tech/templates/hd1.tmpl)
 W = 17 * SITE_W        # cell width: seventeen sites
 
-L = 0.15               # gate length
-YN = (0.235, 0.655)    # N diffusion, W 0.42
-YP = (1.545, 2.485)    # P diffusion, W 0.94 (poly end cap 0.13 stays 0.105 inside the top edge)
-CT = 0.17              # licon and mcon size
 END = 0.285            # strip end: licon.11 0.055, contact, diffusion 0.06 past it
 BREAK = 0.27           # diffusion spacing between the strip pairs
 
@@ -38,18 +35,17 @@ STRIP2 = [("D2", "D", 0), ("C2", "C", 0.28), ("B2", "B", 0.33), ("Z", "Z", 0.35)
 #   LP  X from r0 to its gate (strip 1); p7 (strip 2)
 # met1 tracks, bottom to top: MN (X, then n4), TA (C), TB (B), TC (D), TD (A),
 # MP (p4). Each input reaches its track from the gate contact by li1 over the
-# gate, or by a met1 stub where the li1 level is taken.
+# gate, or by a met1 stub where the li1 level is taken. P contacts sit on the
+# upper row so that LP passes under them.
 LN = (0.70, 0.87)                   # below V contacts (1.04) by li.3
 L0 = (0.78, 0.95)
-L1 = (1.12, 1.29)                   # gate licon: 0.255 from P diffusion (licon.9 + psdm.5a)
+L1 = YG_CT                          # gate contacts
 L2 = (1.46, 1.63)
 LP = (1.80, 1.97)
-YN_CT = (0.36, 0.53)                # N diffusion licon
-YP_CT = (2.205, 2.375)              # P diffusion licon, upper row so LP passes under
 MCON_Y = {                          # mcon bottom on each track
     "MN": 0.41,                     # met1 pad 0.14 from the VGND rail
     "TA": L0[0], "TB": L1[0], "TC": L2[0], "TD": LP[0],
-    "MP": 2.14,                     # met1 pad 0.14 from the VPWR rail
+    "MP": YP_MC[0],
 }
 
 
@@ -75,9 +71,7 @@ G, STRIP1_X, STRIP2_X = layout()
 NET = {name: net for name, net, _ in STRIP1 + STRIP2}
 
 
-def gc(name):
-    """gate centre"""
-    return G[name] + L / 2
+GC = gate_centres(G)
 
 
 def right(name):
@@ -104,7 +98,7 @@ DC = {
 }
 
 # gate licon x: centred unless the contact sits over a neighbouring space
-GX = {name: gc(name) - CT / 2 for name in G}
+GX = {name: GC[name] - CT / 2 for name in G}
 GX["A1"] = G["A1"] + 0.115          # 0.17 clear of the X column in r0
 GX["X"] = G["X"] - 0.135            # 0.17 clear of the Z column in r5
 GX["D2"] = G["D2"] - 0.365          # over s0, 0.17 clear of the Z riser over D2
@@ -128,80 +122,63 @@ def build():
         c.rect("met1", x1, y + 0.015, x2, y + CT - 0.015, net)
 
     def via(x, name, net):
-        """mcon, met1 0.06 past it in x (met1.5) and 0.03 in y (met1.4)"""
+        """mcon on a track"""
         y = MCON_Y[name]
-        c.rect("mcon", x, y, x + CT, y + CT, net)
-        c.rect("met1", x - 0.06, y - 0.03, x + CT + 0.06, y + CT + 0.03, net)
+        mcon(c, x, (y, y + CT), net)
 
     c.comment("npc over the gate contacts")
     c.rect("npc", 0, 0.745, W, L1[1] + 0.1)
 
     # DIFFUSION AND GATES
     c.comment("diffusion: two strip pairs, N and P rows break at the same places")
-    for x1, x2 in (STRIP1_X, STRIP2_X):
-        c.rect("diff", x1, YN[0], x2, YN[1])
-        c.rect("diff", x1, YP[0], x2, YP[1])
+    diffusion(c, (STRIP1_X, STRIP2_X))
 
     c.comment("gates: one poly column per input of an N and a P device")
-    for name, x in G.items():
-        c.rect("poly", x, YN[0] - 0.13, x + L, YP[1] + 0.13, NET[name])
+    gates(c, G, NET)
 
     c.comment("gate contacts: licon on a poly pad (licon.8, licon.8a), li1 over it (li.5)")
     for name in G:
         x, (y1, y2), net = GX[name], GY[name], NET[name]
         c.rect("poly", min(x - 0.05, G[name]), y1 - 0.08, max(x + CT + 0.05, right(name)), y2 + 0.08, net)
-        c.rect("licon1", x, y1, x + CT, y2, net)
-        if STYLE[name] == "H":
-            c.rect("li1", x - 0.08, y1, x + CT + 0.08, y2, net)
-        else:
-            c.rect("li1", x, y1 - 0.08, x + CT, y2 + 0.08, net)
+        contact(c, x, (y1, y2), net, wide=STYLE[name] == "H")
 
     # DIFFUSION CONTACTS
     c.comment("diffusion contacts")
 
-    def ndc(d, net):
-        c.rect("licon1", DC[d], YN_CT[0], DC[d] + CT, YN_CT[1], net)
-
-    def pdc(d, net):
-        c.rect("licon1", DC[d], YP_CT[0], DC[d] + CT, YP_CT[1], net)
-
     c.comment("VGND: li1 to the rail, 0.08 past the licon in x so LN passes 0.17 above")
     for d in ("r2", "r4", "s0", "s5", "s7"):
-        ndc(d, "VGND")
-        c.rect("li1", DC[d] - 0.08, -0.085, DC[d] + CT + 0.08, YN_CT[1], "VGND")
+        licon(c, DC[d], YN_CT, "VGND")
+        c.rect("li1", DC[d] - 0.08, VGND_LI, DC[d] + CT + 0.08, YN_CT[1], "VGND")
 
     c.comment("VPWR: li1 to the rail, 0.08 past the licon in x so LP passes 0.17 below")
     for d in ("r0", "r4", "s8"):
-        pdc(d, "VPWR")
-        c.rect("li1", DC[d] - 0.08, YP_CT[0], DC[d] + CT + 0.08, 2.805, "VPWR")
+        licon(c, DC[d], YP_HI, "VPWR")
+        c.rect("li1", DC[d] - 0.08, YP_HI[0], DC[d] + CT + 0.08, VPWR_LI, "VPWR")
 
     c.comment("N contacts to MN")
     for d, net in (("r0", "X"), ("s3", "X"), ("s4", "n4"), ("s6", "n4"), ("s8", "n4")):
-        ndc(d, net)
-        c.rect("li1", DC[d], YN_CT[0] - 0.08, DC[d] + CT, YN_CT[1] + 0.08, net)
+        contact(c, DC[d], YN_CT, net)
         via(DC[d], "MN", net)
 
     c.comment("P contacts to MP")
     for d in ("r1", "s0", "s2"):
-        pdc(d, "p4")
-        c.rect("li1", DC[d] - 0.08, MCON_Y["MP"], DC[d] + CT + 0.08, YP_CT[1], "p4")
-        via(DC[d], "MP", "p4")
+        p_row(c, DC[d], "p4")
 
     c.comment("li1 columns from N contacts up between the rows")
-    ndc("r1", "n3")
-    ndc("r3", "n3")
+    licon(c, DC["r1"], YN_CT, "n3")
+    licon(c, DC["r3"], YN_CT, "n3")
     for d, net, top in (("r0", "X", LP[1]), ("r1", "n3", LN[1]), ("r3", "n3", LN[1]), ("s3", "X", L0[1])):
         c.rect("li1", DC[d], YN_CT[0] - 0.08, DC[d] + CT, top, net)
 
     c.comment("li1 columns from P contacts down between the rows")
     for d, net, bottom in (("s1", "p7", LP[0]), ("s3", "p7", LP[0]), ("s4", "X", L0[0])):
-        pdc(d, net)
-        c.rect("li1", DC[d], bottom, DC[d] + CT, YP_CT[1] + 0.08, net)
+        licon(c, DC[d], YP_HI, net)
+        c.rect("li1", DC[d], bottom, DC[d] + CT, YP_HI[1] + 0.08, net)
 
     c.comment("Z: one li1 column from the N contact to the P contact")
-    ndc("r5", "Z")
-    pdc("r5", "Z")
-    c.rect("li1", DC["r5"], YN_CT[0] - 0.08, DC["r5"] + CT, YP_CT[1] + 0.08, "Z")
+    licon(c, DC["r5"], YN_CT, "Z")
+    licon(c, DC["r5"], YP_HI, "Z")
+    c.rect("li1", DC["r5"], YN_CT[0] - 0.08, DC["r5"] + CT, YP_HI[1] + 0.08, "Z")
 
     # LI1 ROUTES
     c.comment("n3: LN from r1 to r3")
@@ -268,10 +245,5 @@ def build():
     return c
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "th34w2.lay")
-    build().write(out)
-
-
 if __name__ == "__main__":
-    main()
+    main(build, "th34w2.lay")

@@ -4,16 +4,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
-from lay import Cell  # noqa: E402
+from hd1 import (CT, L, SITE_W, YG_CT, YN_CT, YP_HI, YP_LO, column, diffusion,  # noqa: E402
+                 gate_centres, gate_contact, gates, licon, mcon, p_row, vgnd, vpwr)
+from lay import Cell, main  # noqa: E402
 
-SITE_W = 0.46          # unithd site width (tech/templates/hd1.tmpl)
 W = 15 * SITE_W        # cell width: fifteen sites
-
-L = 0.15               # gate length
-WN, WP = 0.42, 0.94    # device widths
-YN = (0.235, 0.235 + WN)          # N diffusion
-YP = (2.485 - WP, 2.485)          # P diffusion
-CT = 0.17              # licon and mcon size
 
 # Regions and gates, left to right (N row, then P row):
 #   pair 1: n1 |SB| X |SA2| n2 |SD| VGND |SC| n1 |SA1| VGND |O| Z
@@ -43,25 +38,17 @@ STRAP = 3.64                        # licon x of the X poly strap, 0.17 right of
 JOG = DC["r4"] + CT + 0.06 + 0.14    # X from T1 down to the N row track, met1.2 from n1's pad at r4
 C_UP = JOG + 0.14 + 0.14 + 0.06      # mcon x where C leaves LA for T1, met1.2 from the jog
 
-YN_CT = (0.36, 0.53)                # N diffusion contact
 YN_MC = (0.41, 0.58)                # mcon on an N pad: met1 0.14 from the VGND rail
-YP_LO = (1.865, 2.035)              # P diffusion contacts
-YP_HI = (2.205, 2.375)
-YP_MC = (2.14, 2.31)                # mcon on a P pad: met1 0.14 from the VPWR rail
 
 # channel levels, li1 lanes and met1 tracks on the same centres
 LA = (0.78, 0.95)
-LB = (1.12, 1.29)                   # gate contacts
+LB = YG_CT                          # gate contacts
 LC = (1.46, 1.63)
 LD = (1.80, 1.97)
 STRAP_CT = (0.845, 1.015)           # licon.14: 0.19 from the N diffusion
 ROW_N = (0.425, 0.565)              # met1 track over the N pads
 ROW_P = (2.155, 2.295)              # met1 track over the P pads
-
-
-def gc(g):
-    """gate centre"""
-    return G[g] + L / 2
+GC = gate_centres(G)
 
 
 def dc(d):
@@ -77,67 +64,35 @@ def build():
     c.rect("npc", 0, STRAP_CT[0] - 0.1, W, LB[1] + 0.1)
 
     c.comment("diffusion: two strip pairs, N and P rows")
-    for x1, x2 in (PAIR1, PAIR2):
-        c.rect("diff", x1, YN[0], x2, YN[1])
-        c.rect("diff", x1, YP[0], x2, YP[1])
+    diffusion(c, (PAIR1, PAIR2))
 
     c.comment("gates: one poly column per input of an N and a P device")
-    for g, x in G.items():
-        c.rect("poly", x, YN[0] - 0.13, x + L, YP[1] + 0.13, NET[g])
+    gates(c, G, NET)
 
     # GATE CONTACTS
     c.comment("gate contacts: licon on a poly pad (licon.8, licon.8a), li1 across it (li.5)")
-
-    def gate_contact(g, li_xext=True):
-        x = gc(g) - CT / 2
-        c.rect("poly", x - 0.05, LB[0] - 0.08, x + CT + 0.05, LB[1] + 0.08, NET[g])
-        c.rect("licon1", x, LB[0], x + CT, LB[1], NET[g])
-        if li_xext:
-            c.rect("li1", x - 0.08, LB[0], x + CT + 0.08, LB[1], NET[g])
-        else:
-            c.rect("li1", x, LB[0] - 0.08, x + CT, LB[1] + 0.08, NET[g])
-
     for g in G:
         if g != "O":
-            gate_contact(g, li_xext=g not in ("HD", "HB"))
+            gate_contact(c, GC[g] - CT / 2, LB, NET[g], wide=g not in ("HD", "HB"))
 
     c.comment("O: poly strap from the gate under the Z column to a contact beside s0")
     c.rect("poly", G["O"] + L, STRAP_CT[0] - 0.08, STRAP - 0.05, STRAP_CT[0] + 0.07, "X")
-    c.rect("poly", STRAP - 0.05, STRAP_CT[0] - 0.08, STRAP + CT + 0.05, STRAP_CT[1] + 0.08, "X")
-    c.rect("licon1", STRAP, STRAP_CT[0], STRAP + CT, STRAP_CT[1], "X")
-    c.rect("li1", STRAP, STRAP_CT[0] - 0.08, STRAP + CT, STRAP_CT[1] + 0.08, "X")
+    gate_contact(c, STRAP, STRAP_CT, "X")
 
     # DIFFUSION CONTACTS
     c.comment("diffusion contacts")
 
-    def licon(d, y, net):
-        c.rect("licon1", DC[d], y[0], DC[d] + CT, y[1], net)
-
-    def mcon_pad(x, y, net):
-        """mcon and its met1 pad, 0.06 past it in x (met1.5)"""
-        c.rect("mcon", x, y[0], x + CT, y[1], net)
-        c.rect("met1", x - 0.06, y[0] - 0.03, x + CT + 0.06, y[1] + 0.03, net)
-
     def n_row(d, net):
         """N pad with an mcon to the met1 track over the N row"""
-        licon(d, YN_CT, net)
+        licon(c, DC[d], YN_CT, net)
         c.rect("li1", DC[d], YN_CT[0] - 0.08, DC[d] + CT, YN_MC[1] + 0.03, net)
-        mcon_pad(DC[d], YN_MC, net)
-
-    def p_row(d, net):
-        """P pad with an mcon to the met1 track over the P row"""
-        licon(d, YP_HI, net)
-        c.rect("li1", DC[d] - 0.08, YP_MC[0], DC[d] + CT + 0.08, YP_HI[1], net)
-        mcon_pad(DC[d], YP_MC, net)
+        mcon(c, DC[d], YN_MC, net)
 
     # supplies: li1 columns to the rails
     for d in ("r3", "r5", "s2", "s4"):
-        licon(d, YN_CT, "VGND")
-        c.rect("li1", DC[d], -0.085, DC[d] + CT, YN_CT[1] + 0.08, "VGND")
+        vgnd(c, DC[d])
     for d in ("r0", "r5", "s5"):
-        licon(d, YP_HI, "VPWR")
-        c.rect("li1", DC[d] - 0.08, YP_HI[0], DC[d] + CT + 0.08, YP_HI[1], "VPWR")
-        c.rect("li1", DC[d], YP_HI[0], DC[d] + CT, 2.805, "VPWR")
+        vpwr(c, DC[d], wide=True)
 
     # n1, n3, p7: pads on the row tracks
     for d in ("r0", "r4"):
@@ -145,30 +100,27 @@ def build():
     for d in ("s1", "s3", "s5"):
         n_row(d, "n3")
     for d in ("r2", "s0"):
-        p_row(d, "p7")
+        p_row(c, DC[d], "p7")
     c.rect("met1", dc("r0"), ROW_N[0], dc("r4"), ROW_N[1], "n1")
     c.rect("met1", dc("s1"), ROW_N[0], dc("s5"), ROW_N[1], "n3")
     c.rect("met1", dc("r2"), ROW_P[0], dc("s0"), ROW_P[1], "p7")
 
     c.comment("p5: li1 lane LD from r1 to r3")
     for d in ("r1", "r3"):
-        licon(d, YP_HI, "p5")
+        licon(c, DC[d], YP_HI, "p5")
         c.rect("li1", DC[d], LD[0], DC[d] + CT, YP_HI[1] + 0.08, "p5")
     c.rect("li1", DC["r1"], LD[0], DC["r3"] + CT, LD[1], "p5")
 
     c.comment("Z: one li1 column from the N row to the P row, lane LC to the gate of HZ")
-    licon("r6", YN_CT, "Z")
-    licon("r6", YP_LO, "Z")
-    licon("r6", YP_HI, "Z")
-    c.rect("li1", DC["r6"], YN_CT[0] - 0.08, DC["r6"] + CT, YP_HI[1] + 0.08, "Z")
-    c.rect("li1", DC["r6"], LC[0], gc("HZ") + CT / 2, LC[1], "Z")
-    c.rect("li1", gc("HZ") - CT / 2, LB[0], gc("HZ") + CT / 2, LC[1], "Z")
+    column(c, DC["r6"], "Z")
+    c.rect("li1", DC["r6"], LC[0], GC["HZ"] + CT / 2, LC[1], "Z")
+    c.rect("li1", GC["HZ"] - CT / 2, LB[0], GC["HZ"] + CT / 2, LC[1], "Z")
 
     # X
     c.comment("X: r1 up to LA, met1 track T1 to a jog past r4, N row track to s0")
-    licon("r1", YN_CT, "X")
+    licon(c, DC["r1"], YN_CT, "X")
     c.rect("li1", DC["r1"], YN_CT[0] - 0.08, DC["r1"] + CT, LA[1], "X")
-    mcon_pad(DC["r1"], LA, "X")
+    mcon(c, DC["r1"], LA, "X")
     c.rect("met1", dc("r1"), LA[0] + 0.015, JOG + 0.14, LA[1] - 0.015, "X")
     c.rect("met1", JOG, ROW_N[0], JOG + 0.14, LA[1] - 0.015, "X")
     c.rect("met1", JOG, ROW_N[0], dc("s0"), ROW_N[1], "X")
@@ -178,48 +130,48 @@ def build():
     c.rect("li1", DC["s0"], YN_CT[0] - 0.08, DC["s0"] + CT, LA[1], "X")
     c.rect("li1", STRAP, STRAP_CT[0] - 0.08, DC["s0"] + CT, LA[1], "X")
     c.rect("li1", DC["s0"], LA[0], DC["s1"] + CT, LA[1], "X")
-    licon("s1", YP_LO, "X")
-    licon("s1", YP_HI, "X")
+    licon(c, DC["s1"], YP_LO, "X")
+    licon(c, DC["s1"], YP_HI, "X")
     c.rect("li1", DC["s1"], LA[0], DC["s1"] + CT, YP_HI[1] + 0.08, "X")
 
     # INPUTS
     def stub(g, lane):
         """li1 from the gate contact up or down to a lane"""
-        x = gc(g) - CT / 2
+        x = GC[g] - CT / 2
         c.rect("li1", x, min(LB[0], lane[0]), x + CT, max(LB[1], lane[1]), NET[g])
 
     def bar(g1, g2, lane, net):
-        c.rect("met1", gc(g1), lane[0] + 0.015, gc(g2), lane[1] - 0.015, net)
+        c.rect("met1", GC[g1], lane[0] + 0.015, GC[g2], lane[1] - 0.015, net)
 
     c.comment("A: lane LC from SA2 to SA1, met1 track TD from SA1 to HA")
     stub("SA2", LC)
     stub("SA1", LD)
-    c.rect("li1", gc("SA2") - CT / 2, LC[0], gc("SA1") + CT / 2, LC[1], "A")
+    c.rect("li1", GC["SA2"] - CT / 2, LC[0], GC["SA1"] + CT / 2, LC[1], "A")
     stub("HA", LD)
     for g in ("SA1", "HA"):
-        mcon_pad(gc(g) - CT / 2, LD, "A")
+        mcon(c, GC[g] - CT / 2, LD, "A")
     bar("SA1", "HA", LD, "A")
 
     c.comment("B: met1 track TC from SB to HB; li1 at the left edge for the pin")
-    c.rect("li1", 0.145, LB[0], gc("SB") + CT / 2, LC[1], "B")
+    c.rect("li1", 0.145, LB[0], GC["SB"] + CT / 2, LC[1], "B")
     c.rect("li1", 0.145, LA[0], 0.315, LC[1], "B")
     stub("HB", LC)
     for g in ("SB", "HB"):
-        mcon_pad(gc(g) - CT / 2, LC, "B")
+        mcon(c, GC[g] - CT / 2, LC, "B")
     bar("SB", "HB", LC, "B")
 
     c.comment("C: lane LA from SC past the jog, met1 track T1 to HC")
     stub("SC", LA)
-    c.rect("li1", gc("SC") - CT / 2, LA[0], C_UP + CT, LA[1], "C")
+    c.rect("li1", GC["SC"] - CT / 2, LA[0], C_UP + CT, LA[1], "C")
     stub("HC", LA)
-    mcon_pad(C_UP, LA, "C")
-    mcon_pad(gc("HC") - CT / 2, LA, "C")
-    c.rect("met1", C_UP + CT / 2, LA[0] + 0.015, gc("HC"), LA[1] - 0.015, "C")
+    mcon(c, C_UP, LA, "C")
+    mcon(c, GC["HC"] - CT / 2, LA, "C")
+    c.rect("met1", C_UP + CT / 2, LA[0] + 0.015, GC["HC"], LA[1] - 0.015, "C")
 
     c.comment("D: met1 track TB from SD to HD; li1 below SD for the pin")
-    c.rect("li1", gc("SD") - 0.005, LA[0], gc("SD") + 0.165, LB[1], "D")
+    c.rect("li1", GC["SD"] - 0.005, LA[0], GC["SD"] + 0.165, LB[1], "D")
     for g in ("SD", "HD"):
-        mcon_pad(gc(g) - CT / 2, LB, "D")
+        mcon(c, GC[g] - CT / 2, LB, "D")
     bar("SD", "HD", LB, "D")
 
     # PINS
@@ -227,15 +179,10 @@ def build():
     c.pin("A", "li1", 1.065, LC[0], 2.155, LC[1], "input", "signal")          # x 1.15 1.61 2.07
     c.pin("B", "li1", 0.145, LA[0], 0.315, LC[1], "input", "signal")          # y 0.85 1.19 1.53
     c.pin("C", "li1", 1.985, LA[0], C_UP + CT, LA[1], "input", "signal")       # x 2.07 2.53 2.99
-    c.pin("D", "li1", gc("SD") - 0.005, LA[0], gc("SD") + 0.165, LB[1], "input", "signal")  # y 0.85 1.19
+    c.pin("D", "li1", GC["SD"] - 0.005, LA[0], GC["SD"] + 0.165, LB[1], "input", "signal")  # y 0.85 1.19
     c.pin("Z", "li1", DC["r6"], LA[0], DC["r6"] + CT, LC[1], "output", "signal")  # y 0.85 1.19 1.53
     return c
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "thand0.lay")
-    build().write(out)
-
-
 if __name__ == "__main__":
-    main()
+    main(build, "thand0.lay")
