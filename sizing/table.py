@@ -227,6 +227,7 @@ def write(path, content):
     try:
         with os.fdopen(handle, "w") as f:
             f.write(content)
+        os.chmod(temporary, 0o644)  # mkstemp makes it 0600
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

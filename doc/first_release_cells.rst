@@ -1,0 +1,180 @@
+First-release gates: source and retargeted cells
+================================================
+
+The first release holds four NCL threshold gates, each in two libraries. The
+``vr_sh`` cell is the 1.8 V source, drawn by a generator in its cell folder in
+the single-height template ``hd1`` (2.72 um rows of the kit's ``unithd``
+site). The ``vr_dh`` cell is made from it by ``viaretarget retarget`` in the
+double-height template ``dh1`` (5.44 um, VGND-VPWR-VGND), with the 0.5 V
+sizes of ``sizing/table.tsv``.
+
+Each gate is fully static: a set network (N), a reset network (P, every
+input in series), a hold1 and a hold0 network gated by the output, and an
+output inverter. The source cells use ``nfet_01v8`` and ``pfet_01v8_hvt``
+under the kit's hvtp band. The retargeted cells use ``nfet_01v8_lvt`` and
+``pfet_01v8``.
+
+Sizes at 0.5 V come from the short study of each gate (``sizing/study.py``,
+reports ``reports/GATE-0v5-study.md``). The study balances the output edges
+and the delays of DATA and NULL, and it takes a reset chain of two fingers a
+device for TH23w2 (1.6 um), TH34w2 (1.8 um) and THand0 (1.6 um). A P finger
+of ``dh1`` holds at most 1.0 um, so these chains fold as a whole. In
+``vr_dh__th23w2_1`` and ``vr_dh__thand0_1`` the planner puts one finger of
+the chain in each half, one above the other, so that each input of the chain
+is one poly column through the middle rail. ``vr_dh__th34w2_1`` has its
+chain split the same way.
+
+Pictures of every cell are made by ``make pictures`` (KLayout with the kit's
+layer properties, PNG files in ``build/pictures``).
+
+Figures
+-------
+
+Sites, widths and areas are those of ``signoff run signoff/vr_sh.toml`` and
+``signoff run signoff/vr_dh.toml`` (figure ``CELL.area_um2``) and of the LEF
+that ``make`` writes, on commit 5fb9626. Devices are those of the schematic,
+and fingers those of the re-sized CDL that ``viaretarget retarget`` writes.
+The kit builds are the smallest build of the same function from
+``sky130_fd_sc_hd`` cells with the output fed back. Their areas are the sums
+of the kit's LEF sizes.
+
+TH22 (set AB)
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - devices
+     - fingers
+   * - ``vr_sh__th22_1``
+     - 10
+     - 4.60
+     - 12.512
+     - 12
+     - 12
+   * - ``vr_dh__th22_1``
+     - 7
+     - 3.22
+     - 17.517
+     - 12
+     - 12
+   * - kit: ``maj3_1``
+     - 8
+     - 3.68
+     - 10.01
+     - 14
+     -
+
+TH23w2 (set A+BC)
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - devices
+     - fingers
+   * - ``vr_sh__th23w2_1``
+     - 11
+     - 5.06
+     - 13.763
+     - 16
+     - 16
+   * - ``vr_dh__th23w2_1``
+     - 11
+     - 5.06
+     - 27.526
+     - 16
+     - 19 (reset chain 3 x 2, split across the halves)
+   * - kit: ``a21oi_1`` + ``o21ai_1`` + ``nand2_1``
+     -
+     -
+     - 13.76
+     -
+     -
+
+TH34w2 (set AB+AC+AD+BCD)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - devices
+     - fingers
+   * - ``vr_sh__th34w2_1``
+     - 17
+     - 7.82
+     - 21.270
+     - 26
+     - 26
+   * - ``vr_dh__th34w2_1``
+     - 14
+     - 6.44
+     - 35.034
+     - 26
+     - 30 (reset chain 4 x 2, split across the halves)
+   * - kit: ``a32oi_1`` + ``o32ai_1`` + ``nand2_1``
+     -
+     -
+     - 21.27
+     -
+     -
+
+THand0 (set AB+BC+AD)
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - devices
+     - fingers
+   * - ``vr_sh__thand0_1``
+     - 15
+     - 6.90
+     - 18.768
+     - 22
+     - 22
+   * - ``vr_dh__thand0_1``
+     - 16
+     - 7.36
+     - 40.038
+     - 22
+     - 26 (reset chain 4 x 2, split across the halves)
+   * - kit: two ``o22ai_1`` + ``nand2_1``
+     -
+     -
+     - 16.27
+     -
+     -
+
+Reading the figures
+-------------------
+
+- The source cells are 1.0 to 1.3 times the kit builds. The inputs of an NCL
+  gate reach three to five gate columns each, and the sources route them on
+  met1 tracks across the cell.
+- The retargeted cells are 1.6 to 2.5 times the kit builds and 1.4 to 2.1
+  times their sources. Three things add up. A double-height cell pays two
+  sets of rails and rows for one gate. The 0.5 V reset chains are 3.8 to 4.3
+  times the least width, folded into 2 fingers. The router of ``viaretarget``
+  spends columns where a drawn cell would share them, most in TH34w2 and
+  THand0, whose narrower plans failed to route or to compact.
+- The delays are in ``reports/GATE-extracted-delay.md``, measured on the
+  extracted cells. Energy and the comparison with the kit at one supply,
+  load and slew wait for the kit comparison study
+  (``brief:study:kit-comparison``).

@@ -12,12 +12,14 @@ What stands today:
 
 - `viaretarget retarget` takes a source cell (`.lay` and schematic CDL), sizes
   every device from `sizing/table.tsv`, folds and plans the devices into the
-  halves of a template, routes them, compacts the shapes in X and then Y on
-  LEMON constraint graphs whose arcs come from `tech/sky130A.rules`, and
-  writes GDS, `.mag`, LEF and the re-sized CDL. `vr_dh__th22_1` is made this
-  way from `vr_sh__th22_1`.
-- `viaretarget write` draws a cell from its `.lay` as it stands
-  (`vr_sh__th22_1` and the well tap `vr_dh__tap_1`).
+  halves of a template, routes them on a grid of li1 and met1, compacts the
+  shapes in X and then Y on LEMON constraint graphs whose arcs come from
+  `tech/sky130A.rules`, and writes GDS, `.mag`, LEF, the re-sized CDL and the
+  Verilog model. The four first-release gates of `vr_dh` (TH22, TH23w2,
+  TH34w2, THand0) are made this way from their `vr_sh` sources.
+- `viaretarget write` draws a cell from its `.lay` as it stands: the four
+  `vr_sh` source cells, each drawn by a generator in its cell folder
+  (`cells/GATE/gen_GATE.py`), and the well tap `vr_dh__tap_1`.
 - `tech/sky130A.rules` holds the kit's GDS layer numbers and the DRC rules the
   compactor uses, each with Magic's device class where the rule has one
   (licon.11 is 0.055 for `nfetlvt` and 0.05 for the standard-cell `scnfet`).
@@ -25,31 +27,34 @@ What stands today:
   files in `tech/templates/`. `checks/template.py` holds every written cell
   to its template (`make check-template`), and `checks/sizes.py` holds the
   gates of every written cell to the sizing table (`make check-sizes`).
-- The first sizes of the `vr_dh` gates come from a short ngspice study of
-  each plain netlist at 0.5 V (`sizing/study.py CELL`, reports in
-  `reports/CELL-0v5-study.md`).
-- `vr_sh__th22_1` (fully static TH22 at 1.8 V, 10 sites of `unithd`) is
-  signed off in `signoff/vr_sh.toml` for drc, lvs, abutment with the kit's
-  cells, lef, original, pex and logic.
-- `vr_dh__th22_1` and `vr_dh__tap_1` are signed off in `signoff/vr_dh.toml`
-  for drc, lvs, abutment, lef, original, pex and logic, and `faults` catches
-  the two faults planted there (the compactor without one contact-to-diffusion
-  arc, the writer with the middle rail shifted).
+- The sizes of the `vr_dh` gates come from a short ngspice study of each
+  plain netlist at 0.5 V that balances the output edges and the delays
+  (`sizing/study.py GATE`, reports in `reports/GATE-0v5-study.md`).
+  `char/delay.py` measures the extracted cells (`reports/GATE-extracted-delay.md`)
+  and sets the vector time of the logic check.
+- The four `vr_sh` cells are signed off in `signoff/vr_sh.toml`, and the four
+  `vr_dh` gates with `vr_dh__tap_1` in `signoff/vr_dh.toml`, for drc, lvs,
+  abutment, lef, original, pex and logic. `faults` catches the four faults
+  planted in `vr_dh` (the compactor without a poly.4 arc, a channel merge,
+  the A and B labels of TH23w2 exchanged, the middle rail shifted).
+- `make pictures` draws every cell with KLayout and the kit's layer
+  properties into `build/pictures/`.
 
 | cell | sites | area (um2) | devices |
 |---|---|---|---|
-| `vr_sh__th22_1` | 10 of `unithd` | 12.512 | 12, N 0.42 and P 0.94, 1.8 V |
-| `vr_dh__th22_1` | 7 of `vr_dh_site` | 17.517 | 12, N 0.42 to 0.455 lvt and P 0.42 to 1.0, 0.5 V |
-| `sky130_fd_sc_hd__maj3_1` (kit, a TH22 when its output is fed back) | 8 of `unithd` | 10.01 | 14, 1.8 V |
+| `vr_sh__th22_1` | 10 of `unithd` | 12.512 | 12, 1.8 V |
+| `vr_sh__th23w2_1` | 11 of `unithd` | 13.763 | 16, 1.8 V |
+| `vr_sh__th34w2_1` | 17 of `unithd` | 21.270 | 26, 1.8 V |
+| `vr_sh__thand0_1` | 15 of `unithd` | 18.768 | 22, 1.8 V |
+| `vr_dh__th22_1` | 7 of `vr_dh_site` | 17.517 | 12, 0.5 V |
+| `vr_dh__th23w2_1` | 11 of `vr_dh_site` | 27.526 | 16 (19 fingers), 0.5 V |
+| `vr_dh__th34w2_1` | 14 of `vr_dh_site` | 35.034 | 26 (30 fingers), 0.5 V |
+| `vr_dh__thand0_1` | 16 of `vr_dh_site` | 40.038 | 22 (26 fingers), 0.5 V |
 
-Areas of the two project cells are the figures `CELL.area_um2` of `signoff
-run` at the commit named under the budget table. The kit cell's area is its
-LEF size (3.68 by 2.72), and its device count is that of the kit's SPICE
-netlist. The double-height TH22 is 40 % larger than its single-height source.
-Its upper half holds the hold networks and the output inverter. The lower
-half holds only the set and reset chains, whose gates A and B share one poly
-column each with the hold networks' A and B across the middle. A TH22 has too
-few columns to fill both halves.
+Areas are the figures `CELL.area_um2` of `signoff run` at the commit named
+under the budget table. `doc/first_release_cells.rst` sets them beside the
+smallest build of each function from the kit's cells and says where the area
+goes.
 
 Everything not built yet is a row of `signoff/pending`.
 
@@ -74,8 +79,11 @@ same and prints each stage's time, the build time of each planted fault and
 the open list.
 
 Other targets: `make lay` regenerates the committed `.lay` files from their
-generators, and `viaretarget retarget ... --verbose` prints every plan tried
-and what became of it.
+generators, `make pictures` draws every cell into `build/pictures/`, and
+`viaretarget retarget ... --verbose` prints every plan tried and what became
+of it. The studies are run by hand, each report naming its run:
+`python3 sizing/study.py GATE` (then `python3 sizing/table.py`) and, after
+`make extract`, `python3 char/delay.py vr_dh__GATE_1 CORNER`.
 
 ## Templates
 

@@ -141,7 +141,7 @@ Earlier runs of this study ranked the points by the edge imbalance alone. The de
 
 By the edge imbalance alone the selector would take p045 at tt (set 0.455 um, reset 0.42 um in 1 finger, output P 1.0 um in 1 finger; tr 154.0574 ns, tf 146.4102 ns, delay rise 159.6966 ns, delay fall 241.7848 ns, edge imbalance 4.964 %, delay imbalance 33.951 %). Its slower delay is 1.51 times its faster one.
 
-The sizes written before this run were those of p045 (set 0.455 um, reset 0.42 um in 1 finger, output P 1.0 um in 1 finger). This run replaces them with those of p021 (set 0.42 um, reset 0.7 um in 1 finger, output P 1.0 um in 1 finger).
+The sizes written before this run were those of p021, and this run keeps them.
 
 With the chains of p021, the output P device sets the balance:
 
@@ -182,9 +182,9 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 ## Run
 
-- Command: `python3 sizing/study.py th22 --runs build/h-sizing2/runs` from the project root, with PDK_ROOT set to the kit.
+- Command: `python3 sizing/study.py th22 --runs build/h-final/runs` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit dbd2d1a. The working tree had 23 changed or untracked files, so the figures may not be those of the commit alone.
-- The tt sweep took 105.6 s and the ss runs 6.4 s of wall time, 112.1 s in all.
+- Commit 5fb9626. The working tree had 3 changed or untracked files, so the figures may not be those of the commit alone.
+- The tt sweep took 131.6 s and the ss runs 8.9 s of wall time, 140.5 s in all.
 - The sweep deck is tests/cases/sizing/th22_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.

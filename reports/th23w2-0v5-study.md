@@ -201,7 +201,7 @@ Earlier runs of this study ranked the points by the edge imbalance alone. The de
 
 By the edge imbalance alone the selector would take p021 at tt (set 0.42 um, reset 0.7 um in 1 finger, output P 1.0 um in 1 finger; tr 150.4845 ns, tf 150.3639 ns, delay rise 111.3167 ns, delay fall 273.5493 ns, edge imbalance 0.080 %, delay imbalance 59.307 %). Its slower delay is 2.46 times its faster one.
 
-The sizes written before this run were those of p021 (set 0.42 um, reset 0.7 um in 1 finger, output P 1.0 um in 1 finger). This run replaces them with those of p056 (set 0.42 um, reset 1.6 um in 2 fingers, output P 0.7 um in 1 finger).
+The sizes written before this run were those of p056, and this run keeps them.
 
 With the chains of p056, the output P device sets the balance:
 
@@ -265,9 +265,9 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 ## Run
 
-- Command: `python3 sizing/study.py th23w2 --runs build/h-sizing2/runs` from the project root, with PDK_ROOT set to the kit.
+- Command: `python3 sizing/study.py th23w2 --runs build/h-final/runs` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit 922b8df. The working tree had 9 changed or untracked files, so the figures may not be those of the commit alone.
-- The tt sweep took 439.0 s and the ss runs 6.1 s of wall time, 445.2 s in all.
+- Commit 910e345. The working tree had 5 changed or untracked files, so the figures may not be those of the commit alone.
+- The tt sweep took 621.3 s and the ss runs 6.4 s of wall time, 627.8 s in all.
 - The sweep deck is tests/cases/sizing/th23w2_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.

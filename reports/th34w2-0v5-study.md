@@ -201,7 +201,7 @@ Earlier runs of this study ranked the points by the edge imbalance alone. The de
 
 By the edge imbalance alone the selector would take p002 at tt (set 0.42 um, reset 0.42 um in 1 finger, output P 0.7 um in 1 finger; tr 167.2594 ns, tf 170.4159 ns, delay rise 138.419 ns, delay fall 439.5998 ns, edge imbalance 1.852 %, delay imbalance 68.512 %). Its slower delay is 3.18 times its faster one.
 
-The sizes written before this run were those of p002 (set 0.42 um, reset 0.42 um in 1 finger, output P 0.7 um in 1 finger). This run replaces them with those of p062 (set 0.42 um, reset 1.8 um in 2 fingers, output P 0.7 um in 1 finger).
+The sizes written before this run were those of p062, and this run keeps them.
 
 With the chains of p062, the output P device sets the balance:
 
@@ -275,9 +275,9 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 ## Run
 
-- Command: `python3 sizing/study.py th34w2 --runs build/h-sizing2/runs` from the project root, with PDK_ROOT set to the kit.
+- Command: `python3 sizing/study.py th34w2 --runs build/h-final/runs` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit 922b8df. The working tree had 15 changed or untracked files, so the figures may not be those of the commit alone.
-- The tt sweep took 990.6 s and the ss runs 7.1 s of wall time, 997.8 s in all.
+- Commit cc086e4. The working tree had 6 changed or untracked files, so the figures may not be those of the commit alone.
+- The tt sweep took 1343.1 s and the ss runs 11.3 s of wall time, 1354.5 s in all.
 - The sweep deck is tests/cases/sizing/th34w2_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.

@@ -201,7 +201,7 @@ Earlier runs of this study ranked the points by the edge imbalance alone. The de
 
 By the edge imbalance alone the selector would take p002 at tt (set 0.42 um, reset 0.42 um in 1 finger, output P 0.7 um in 1 finger; tr 166.9671 ns, tf 170.1671 ns, delay rise 132.3158 ns, delay fall 438.3928 ns, edge imbalance 1.881 %, delay imbalance 69.818 %). Its slower delay is 3.31 times its faster one.
 
-The sizes written before this run were those of p002 (set 0.42 um, reset 0.42 um in 1 finger, output P 0.7 um in 1 finger). This run replaces them with those of p056 (set 0.42 um, reset 1.6 um in 2 fingers, output P 0.7 um in 1 finger).
+The sizes written before this run were those of p056, and this run keeps them.
 
 With the chains of p056, the output P device sets the balance:
 
@@ -271,9 +271,9 @@ The chosen point was simulated alone at ss, -40 C, VDD 0.5 V (section ss of the 
 
 ## Run
 
-- Command: `python3 sizing/study.py thand0 --runs build/h-sizing2/runs` from the project root, with PDK_ROOT set to the kit.
+- Command: `python3 sizing/study.py thand0 --runs build/h-final/runs` from the project root, with PDK_ROOT set to the kit.
 - ngspice-45, batch mode, one thread, the kit's spinit lines in each run folder's .spiceinit.
-- Commit 922b8df. The working tree had 13 changed or untracked files, so the figures may not be those of the commit alone.
-- The tt sweep took 758.6 s and the ss runs 7.6 s of wall time, 766.3 s in all.
+- Commit cc086e4. The working tree had 4 changed or untracked files, so the figures may not be those of the commit alone.
+- The tt sweep took 999.9 s and the ss runs 12.3 s of wall time, 1012.3 s in all.
 - The sweep deck is tests/cases/sizing/thand0_0v5.sp. It runs as it is with ngspice given PDK_ROOT and the .spiceinit above.
 - Not run: other corners, supplies or loads, and the extracted cell.
