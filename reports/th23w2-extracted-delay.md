@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th23w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 36c804b376cf031d). Its ports are A B C VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 c4f19823e1e4ecba). Its ports are A B C VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = 0, from the operating point), DATA (A, B and C rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -34,6 +34,6 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit 922b8df with 24 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 5 us (6.4 and 5.6 s of wall time).
-- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit 922b8df with 24 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (6.3, 5.6, 6.0 and 7.2 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit c383d0b with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (9.6 and 9.4 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit c383d0b with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (9.1, 9.4, 10.1 and 10.4 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.

@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th34w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th34w2_1.spice as `signoff extract` writes it (30 devices and their wiring capacitance, SHA-256 b38a6bbc3bb36ede). Its ports are A B C D VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th34w2_1.spice as `signoff extract` writes it (30 devices and their wiring capacitance, SHA-256 b9bd8be409cecbec). Its ports are A B C D VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = D = 0, from the operating point), DATA (A, B, C and D rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,14 +19,14 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 10 | 237.5581 | 189.4827 | 473.8323 | 176.2328 | 346.9381 | 565.7369 | 650.0651 |
-| ss_n40C_0v50 | 1000 | 25559.23 | 21088.51 | 54205.75 | 18194.12 | 37795.08 | 64114.58 | 72399.87 |
+| tt_027C_0v50 | 10 | 218.2572 | 191.4794 | 383.4303 | 170.131 | 329.2175 | 473.9285 | 553.5613 |
+| ss_n40C_0v50 | 1000 | 23210.04 | 21321.62 | 43152.22 | 17454.21 | 35615.48 | 52836.69 | 60606.43 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 54205.75 + 18194.12 = 72399.87 ns. A margin of 2 gives 144799.7 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 43152.22 + 17454.21 = 60606.43 ns. A margin of 2 gives 121212.9 ns, rounded up to a whole 10 us:
 
-    step_ns = 150000
+    step_ns = 130000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
 
@@ -34,6 +34,6 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit 922b8df with 24 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (6.1 and 6.6 s of wall time).
-- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit 922b8df with 24 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (6.3, 6.6, 6.3 and 6.3 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit c383d0b with 1 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (10.7 and 10.8 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit c383d0b with 2 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (11.3, 10.7, 10.4 and 9.7 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
