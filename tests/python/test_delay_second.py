@@ -439,13 +439,7 @@ def swapped(figures):
     return {name: figures[re.sub(r"rise|fall", lambda m: other[m.group(0)], name)] for name in figures}
 
 
-# The extracted TH34w2 falls 2.1 times slower than its plain netlist at tt. Its node X carries 3.8 fF of
-# wiring against 1.3 fF in TH22, a real cost of the layout that the plain netlist does not see.
-SECOND = [
-    ("vr_dh__th22_1", "th22"),
-    pytest.param("vr_dh__th34w2_1", "th34w2", marks=pytest.mark.xfail(
-        raises=Disagreement, strict=True, reason="delay fall of the extracted cell is over 1.8 times plain")),
-]
+SECOND = [("vr_dh__th22_1", "th22"), ("vr_dh__th34w2_1", "th34w2")]
 
 
 @pytest.mark.parametrize("cell,key", SECOND)
