@@ -647,8 +647,11 @@ def main(argv):
         except study.StudyError as e:
             raise DelayError(str(e))
         folder = runs / args.cell / corner.name
+        before = digest(netlist)
         figures = bench(netlist, args.cell, corner, folder, pdk_root)
-        about = {"netlist": table.shown(netlist), "digest": digest(netlist),
+        if digest(netlist) != before:
+            raise DelayError(f"{table.shown(netlist)}: changed during the run")
+        about = {"netlist": table.shown(netlist), "digest": before,
                  "command": shlex.join(["python3", f"char/{PROG}", *argv]), "commit": commit, "changed": changed,
                  "ngspice": version}
 
@@ -657,8 +660,6 @@ def main(argv):
             fcntl.flock(lock, fcntl.LOCK_EX)
             table.write(folder / RECORD, record_text(args.cell, figures, about))
             records, left_out = records_for(runs / args.cell, args.cell, about["digest"], names)
-            if not records:
-                raise DelayError(f"{table.shown(netlist)}: changed during the run")
             table.write(report, report_text(args.cell, netlist, records, names, left_out))
     except DelayError as e:
         print(f"{PROG}: {e}", file=sys.stderr)

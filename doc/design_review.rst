@@ -245,11 +245,16 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        row, three channel levels, the P row and the level under the middle
        rail, li1 and met1 on every level, nets routed by negotiated
        congestion. Gate contacts only take the levels that fit under the P
-       row beside them. Each plan is routed with met1 dear and cheap.
+       row beside them, and a pin's stripe may grow to its track. Each plan
+       is routed four ways (met1 dear or cheap, one contact a gate column or
+       one where each path meets it).
      - Built. ``tests/unit/test_plan.cpp`` routes a split chain, a poly bar,
        a net round a full-height column with its pin stripe and a gate beside
        a 1.0 um P row. All four gates pass drc, lvs and abutment in
-       ``signoff run signoff/vr_dh.toml``.
+       ``signoff run signoff/vr_dh.toml`` (the run under the README's budget
+       table). A plan that splits a folded chain is taken before a narrower
+       one. Without that order TH23w2 came to 4.14 um (against 5.06) and
+       THand0 to 5.98 um (against 7.36), not signed off.
    * - F3
      - The channel merge planted in the compactor (row O3 / L3) is stopped
        by the compactor's own check of the abstract layout: a wire that takes

@@ -22,7 +22,10 @@ of ``dh1`` holds at most 1.0 um, so these chains fold as a whole. In
 ``vr_dh__th23w2_1`` and ``vr_dh__thand0_1`` the planner puts one finger of
 the chain in each half, one above the other, so that each input of the chain
 is one poly column through the middle rail. ``vr_dh__th34w2_1`` has its
-chain split the same way.
+chain split the same way. The fold asks for this split wherever a chain is
+wider than a half, and the planner takes a plan that splits the chain before
+any narrower plan that folds it side by side in one half (row F2 of the
+design review notes the cost).
 
 Pictures of every cell are made by ``make pictures`` (KLayout with the kit's
 layer properties, PNG files in ``build/pictures``).
@@ -32,7 +35,8 @@ Figures
 
 Sites, widths and areas are those of ``signoff run signoff/vr_sh.toml`` and
 ``signoff run signoff/vr_dh.toml`` (figure ``CELL.area_um2``) and of the LEF
-that ``make`` writes, on commit 5fb9626. Devices are those of the schematic,
+that ``make`` writes, on the commit named under the budget table of the
+README. Devices are those of the schematic,
 and fingers those of the re-sized CDL that ``viaretarget retarget`` writes.
 The kit builds are the smallest build of the same function from
 ``sky130_fd_sc_hd`` cells with the output fed back. Their areas are the sums
@@ -171,9 +175,11 @@ Reading the figures
 - The retargeted cells are 1.6 to 2.5 times the kit builds and 1.4 to 2.1
   times their sources. Three things add up. A double-height cell pays two
   sets of rails and rows for one gate. The 0.5 V reset chains are 3.8 to 4.3
-  times the least width, folded into 2 fingers. The router of ``viaretarget``
-  spends columns where a drawn cell would share them, most in TH34w2 and
-  THand0, whose narrower plans failed to route or to compact.
+  times the least width, folded into 2 fingers. The split of those chains
+  across the halves costs width of its own: with the split not preferred, the
+  planner found TH23w2 at 4.14 um and THand0 at 5.98 um (neither signed off).
+  The router of ``viaretarget`` also spends columns where a drawn cell would
+  share them.
 - The delays are in ``reports/GATE-extracted-delay.md``, measured on the
   extracted cells. Energy and the comparison with the kit at one supply,
   load and slew wait for the kit comparison study

@@ -62,10 +62,13 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
     auto levelY = [](int level) { return kLevel0 + kLevelPitch * level; };
     const std::int64_t poly = rules.value("poly.1a", RuleKind::Width, {"poly"}).nm();
     int stripBase = 0, columnBase = 0;
+    auto columnId = [&](long position) { return columnBase + static_cast<int>(position + 1000); };  // unique over both halves
 
     const Grid& grid = routing.grid;
+    if (levelY(grid.levels) >= kPRow)
+        throw CompactError("a channel of " + std::to_string(grid.levels) + " levels does not fit the abstract grid");
     const std::int64_t metal = via / 2 + 30;  // abstract half width of met1: an mcon inside with room
-    // abstract y of a row in its half's frame; P rows by their strip's contacts
+    // abstract y of a row in its half's frame; a wire ending on a contact row takes the contact's y (endY)
     auto rowY = [&](int r) -> std::int64_t {
         const GridRow& row = grid.rows[r];
         switch (row.kind) {
@@ -84,7 +87,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
         std::map<std::pair<std::string, long>, std::vector<std::int64_t>> gateY;  // (net, position) -> y of its gate contacts
         for (const NetNode& c : routing.contacts)
             if (grid.rows[c.row].half == h) gateY[{c.net, c.column}].push_back(rowY(c.row));
-        auto barY = [&](const PolyBar&) { return levelY(0) - kLevelPitch / 2; };  // under the channel's first level
+        const std::int64_t barY = levelY(0) - kLevelPitch / 2;  // poly bars under the channel's first level
 
         // DIFFUSION
         // strip heights: N aligned at its outer (lower) edge, P at its outer (upper) edge
@@ -154,7 +157,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                     add(narrow);
                     if (leftTall) d.a[2] = cx + half + 500;
                     else d.a[0] = cx - half - 500;
-                    d.awayFrom = columnBase + static_cast<int>((leftTall ? slots[i + 1] : slots[i - 1]).position + 1000);
+                    d.awayFrom = columnId((leftTall ? slots[i + 1] : slots[i - 1]).position);
                 }
                 add(d);
                 if (!s.contacted[row]) continue;
@@ -212,8 +215,8 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                 }
             for (const PolyBar& bar : routing.bars)
                 if (bar.half == h && (bar.left == s.position || bar.right == s.position)) {
-                    y1 = std::min(y1, barY(bar) - poly / 2);
-                    y2 = std::max(y2, barY(bar) + poly / 2);
+                    y1 = std::min(y1, barY - poly / 2);
+                    y2 = std::max(y2, barY + poly / 2);
                 }
             bool shared = false;
             for (const Slot& o : plan.half[1 - h].slots)
@@ -221,7 +224,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             const std::int64_t l2 = s.length.nm() / 2;
             Shape p = shape(Kind::Poly, s.gateNet, h, cx - l2, y1, cx + s.length.nm() - l2, shared ? kMiddle : y2,
                             "poly " + s.gateNet);
-            p.column = columnBase + static_cast<int>(s.position + 1000);
+            p.column = columnId(s.position);
             p.gates = gates;
             p.w = s.length.nm();
             if (shared) {
@@ -247,7 +250,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
         // POLY BARS between the fingers of one device
         for (const PolyBar& bar : routing.bars) {
             if (bar.half != h) continue;
-            const std::int64_t y = barY(bar);
+            const std::int64_t y = barY;
             Shape b = shape(Kind::Poly, bar.net, h, slotX(bar.left) - poly / 2, y - poly / 2, slotX(bar.right) + poly / 2,
                             y + poly / 2, "poly bar " + bar.net);
             b.h = poly;
@@ -291,7 +294,8 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             const int half = row.half;
             Shape s = shape(kind, w.net, half, slotX(w.c1) - hw, y - hw, slotX(w.c2) + hw, y + hw,
                             std::string(w.layer == kLi1 ? "li1" : "met1") + " along " + w.net);
-            // a pin stripe may grow upwards to reach its track, past what it joins
+            // a pin stripe may grow upwards to reach its track: free in height, and its
+            // top a hair over what it joins, so that the kept order lets it pass them
             s.h = w.layer == kLi1 && !w.pin ? li1 : 0;
             if (w.pin) s.a[3] += 1;
             s.bridge = w.layer == kMet1;
@@ -369,7 +373,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             add(m);
         }
     }
-    // VIAS: an mcon with li1 and met1 round it
+    // VIAS: an mcon with met1 round it, on the li1 that reaches the node
     for (const NetNode& v : routing.vias) {
         const GridRow& row = grid.rows[v.row];
         const std::int64_t cx = slotX(v.column), cy = endY(v.row, v.column);

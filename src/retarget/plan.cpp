@@ -1,9 +1,6 @@
 #include "retarget/plan.hpp"
 
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
-#include <functional>
 #include <map>
 #include <set>
 #include <tuple>
@@ -294,7 +291,7 @@ std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
             for (std::size_t o = 0; o < pieces.size(); ++o)
                 if (o != s) others.push_back(pieces[o]);
             for (int k = 1; k < c.count(); ++k)
-                for (bool first : {false, true})
+                for (bool first : others.empty() ? std::vector<bool>{false} : std::vector<bool>{false, true})
                     for (std::size_t j = 0; j <= others.size(); ++j) {
                         Cut cut;
                         cut.bottom.assign(others.begin(), others.begin() + static_cast<long>(j));
@@ -323,14 +320,11 @@ std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
     }
 
     // a piece with a wall (one net contacted in both rows at one region, which no
-    // channel wire can cross) is tried both ways round when it lies between others
+    // channel wire can cross) is tried both ways round in a half of two pieces or more
     auto walled = [](const std::vector<Slot>& piece) {
-        for (std::size_t i = 1; i + 1 < piece.size(); ++i)
-            if (!piece[i].gate && piece[i].contacted[kN] && piece[i].contacted[kP] && piece[i].net[kN] == piece[i].net[kP])
-                return true;
-        return piece.size() > 2 && std::any_of(piece.begin(), piece.end(), [](const Slot& x) {
-                   return !x.gate && x.contacted[kN] && x.contacted[kP] && x.net[kN] == x.net[kP];
-               });
+        return std::any_of(piece.begin(), piece.end(), [](const Slot& x) {
+            return !x.gate && x.contacted[kN] && x.contacted[kP] && x.net[kN] == x.net[kP];
+        });
     };
     std::vector<Cut> turned;
     for (const Cut& cut : cuts) {

@@ -204,13 +204,15 @@ RetargetResult retarget(const RetargetOptions& o) {
         ranked.push_back({layout->width, metal, i, *layout});
     }
     if (ranked.empty()) throw InputError(o.lay, 0, o.name + ": no plan routes and compacts; the first: " + firstWhy);
-    // a folded chain goes to both halves where a plan allows, then the narrowest
+    // A chain wider than a half is split across both halves, its gates one poly
+    // column through the middle, where a plan allows; this may cost width
+    // against a plan that folds it side by side in one half. Then the narrowest.
     std::stable_sort(ranked.begin(), ranked.end(), [&](const Candidate& a, const Candidate& b) {
         return std::make_tuple(!plans[a.index].splitsChain, a.width, a.metal) <
                std::make_tuple(!plans[b.index].splitsChain, b.width, b.metal);
     });
 
-    // COMPACT the narrowest plan that compacts in both axes
+    // COMPACT the first plan in that order that compacts in both axes
     const Layout* done = nullptr;
     std::string why;
     for (Candidate& c : ranked) {

@@ -11,7 +11,6 @@ namespace vr {
 
 namespace {
 
-constexpr int kLevels = 3;        // channel levels a half
 constexpr int kIterations = 40;   // rounds of negotiated congestion
 constexpr double kLi1Step = 1.0;
 constexpr double kContactRise = 0.5;  // a gate contact a level further from the N row
@@ -36,33 +35,41 @@ public:
     // top of anything on a level, each level over the one below
     std::int64_t levelTop(int level) const { return firstTop_ + level * (d_.li1 + d_.li1Space); }
 
-    // the tallest P diffusion at a slot: its own and that of the regions beside it
+    // bottom of the li1 pad on a P contact of a row of that height
+    std::int64_t padBottom(std::int64_t height) const { return d_.pTop - height / 2 - d_.contact / 2 - d_.contactOverLi1; }
+
+    // the levels whose wires pass under the contacts of the narrowest P row
+    int levels() const {
+        int k = 0;
+        while (levelTop(k) + d_.li1Space <= padBottom(d_.pMin)) ++k;
+        return k;
+    }
+
+    // the tallest P diffusion at a slot: a gate's own and that of the regions beside
+    // it (as tall as the gates beyond them), or a region's (as tall as its gates)
     static std::int64_t pHeight(const std::vector<Slot>& slots, std::size_t i) {
+        const std::vector<std::size_t> gates = slots[i].gate ? std::vector<std::size_t>{i - 2, i, i + 2}
+                                                             : std::vector<std::size_t>{i - 1, i + 1};
         std::int64_t height = 0;
-        for (std::size_t j : {i - 2, i, i + 2})
+        for (std::size_t j : gates)
             if (j < slots.size() && slots[j].gate && slots[j].strip == slots[i].strip && slots[j].device[kP] >= 0)
-                height = std::max(height, slots[j].width[kP].nm());
-        if (!slots[i].gate) height = 0;
-        for (std::size_t j : {i - 1, i + 1})
-            if (!slots[i].gate && j < slots.size() && slots[j].gate && slots[j].strip == slots[i].strip && slots[j].device[kP] >= 0)
                 height = std::max(height, slots[j].width[kP].nm());
         return height;
     }
 
-    int contactLevels(const std::vector<Slot>& slots, std::size_t i) const {
+    int contactLevels(const std::vector<Slot>& slots, std::size_t i, int levels) const {
         const std::int64_t limit = d_.pTop - pHeight(slots, i) - d_.contactToP;
         int k = -1;
-        for (int level = 0; level < kLevels; ++level)
+        for (int level = 0; level < levels; ++level)
             if (levelTop(level) <= limit) k = level;
         return k;
     }
 
-    int wireLevels(const std::vector<Slot>& slots, std::size_t i) const {
-        const std::int64_t height = pHeight(slots, i);
-        const std::int64_t padBottom = d_.pTop - height / 2 - d_.contact / 2 - d_.contactOverLi1;
+    int wireLevels(const std::vector<Slot>& slots, std::size_t i, int levels) const {
+        const std::int64_t bottom = padBottom(pHeight(slots, i));
         int k = -1;
-        for (int level = 0; level < kLevels; ++level)
-            if (levelTop(level) + d_.li1Space <= padBottom) k = level;
+        for (int level = 0; level < levels; ++level)
+            if (levelTop(level) + d_.li1Space <= bottom) k = level;
         return k;
     }
 
@@ -79,9 +86,11 @@ private:
 
 class Graph {
 public:
-    Graph(const Plan& plan, const std::string& ground, const std::string& power, const Heights& heights, const RouteCosts& costs)
-        : costs_(costs) {
-        grid_.levels = kLevels;
+    Graph(const Plan& plan, const Heights& heights, const RouteCosts& costs) : costs_(costs) {
+        for (int h = 0; h < 2; ++h) {
+            levels_[h] = Capacity(plan, h, heights).levels();
+            grid_.levels = std::max(grid_.levels, levels_[h]);
+        }
         bool first = true;
         for (int h = 0; h < 2; ++h)
             for (const Slot& s : plan.half[h].slots) {
@@ -91,7 +100,7 @@ public:
             }
         auto half = [&](int h) {
             std::vector<GridRow> rows = {{h, RowKind::N, 0}};
-            for (int k = 0; k < kLevels; ++k) rows.push_back({h, RowKind::Level, k});
+            for (int k = 0; k < levels_[h]; ++k) rows.push_back({h, RowKind::Level, k});
             rows.push_back({h, RowKind::P, 0});
             return rows;
         };
@@ -127,7 +136,6 @@ public:
                         blocked_[id(s.position, r, kMet1)] = false;
                         owner_[id(s.position, r, kMet1)] = net;
                     }
-                    if (net == ground || net == power) supplies_.insert(li);
                 }
             }
         // a P contact keeps the levels over what fits under it for its own net
@@ -137,12 +145,12 @@ public:
             for (std::size_t i = 0; i < slots.size(); ++i) {
                 const Slot& s = slots[i];
                 if (s.gate) {
-                    contactLevels_[{h, s.position}] = capacity.contactLevels(slots, i);
+                    contactLevels_[{h, s.position}] = capacity.contactLevels(slots, i, levels_[h]);
                     continue;
                 }
                 if (!s.net[kP] || !s.contacted[kP]) continue;
                 if (!capacity.viaFits(slots, i)) blocked_[id(s.position, rowOf(h, RowKind::P, 0), kMet1)] = true;
-                for (int k = capacity.wireLevels(slots, i) + 1; k < kLevels; ++k) {
+                for (int k = capacity.wireLevels(slots, i, levels_[h]) + 1; k < levels_[h]; ++k) {
                     const std::size_t v = id(s.position, rowOf(h, RowKind::Level, k), kLi1);
                     owner_[v] = *s.net[kP];
                 }
@@ -177,7 +185,7 @@ public:
     // usable by `net` at all
     bool open(std::size_t v, const std::string& net) const {
         if (blocked_[v]) return false;
-        return owner_[v].empty() || (owner_[v] == net && !supplies_.count(v - layer(v) + kLi1));
+        return owner_[v].empty() || owner_[v] == net;  // the supplies are never routed, so their pads stay shut
     }
 
     // neighbours with the cost of the step
@@ -203,11 +211,11 @@ public:
 
 private:
     RouteCosts costs_;
+    int levels_[2] = {0, 0};  // channel levels of each half
     Grid grid_;
     int rows_ = 0;
     std::vector<std::string> owner_;  // the net of a pad, empty when free
     std::vector<bool> blocked_;
-    std::set<std::size_t> supplies_;  // pads of the supplies: no wire leaves them
     std::map<std::pair<int, long>, int> contactLevels_;
 };
 
@@ -251,7 +259,10 @@ public:
                     for (std::size_t i = 0; i < nets_.size(); ++i)
                         if (routes_[i].nodes.count(v)) shared.insert(nets_[i].net);
                 }
-            if (shared.empty()) return true;
+            if (shared.empty()) {
+                why.clear();
+                return true;
+            }
             why = "nets";
             for (const std::string& s : shared) why += " " + s;
             why += " still share grid nodes after " + std::to_string(it + 1) + " rounds";
@@ -337,7 +348,9 @@ private:
             for (std::size_t v : n.groups[k])
                 if (g_.open(v, n.net) && (contact[k] == none || contact[k] == v)) tree.insert(v);
         };
-        // start from a pad where there is one, else from the lowest contact of a gate
+        // start from a group of one node (a pad, or a gate column with one level for its
+        // contact), else from every level of a gate's column
+        auto isGate = [&](std::size_t k) { return n.gateNodes.count(n.groups[k][0]) > 0; };
         std::size_t start = 0;
         for (std::size_t k = 0; k < n.groups.size(); ++k)
             if (n.groups[k].size() == 1) {
@@ -370,12 +383,8 @@ private:
             if (n.gateNodes.count(bestNode)) setContact(bestGroup, bestNode);
             join(bestGroup);
         }
-        // a one-terminal gate net still gets its contact
-        if (n.groups.size() == 1 && n.groups[0].size() > 1 && n.pin) {
-            r.contacts.insert(n.groups[0][0]);
-            r.nodes.insert(n.groups[0][0]);
-            tree = {n.groups[0][0]};
-        }
+        // a pin on one gate column still gets its contact, on the lowest level
+        if (n.groups.size() == 1 && isGate(0)) setContact(0, n.groups[0][0]), r.nodes.insert(n.groups[0][0]);
         if (n.pin && !stripe(i, tree, present, dist, from, why)) return false;
         return true;
     }
@@ -436,6 +445,7 @@ Heights heightsOf(const Rules& rules, const Template& t, const std::string& powe
     Heights d;
     d.nBottom = t.row("n").y1.nm();
     d.pTop = t.row("p").y2.nm();
+    d.pMin = rules.value("diff/tap.2", RuleKind::Width, {"gate"}, "pfet").nm();
     d.li1 = rules.value("li.1", RuleKind::Width, {"li1"}).nm();
     d.li1Space = rules.value("li.3", RuleKind::Spacing, {"li1", "li1"}).nm();
     d.contact = rules.value("licon.1", RuleKind::Size, {"licon1"}).nm();
@@ -471,7 +481,7 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
                 }
             }
         }
-    const Graph g(plan, ground, power, heights, costs);
+    const Graph g(plan, heights, costs);
     out.grid = g.grid();
 
     // gate columns: one group each, joined by poly bars between fingers and
@@ -521,6 +531,11 @@ std::optional<Routing> route(const Plan& plan, const std::vector<std::string>& p
             group.push_back(g.id(c.position, g.rowOf(c.half, RowKind::Level, k), kLi1));
     }
     for (auto& [root, nodes] : gateGroups) {
+        if (nodes.empty()) {
+            why = "gate column of " + columns[root].net + " at slot " + std::to_string(columns[root].position) +
+                  " has no level for its contact under the P row beside it";
+            return std::nullopt;
+        }
         NetPlan& n = byNet[columns[root].net];
         n.net = columns[root].net;
         std::sort(nodes.begin(), nodes.end(), [&](std::size_t a, std::size_t b) {

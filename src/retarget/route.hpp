@@ -25,7 +25,7 @@ struct GridRow {
 struct Grid {
     long left = 0, right = 0;  // columns, in slots
     std::vector<GridRow> rows;  // bottom to top of the cell
-    int levels = 0;             // channel levels a half
+    int levels = 0;             // channel levels of the fuller half; each half has as many as pass under its narrowest P row's contacts
 };
 
 constexpr int kLi1 = 0;
@@ -38,11 +38,6 @@ struct Wire {
     long c1 = 0, c2 = 0;  // c1 <= c2
     int r1 = 0, r2 = 0;   // r1 <= r2; a wire is horizontal or vertical
     bool pin = false;     // li1 stripe of a pin
-};
-
-struct Node {
-    long column = 0;
-    int row = 0;
 };
 
 struct NetNode {
@@ -72,6 +67,7 @@ struct Routing {
 // device rows of the template and the rules between them.
 struct Heights {
     std::int64_t nBottom = 0, pTop = 0;   // outer edges of the N and P rows
+    std::int64_t pMin = 0;                // the least P gate width (diff/tap.2)
     std::int64_t li1 = 0, li1Space = 0;   // li.1, li.3
     std::int64_t contact = 0;             // licon.1
     std::int64_t contactOverLi1 = 0;      // li.5: li1 past a contact, one direction

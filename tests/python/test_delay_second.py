@@ -481,3 +481,21 @@ def test_extracted_agrees_with_plain_netlist_at_tt(tmp_path, cell, key):
     found = disagreements(measured, plain)
     if found:
         raise Disagreement("; ".join(found))
+
+
+def test_netlist_changed_during_the_run_fails(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} A B VGND VNB VPB VPWR Z\n.ends\n")
+    report = tmp_path / "report.md"
+
+    def changing(path, cell, corner, folder, pdk_root):
+        pathlib.Path(path).write_text(pathlib.Path(path).read_text() + "* rewritten\n")
+        return None
+
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", str(tmp_path)))
+    monkeypatch.setattr(delay, "bench", changing)
+    code = delay.main([CELL, "tt_027C_0v50", "--netlist", str(netlist), "--runs", str(tmp_path / "runs"),
+                       "--report", str(report)])
+    assert code == 2
+    assert "changed during the run" in capsys.readouterr().err
+    assert not report.exists()

@@ -140,6 +140,11 @@ def test_whole_chain_is_not_folded(whole):
         assert device + "_1" not in widths and device + "_2" not in widths, device
 
 
-def test_whole_plan_keeps_fingers_in_one_half(whole):
-    run, _ = whole
-    assert SPLIT not in chosen_plan(run)
+def test_whole_chain_gates_in_one_half(whole):
+    run, out = whole
+    assert run.returncode == 0, run.stderr
+    chain = [g for g in p_gates(out) if g[0] == fmax_p()]
+    below = [g for g in chain if g[2] <= MIDDLE]
+    above = [g for g in chain if g[1] >= MIDDLE]
+    assert len(chain) == len(CHAIN), chain
+    assert not (below and above), chain

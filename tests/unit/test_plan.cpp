@@ -103,9 +103,22 @@ int main(int argc, char** argv) {
             CHECK(middle);
         }
     }
-    // a split whose fingers do not lie one above the other is no split of the chain
-    for (const vr::Plan& p : plans)
-        if (p.splitsChain) CHECK(p.half[0].slots[1].position == p.half[1].slots[1].position);
+    // with another piece beside it, a split chain still has its fingers one above the other
+    {
+        vr::Stack other;
+        other.slots = {region("VGND", "VPWR", true), gate("C", 4, 5), region("Y", "Y", true)};
+        int splits = 0;
+        for (const vr::Plan& p : vr::candidatePlans({other, stack}, 2)) {
+            if (!p.splitsChain) continue;
+            ++splits;
+            std::vector<long> at[2];
+            for (int h = 0; h < 2; ++h)
+                for (const vr::Slot& x : p.half[h].slots)
+                    if (x.gate && x.gateNet != "C") at[h].push_back(x.position);
+            CHECK(at[0] == at[1] && at[0].size() == 2);
+        }
+        CHECK(splits >= 2);  // the other piece below the chain's first finger or above its second
+    }
     // the same chain kept whole in one half is a candidate too
     bool whole = false;
     for (const vr::Plan& p : plans)
@@ -177,17 +190,28 @@ int main(int argc, char** argv) {
         }
     }
 
-    // CAPACITY: a gate beside a P row as tall as the template allows takes its contact on the first level
+    // CAPACITY: a gate beside a P row as tall as the template allows takes its contact on the
+    // first level; with the P row's top lowered below that level the column has none
     {
-        const vr::Plan plan = placed({region("VGND", "VPWR", true), sized(gate("A", 0, 2), "0.42", "1.0"), region("X", "X", true),
-                                      sized(gate("A", 1, 3), "0.42", "0.42"), region("VGND", "VPWR", true),
-                                      sized(gate("X", 4, 5), "0.42", "0.42"), region("Z", "Z", true)});
+        const vr::Plan plan =
+            placed({region("VGND", "VPWR", true), sized(gate("A", 0, 4), "0.42", "1.0"), region("X", "X", true),
+                    sized(gate("B", 1, 5), "0.42", "0.42"), region("Y", "Y", true), sized(gate("A", 2, 6), "0.42", "0.42"),
+                    region("VGND", "VPWR", true), sized(gate("X", 3, 7), "0.42", "0.42"), region("Z", "Z", true)});
         std::string why;
-        auto r = vr::route(plan, {"A", "Z"}, "VGND", "VPWR", heights, {}, why);
+        auto r = vr::route(plan, {"B", "Z"}, "VGND", "VPWR", heights, {}, why);
         CHECK(r.has_value());
+        int wide = 0;
         if (r)
             for (const vr::NetNode& c : r->contacts)
-                if (c.column == 1) CHECK(r->grid.rows[c.row].kind == vr::RowKind::Level && r->grid.rows[c.row].level == 0);
+                if (c.column == 1) {
+                    ++wide;
+                    CHECK(r->grid.rows[c.row].kind == vr::RowKind::Level && r->grid.rows[c.row].level == 0);
+                }
+        CHECK(wide == 1);  // A's column beside the 1.0 um P row has its one contact
+        vr::Heights low = heights;
+        low.pTop -= 300;
+        CHECK(!vr::route(plan, {"B", "Z"}, "VGND", "VPWR", low, {}, why));
+        CHECK(why.find("gate column of A at slot 1 has no level for its contact") != std::string::npos);
     }
 
     // GROUND ON A GATE: not built

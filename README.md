@@ -81,7 +81,7 @@ the open list.
 Other targets: `make lay` regenerates the committed `.lay` files from their
 generators, `make pictures` draws every cell into `build/pictures/`, and
 `viaretarget retarget ... --verbose` prints every plan tried and what became
-of it. The studies are run by hand, each report naming its run:
+of it. Neither make nor CI runs the studies; each report names its run:
 `python3 sizing/study.py GATE` (then `python3 sizing/table.py`) and, after
 `make extract`, `python3 char/delay.py vr_dh__GATE_1 CORNER`.
 
@@ -115,7 +115,7 @@ time.
 | size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
 | fold | n fingers side by side, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a series chain folds as a whole, every other finger mirrored, and may be split across the halves |
 | plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate; a folded chain may end both halves with its fingers one above the other, and a piece with a column contacted to one net in both rows is also tried the other way round |
-| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns; every plan is routed with met1 dear and with met1 cheap |
+| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns; every plan is routed four ways, met1 dear or cheap and one contact a gate column or one where each path meets it |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
@@ -161,7 +161,9 @@ and `signoff run` compares them with the lock.
     scripts/install.sh           installs what make and .ci/run need, when missing
     tech/gen_rules.py            generates tech/sky130A.rules from the kit's Magic tech file
     tech/templates/              cell templates (hd1: single height, dh1: double height)
-    cells/th22/                  TH22: generator, .lay, schematic CDL, Verilog model
+    cells/GATE/                  th22, th23w2, th34w2, thand0: generator, .lay, schematic CDL,
+                                 Verilog model of the vr_sh source cell
+    cells/common/                the .lay writer and the hd1 geometry the generators share
     cells/tap/                   vr_dh__tap_1, the well tap of dh1
     checks/                      own checks (template.py, sizes.py)
     lef/                         committed LEF views and the vr_dh_site LEF (held to the
