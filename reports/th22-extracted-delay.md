@@ -34,6 +34,6 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th22_1 tt_027C_0v50` on commit c383d0b with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (9.0 and 9.6 s of wall time).
-- `python3 char/delay.py vr_dh__th22_1 ss_n40C_0v50` on commit c383d0b with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (10.6, 9.9, 7.9 and 9.3 s of wall time).
+- `python3 char/delay.py vr_dh__th22_1 tt_027C_0v50` on commit 525b10e with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (6.7 and 7.4 s of wall time).
+- `python3 char/delay.py vr_dh__th22_1 ss_n40C_0v50` on commit 525b10e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (6.7, 6.0, 6.6 and 5.9 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
