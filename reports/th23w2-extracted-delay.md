@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th23w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 c4f19823e1e4ecba). Its ports are A B C VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 ef983d9e3652adc5). Its ports are A B C VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = 0, from the operating point), DATA (A, B and C rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,14 +19,14 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 5 | 160.5598 | 189.4884 | 245.7368 | 162.0148 | 270.9756 | 336.4274 | 407.7516 |
-| ss_n40C_0v50 | 500 | 16718.69 | 21208.46 | 25878.71 | 16860.06 | 29081.4 | 35622.88 | 42738.77 |
+| tt_027C_0v50 | 5 | 178.8533 | 186.0698 | 313.9913 | 161.8893 | 287.2213 | 402.5522 | 475.8806 |
+| ss_n40C_0v50 | 1000 | 18903.69 | 20825.08 | 34697.12 | 16728.7 | 31041.52 | 44188.28 | 51425.82 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 25878.71 + 16860.06 = 42738.77 ns. A margin of 2 gives 85477.54 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 34697.12 + 16728.7 = 51425.82 ns. A margin of 2 gives 102851.6 ns, rounded up to a whole 10 us:
 
-    step_ns = 90000
+    step_ns = 110000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
 
@@ -34,6 +34,6 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit c383d0b with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (9.6 and 9.4 s of wall time).
-- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit c383d0b with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (9.1, 9.4, 10.1 and 10.4 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit 68878f0 with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (5.5 and 5.8 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit 68878f0 with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (6.2, 6.0, 5.6 and 5.3 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
