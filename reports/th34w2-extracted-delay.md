@@ -34,6 +34,6 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit c383d0b with 1 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (10.7 and 10.8 s of wall time).
-- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit c383d0b with 2 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (11.3, 10.7, 10.4 and 9.7 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit c212066 with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (5.5 and 5.2 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit c212066 with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (5.6, 5.2, 5.0 and 5.3 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
