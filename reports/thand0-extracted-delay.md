@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__thand0_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__thand0_1.spice as `signoff extract` writes it (26 devices and their wiring capacitance, SHA-256 b44b8ac930688446). Its ports are A B C D VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__thand0_1.spice as `signoff extract` writes it (26 devices and their wiring capacitance, SHA-256 2c9eddd306579704). Its ports are A B C D VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = D = 0, from the operating point), DATA (A, B, C and D rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,12 +19,12 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 10 | 195.7141 | 197.0856 | 339.0789 | 175.445 | 310.2855 | 434.3368 | 514.5239 |
-| ss_n40C_0v50 | 1000 | 20924.7 | 22007.58 | 36498.63 | 18207.06 | 33733.1 | 46788.43 | 54705.69 |
+| tt_027C_0v50 | 5 | 188.7623 | 196.525 | 320.4832 | 172.1219 | 303.0919 | 414.1754 | 492.6051 |
+| ss_n40C_0v50 | 1000 | 20106.61 | 21931.39 | 34520.71 | 17765.18 | 32879.45 | 44591.9 | 52285.89 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 36498.63 + 18207.06 = 54705.69 ns. A margin of 2 gives 109411.4 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 34520.71 + 17765.18 = 52285.89 ns. A margin of 2 gives 104571.8 ns, rounded up to a whole 10 us:
 
     step_ns = 110000
 
@@ -34,6 +34,6 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__thand0_1 tt_027C_0v50` on commit c383d0b with 2 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (11.1 and 10.4 s of wall time).
-- `python3 char/delay.py vr_dh__thand0_1 ss_n40C_0v50` on commit c383d0b with 2 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (11.1, 9.9, 8.6 and 10.1 s of wall time).
+- `python3 char/delay.py vr_dh__thand0_1 tt_027C_0v50` on commit 440e8f9 with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (5.8 and 5.2 s of wall time).
+- `python3 char/delay.py vr_dh__thand0_1 ss_n40C_0v50` on commit 440e8f9 with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (4.9, 5.0, 5.3 and 5.4 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
