@@ -181,21 +181,24 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 | stage | seconds |
 |---|---|
 | install (`scripts/install.sh`; every package already present) | 1 |
-| build: the tool and the unit tests, ccache empty | 42 |
+| build: the tool and the unit tests, ccache empty | 64 |
 | cells: write every drawn cell | 0 |
-| retarget `vr_dh__th22_1` (goal: under 0.5 s a cell; the tool prints 0.082 to 0.138 s) | 0 |
+| retarget the four gates (`make retarget`; the tool printed 1.4 s for TH22, 8.2 s for TH23w2, 33.5 s for TH34w2 and 17.7 s for THand0) | 61 |
 | unit tests (ctest) | 0 |
-| `make extract` (`signoff extract` of `vr_dh__th22_1`) | 1 |
-| Python tests (pytest, with the second simulation of the extracted delays) | 67 |
-| `make check-template`, `make check-sizes` | 0 |
-| `signoff run signoff/vr_sh.toml` | 10 |
-| `signoff run signoff/vr_dh.toml` (its two faults included) | 26 |
-| fault `middle_rail_shift`: build in signoff's copy (ccache) | 6 |
-| fault `poly_diff_arc`: build in signoff's copy (ccache) | 10 |
-| whole `.ci/run` | 149 |
+| retarget again under `make test`, which depends on `make` | 70 |
+| `make extract` (`signoff extract` of the four gates) | 3 |
+| Python tests (pytest; the fold split retargets TH34w2 twice, the second simulation runs TH22 and TH34w2) | 156 |
+| `make check-template`, `make check-sizes` | 1 |
+| `signoff run signoff/vr_sh.toml` (drc 5, lvs 2, abutment 10, lef 2, original 1, pex 2, logic 15) | 15 |
+| `signoff run signoff/vr_dh.toml` (drc 5, lvs 2, abutment 7, lef 2, original 1, pex 2, logic 13, faults 188) | 202 |
+| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 6 + 50 |
+| fault `label_swap`: build and retarget in signoff's copy | 4 + 72 |
+| fault `middle_rail_shift`: build and write the cells in signoff's copy | 5 + 0 |
+| fault `poly_diff_arc`: build and retarget in signoff's copy | 7 + 48 |
+| whole `.ci/run` | 574 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-f9a5084, 2 cores. The TH22 sizing study (`sizing/study.py th22`, 92 s) and
-the extracted delay bench (`char/delay.py`, 37 s for both corners) are not
-part of CI; their reports name their own runs. No Liberty or block stage
-exists yet.
+3e023ce, 2 cores. The sizing studies (`sizing/study.py`, 2 to 17 minutes a
+gate) and the extracted delay bench (`char/delay.py`, about 40 s a gate for
+both corners) are not part of CI; their reports name their own runs. No
+Liberty or block stage exists yet.
