@@ -20,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import study  # noqa: E402
+from study import ns, seconds, us, volts, words  # noqa: E402
 import table  # noqa: E402
 
 PROG = "delay.py"
@@ -215,13 +216,6 @@ def digest(netlist):
 
 
 # DECK
-
-def seconds(value):
-    return f"{value:.9g}"
-
-
-def volts(value):
-    return f"{value:.9g}"
 
 
 def deck(netlist, cell, order, corner, phase):
@@ -509,18 +503,6 @@ def report_path(cell):
     """reports/th22-extracted-delay.md for vr_dh__th22_1."""
     name = re.sub(r"_1\Z", "", cell.split("__", 1)[-1])
     return REPORTS / f"{name}-extracted-delay.md"
-
-
-def words(names):
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
-
-
-def ns(value):
-    return f"{value * 1e9:.7g}"
-
-
-def us(value):
-    return f"{value * 1e6:.7g}"
 
 
 def slowest_of(record):
