@@ -96,7 +96,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             if (s.gate)
                 for (int row : {kN, kP})
                     if (s.device[row] >= 0) {
-                        auto& m = stripMax[{s.strip, row}];
+                        auto& m = stripMax[{s.strip[row], row}];
                         m = std::max(m, s.width[row].nm());
                     }
         auto rowSpan = [&](int row, std::int64_t height, int strip) {
@@ -108,10 +108,10 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             const Slot& s = slots[i];
             const std::int64_t cx = slotX(s.position);
             for (int row : {kN, kP}) {
-                const int strip = stripBase + s.strip * 2 + row;
+                const int strip = stripBase + s.strip[row] * 2 + row;
                 if (s.gate) {
                     if (s.device[row] < 0) continue;
-                    auto [y1, y2] = rowSpan(row, s.width[row].nm(), s.strip);
+                    auto [y1, y2] = rowSpan(row, s.width[row].nm(), s.strip[row]);
                     const std::int64_t l2 = s.length.nm() / 2;
                     Shape d = shape(Kind::Diff, "", h, cx - l2, y1, cx + s.length.nm() - l2, y2, "gate diffusion");
                     d.strip = strip;
@@ -125,7 +125,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                 if (!s.net[row]) continue;
                 // region: from the gate on its left (or its own end) to the gate on its right
                 auto hasGate = [&](std::size_t j) {
-                    return j < slots.size() && slots[j].gate && slots[j].strip == s.strip && slots[j].device[row] >= 0;
+                    return j < slots.size() && slots[j].gate && slots[j].strip[row] == s.strip[row] && slots[j].device[row] >= 0;
                 };
                 const bool left = i > 0 && hasGate(i - 1);
                 const bool right = hasGate(i + 1);
@@ -134,7 +134,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                 if (right) height = std::max(height, slots[i + 1].width[row].nm());
                 if (height == 0) continue;
                 const std::string& net = *s.net[row];
-                auto [y1, y2] = rowSpan(row, height, s.strip);
+                auto [y1, y2] = rowSpan(row, height, s.strip[row]);
                 const Slot& g = left ? slots[i - 1] : slots[i + 1];
                 const std::int64_t l2 = g.length.nm() / 2;
                 const std::int64_t x1 = left ? slotX(g.position) + g.length.nm() - l2 : cx - 1000;
@@ -149,7 +149,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                 // gate, whose poly keeps poly.4 from the taller part
                 if (left && right && slots[i - 1].width[row] != slots[i + 1].width[row]) {
                     const bool leftTall = slots[i - 1].width[row] > slots[i + 1].width[row];
-                    auto [n1, n2] = rowSpan(row, std::min(slots[i - 1].width[row], slots[i + 1].width[row]).nm(), s.strip);
+                    auto [n1, n2] = rowSpan(row, std::min(slots[i - 1].width[row], slots[i + 1].width[row]).nm(), s.strip[row]);
                     Shape narrow = d;
                     narrow.a[1] = n1;
                     narrow.a[3] = n2;
@@ -202,10 +202,10 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
             std::vector<int> gates;
             for (int row : {kN, kP})
                 if (s.device[row] >= 0) {
-                    auto [a, b] = rowSpan(row, s.width[row].nm(), s.strip);
+                    auto [a, b] = rowSpan(row, s.width[row].nm(), s.strip[row]);
                     y1 = std::min(y1, a - 130);
                     y2 = std::max(y2, b + 130);
-                    gates.push_back(stripBase + s.strip * 2 + row);
+                    gates.push_back(stripBase + s.strip[row] * 2 + row);
                 }
             auto it = gateY.find({s.gateNet, s.position});
             if (it != gateY.end())
@@ -269,7 +269,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
         }
         if (npc) add(*npc);
         int strips = 0;
-        for (const Slot& s : slots) strips = std::max(strips, s.strip + 1);
+        for (const Slot& s : slots) strips = std::max({strips, s.strip[kN] + 1, s.strip[kP] + 1});
         stripBase += strips * 2;
         columnBase += 100000;
     }
@@ -853,6 +853,7 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
         xPins.push_back({i, first});
         right = solveAxis(0, 0, 1, xPins, 0);
     }
+    layout.extent = right;
     layout.width = roundUp(right);
     solveAxis(0, 0, 1, xPins, layout.width);
     if (xOnly) return;

@@ -37,7 +37,8 @@ struct Shape {
 
 struct Layout {
     std::vector<Shape> shapes;
-    std::int64_t width = 0;  // nm, a whole number of sites
+    std::int64_t width = 0;   // nm, a whole number of sites
+    std::int64_t extent = 0;  // nm, the compacted right edge before it rounds up to a site
 };
 
 // Shapes of a routed plan in abstract coordinates.

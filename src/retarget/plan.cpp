@@ -1,7 +1,9 @@
 #include "retarget/plan.hpp"
 
 #include <algorithm>
+#include <limits>
 #include <map>
+#include <numeric>
 #include <set>
 #include <tuple>
 
@@ -25,358 +27,594 @@ int fingerCount(Coord w, Coord wmin, Coord fmax, const std::string& device, cons
                          fmax.um() + " * n");
 }
 
-// STACKS
+// FINGERS
+
+FingerNetlist fingerNetlist(const Subckt& schematic, const std::vector<Sized>& sizes) {
+    const std::vector<CdlDevice>& devices = schematic.devices;
+    const int count = static_cast<int>(devices.size());
+    auto isP = [&](int i) { return sizes[i].model.rfind("pfet", 0) == 0; };
+
+    // inner nets: two diffusion ends of one type, no port, no gate
+    std::set<std::string> fixed(schematic.ports.begin(), schematic.ports.end());
+    for (const CdlDevice& d : devices) fixed.insert(d.gate);
+    std::map<std::string, std::vector<int>> ends;
+    for (int i = 0; i < count; ++i) {
+        ends[devices[i].drain].push_back(i);
+        ends[devices[i].source].push_back(i);
+    }
+    std::set<std::string> inner;
+    std::vector<int> parent(count);
+    std::iota(parent.begin(), parent.end(), 0);
+    auto find = [&](int i) {
+        while (parent[i] != i) i = parent[i] = parent[parent[i]];
+        return i;
+    };
+    for (const auto& [net, at] : ends) {
+        if (fixed.count(net) || at.size() != 2 || at[0] == at[1] || isP(at[0]) != isP(at[1])) continue;
+        inner.insert(net);
+        const CdlDevice& a = devices[at[0]];
+        const CdlDevice& b = devices[at[1]];
+        if (sizes[at[0]].fingers != sizes[at[1]].fingers)
+            throw InputError(schematic.path, b.line,
+                             "devices " + a.name + " and " + b.name + " of one series chain differ in finger count (" +
+                                 std::to_string(sizes[at[0]].fingers) + " and " + std::to_string(sizes[at[1]].fingers) + ")");
+        parent[find(at[0])] = find(at[1]);
+    }
+
+    FingerNetlist out;
+    out.schematic = schematic;
+    out.schematic.devices.clear();
+    for (int i = 0; i < count; ++i) {
+        const CdlDevice& d = devices[i];
+        const Sized& s = sizes[i];
+        const bool chained = s.fingers > 1 && (inner.count(d.drain) || inner.count(d.source));
+        for (int f = 0; f < s.fingers; ++f) {
+            const std::string tag = "_" + std::to_string(f + 1);
+            Finger x;
+            x.row = isP(i) ? kP : kN;
+            x.device = i;
+            x.index = f;
+            x.gate = d.gate;
+            x.net[0] = d.drain;
+            x.net[1] = d.source;
+            x.width = s.widths[f];
+            x.length = s.l;
+            x.model = s.model;
+            if (chained) {
+                x.chain = find(i);
+                for (std::string& net : x.net)
+                    if (inner.count(net)) {
+                        if (ends.count(net + tag))
+                            throw InputError(schematic.path, d.line, "device " + d.name + ": the finger net " + net + tag +
+                                                                         " is already a net of the schematic");
+                        net += tag;
+                    }
+                CdlDevice line = d;
+                line.name += tag;
+                line.w = s.widths[f];
+                line.drain = x.net[0];
+                line.source = x.net[1];
+                out.schematic.devices.push_back(line);
+            }
+            out.fingers.push_back(x);
+        }
+        if (!chained) out.schematic.devices.push_back(d);
+    }
+    return out;
+}
+
+// ESTIMATE
+
+std::int64_t Spacing::contacted(const std::string& model) const { return 2 * toGate.at(deviceClass(model)) + contact; }
+
+std::int64_t Spacing::end(const std::string& model) const {
+    return std::max(extension, toGate.at(deviceClass(model)) + contact + enclosure);
+}
+
+Spacing spacingOf(const Rules& rules) {
+    Spacing s;
+    s.contact = rules.value("licon.1", RuleKind::Size, {"licon1"}).nm();
+    s.enclosure = rules.value("licon.5a", RuleKind::Enclosure, {"licon1", "diff"}).nm();
+    for (const RuleRow& r : rules.rules())
+        if (r.id == "poly.7" && r.kind == RuleKind::Extension) s.extension = std::max(s.extension, r.value.nm());
+    s.uncontacted = rules.value("poly.2", RuleKind::Spacing, {"poly", "poly"}).nm();
+    s.diffSpace = rules.value("diff/tap.3", RuleKind::Spacing, {"diff", "diff"}).nm();
+    s.polyDiff = rules.value("poly.4", RuleKind::Spacing, {"poly", "diff"}).nm();
+    const std::int64_t step = Coord::kStepNm;
+    s.edge = (s.diffSpace / 2 + step - 1 + s.diffSpace % 2) / step * step;
+    s.li1Pitch = rules.value("li.1", RuleKind::Width, {"li1"}).nm() + rules.value("li.3", RuleKind::Spacing, {"li1", "li1"}).nm();
+    for (const char* cls : {"nfet", "nfetlvt", "pfet"})
+        s.toGate[cls] = rules.value("licon.11", RuleKind::Spacing, {"licon1", "gate"}, cls).nm();
+    return s;
+}
 
 namespace {
 
-std::string place(const Box& b) {
-    return "(" + formatNmAsUm((b.x1.nm() + b.x2.nm()) / 2) + ", " + formatNmAsUm((b.y1.nm() + b.y2.nm()) / 2) + ")";
-}
+// The estimate's view of a finger netlist: region widths between columns.
+class Model {
+public:
+    Model(const FingerNetlist& netlist, const std::vector<std::string>& ports, const Spacing& spacing)
+        : fingers_(netlist.fingers), spacing_(spacing), fixed_(ports.begin(), ports.end()) {
+        for (const Finger& f : fingers_) {
+            fixed_.insert(f.gate);
+            for (const std::string& net : f.net) ++ends_[net];
+        }
+    }
 
-bool overlapX(const Box& a, const Box& b) { return a.x1 < b.x2 && b.x1 < a.x2; }
+    const std::vector<Finger>& fingers() const { return fingers_; }
+    const Spacing& spacing() const { return spacing_; }
+
+    const std::string& left(const Column& c, int row) const { return fingers_[c.finger[row]].net[c.flipped[row] ? 1 : 0]; }
+    const std::string& right(const Column& c, int row) const { return fingers_[c.finger[row]].net[c.flipped[row] ? 0 : 1]; }
+
+    // a row with fingers on both sides that do not share their region
+    bool breaks(const Column& a, const Column& b) const {
+        for (int row : {kN, kP})
+            if (a.finger[row] >= 0 && b.finger[row] >= 0 && right(a, row) != left(b, row)) return true;
+        return false;
+    }
+
+    // a net whose only two diffusion ends meet in one region needs no contact there
+    bool uncontacted(const std::string& net) const {
+        auto it = ends_.find(net);
+        return !fixed_.count(net) && it != ends_.end() && it->second == 2;
+    }
+
+    Coord length(const Column& c) const { return fingers_[c.finger[c.finger[kN] >= 0 ? kN : kP]].length; }
+
+    // the least width between two columns, or between a column and the cell's edge (nullptr)
+    std::int64_t between(const Column* a, const Column* b) const {
+        const Spacing& s = spacing_;
+        std::int64_t w = a && b ? s.uncontacted : 0;
+        const bool broken = a && b && breaks(*a, *b);
+        for (int row : {kN, kP}) {
+            const int fa = a ? a->finger[row] : -1;
+            const int fb = b ? b->finger[row] : -1;
+            if (fa < 0 && fb < 0) continue;
+            const std::string& model = fingers_[fa >= 0 ? fa : fb].model;
+            if (!a || !b) w = std::max(w, s.edge + s.end(model));
+            else if (fa < 0 || fb < 0) w = std::max(w, s.end(model) + s.polyDiff);
+            else if (broken) w = std::max(w, s.end(fingers_[fa].model) + s.diffSpace + s.end(fingers_[fb].model));
+            else w = std::max(w, uncontacted(right(*a, row)) ? s.uncontacted : s.contacted(model));
+        }
+        return w;
+    }
+
+    std::int64_t width(const std::vector<Column>& columns) const {
+        std::int64_t w = 0;
+        const Column* last = nullptr;
+        for (const Column& c : columns) {
+            w += between(last, &c) + length(c).nm();
+            last = &c;
+        }
+        return w + between(last, nullptr);
+    }
+
+private:
+    const std::vector<Finger>& fingers_;
+    const Spacing& spacing_;
+    std::set<std::string> fixed_;        // ports and gate nets
+    std::map<std::string, int> ends_;    // diffusion ends of each net
+};
+
+// ROWS
+
+// Rows grow a column at a time; at each length the partial rows of least
+// score (width so far, the least width of the columns still needed, and the
+// breaks that the rest of each row's diffusion graph forces) are kept, and of
+// partial rows that used the same fingers and end on the same nets only the
+// narrowest.
+class RowSearch {
+public:
+    RowSearch(const Model& model, std::size_t keep) : model_(model), keep_(keep) {
+        const std::vector<Finger>& f = model.fingers();
+        twin_.resize(f.size());
+        std::map<std::tuple<int, std::string, std::string, std::string, std::int64_t, std::int64_t, std::string>, int> classes;
+        for (std::size_t i = 0; i < f.size(); ++i) {
+            const auto key = std::make_tuple(f[i].row, f[i].gate, std::min(f[i].net[0], f[i].net[1]),
+                                             std::max(f[i].net[0], f[i].net[1]), f[i].width.nm(), f[i].length.nm(), f[i].model);
+            twin_[i] = classes.emplace(key, static_cast<int>(i)).first->second;
+            if (std::find(gates_.begin(), gates_.end(), f[i].gate) == gates_.end()) gates_.push_back(f[i].gate);
+            least_ = std::min(least_, f[i].length.nm());
+        }
+        const Spacing& s = model.spacing();
+        std::int64_t end = 0, contacted = 0;
+        for (const Finger& x : f) end = std::max(end, s.end(x.model)), contacted = std::max(contacted, s.contacted(x.model));
+        breakCost_ = 2 * end + s.diffSpace - contacted;
+    }
+
+    std::vector<std::vector<Column>> run(long& steps) {
+        const std::size_t count = model_.fingers().size();
+        std::vector<State> beam = {State{std::vector<bool>(count, false), {}, 0, 0}};
+        while (!beam.empty()) {
+            std::map<std::string, State> next;  // by fingers used and end nets
+            for (const State& s : beam) {
+                if (std::all_of(s.used.begin(), s.used.end(), [](bool u) { return u; })) {
+                    record(s.columns, s.width + model_.between(&s.columns.back(), nullptr));
+                    continue;
+                }
+                for (const Column& c : successors(s)) {
+                    ++steps_;
+                    State t = s;
+                    const Column* last = s.columns.empty() ? nullptr : &s.columns.back();
+                    t.width += model_.between(last, &c) + model_.length(c).nm();
+                    for (int row : {kN, kP})
+                        if (c.finger[row] >= 0) t.used[c.finger[row]] = true;
+                    t.columns.push_back(c);
+                    t.score = t.width + rest(t);
+                    const std::string key = keyOfState(t);
+                    auto it = next.find(key);
+                    if (it == next.end() || std::tie(t.score, t.width) < std::tie(it->second.score, it->second.width))
+                        next[key] = t;
+                }
+            }
+            beam.clear();
+            for (auto& [key, t] : next) beam.push_back(std::move(t));
+            std::stable_sort(beam.begin(), beam.end(), [](const State& a, const State& b) {
+                return std::tie(a.score, a.width) < std::tie(b.score, b.width);
+            });
+            if (beam.size() > kBeam) beam.resize(kBeam);
+        }
+        steps = steps_;
+        std::vector<std::vector<Column>> out;
+        for (const Found& x : found_) out.push_back(x.columns);
+        return out;
+    }
+
+private:
+    static constexpr std::size_t kBeam = 64;  // partial rows kept at each length
+
+    struct State {
+        std::vector<bool> used;
+        std::vector<Column> columns;
+        std::int64_t width = 0;
+        std::int64_t score = 0;
+    };
+
+    struct Found {
+        std::int64_t width;
+        std::vector<std::string> key;
+        std::vector<Column> columns;
+    };
+
+    // the least width still to come: a narrow gap and a gate for every column still
+    // needed, and a break for every trail more than one that a row's rest needs
+    std::int64_t rest(const State& s) const {
+        const std::vector<Finger>& f = model_.fingers();
+        std::int64_t columns = 0;
+        for (const std::string& g : gates_) {
+            int n[2] = {0, 0};
+            for (std::size_t i = 0; i < f.size(); ++i)
+                if (!s.used[i] && f[i].gate == g) ++n[f[i].row];
+            columns += std::max(n[0], n[1]);
+        }
+        int breaks = 0;
+        for (int row : {kN, kP}) {
+            // components of the row's free fingers, their odd ends, and the row's open end
+            std::map<std::string, std::string> parent;
+            std::map<std::string, int> degree;
+            auto find = [&](std::string x) {
+                while (parent[x] != x) x = parent[x] = parent[parent[x]];
+                return x;
+            };
+            auto add = [&](const std::string& x) {
+                if (!parent.count(x)) parent[x] = x;
+            };
+            for (std::size_t i = 0; i < f.size(); ++i) {
+                if (s.used[i] || f[i].row != row) continue;
+                add(f[i].net[0]);
+                add(f[i].net[1]);
+                ++degree[f[i].net[0]];
+                ++degree[f[i].net[1]];
+                parent[find(f[i].net[0])] = find(f[i].net[1]);
+            }
+            if (parent.empty()) continue;
+            std::string open;
+            if (!s.columns.empty() && s.columns.back().finger[row] >= 0) {
+                open = model_.right(s.columns.back(), row);
+                if (parent.count(open)) ++degree[open];
+                else open.clear();
+            }
+            std::map<std::string, int> odd;
+            for (const auto& [net, d] : degree) odd[find(net)] += d % 2;
+            int trails = 0;
+            for (const auto& [root, o] : odd) trails += std::max(1, o / 2);
+            breaks = std::max(breaks, trails - (open.empty() && !s.columns.empty() ? 0 : 1));
+        }
+        return columns * (least_ + model_.spacing().uncontacted) + breaks * breakCost_;
+    }
+
+    std::string keyOfState(const State& s) const {
+        std::string key;
+        for (bool u : s.used) key += u ? '1' : '0';
+        const Column& c = s.columns.back();
+        for (int row : {kN, kP}) key += "|" + (c.finger[row] >= 0 ? model_.right(c, row) + ":" + model_.fingers()[c.finger[row]].model : "-");
+        return key;
+    }
+
+    std::vector<std::string> keyOf(const std::vector<Column>& columns, bool reversed) const {
+        std::vector<std::string> key;
+        const std::vector<Finger>& f = model_.fingers();
+        for (std::size_t k = 0; k < columns.size(); ++k) {
+            const Column& c = columns[reversed ? columns.size() - 1 - k : k];
+            std::string s = c.gate;
+            for (int row : {kN, kP}) {
+                if (c.finger[row] < 0) {
+                    s += "|-";
+                    continue;
+                }
+                const bool flip = c.flipped[row] != reversed;
+                s += "|" + std::to_string(twin_[c.finger[row]]) + ":" + f[c.finger[row]].net[flip ? 1 : 0] + ">" +
+                     f[c.finger[row]].net[flip ? 0 : 1];
+            }
+            key.push_back(s);
+        }
+        return key;
+    }
+
+    void record(const std::vector<Column>& columns, std::int64_t width) {
+        std::vector<std::string> key = std::min(keyOf(columns, false), keyOf(columns, true));
+        for (const Found& x : found_)
+            if (x.key == key) return;
+        Found x{width, key, columns};
+        auto at = std::upper_bound(found_.begin(), found_.end(), x, [](const Found& a, const Found& b) {
+            return std::tie(a.width, a.key) < std::tie(b.width, b.key);
+        });
+        found_.insert(at, x);
+        if (found_.size() > keep_) found_.pop_back();
+    }
+
+    // the free fingers of a gate net in a row that start a class of identical ones; {-1} when none is free
+    std::vector<int> choices(const State& s, const std::string& gate, int row) const {
+        std::vector<int> out;
+        std::set<int> classes;
+        const std::vector<Finger>& f = model_.fingers();
+        for (std::size_t i = 0; i < f.size(); ++i)
+            if (!s.used[i] && f[i].row == row && f[i].gate == gate && classes.insert(twin_[i]).second)
+                out.push_back(static_cast<int>(i));
+        if (out.empty()) out.push_back(-1);
+        return out;
+    }
+
+    // every next column: one gate net, its N and P fingers paired, each either way round
+    std::vector<Column> successors(const State& s) const {
+        std::vector<Column> out;
+        const std::vector<Finger>& f = model_.fingers();
+        for (const std::string& g : gates_)
+            for (int n : choices(s, g, kN))
+                for (int p : choices(s, g, kP)) {
+                    if (n < 0 && p < 0) continue;
+                    if (n >= 0 && p >= 0 && f[n].length != f[p].length) continue;
+                    for (int flips = 0; flips < 4; ++flips) {
+                        Column c;
+                        c.gate = g;
+                        c.finger[kN] = n;
+                        c.finger[kP] = p;
+                        c.flipped[kN] = flips & 1;
+                        c.flipped[kP] = flips & 2;
+                        if ((c.flipped[kN] && (n < 0 || f[n].net[0] == f[n].net[1])) ||
+                            (c.flipped[kP] && (p < 0 || f[p].net[0] == f[p].net[1])))
+                            continue;
+                        out.push_back(c);
+                    }
+                }
+        return out;
+    }
+
+    const Model& model_;
+    std::size_t keep_;
+    long steps_ = 0;
+    std::vector<int> twin_;
+    std::vector<std::string> gates_;
+    std::int64_t least_ = std::numeric_limits<std::int64_t>::max();
+    std::int64_t breakCost_ = 0;
+    std::vector<Found> found_;
+};
 
 }  // namespace
 
-std::vector<Slot> foldedSlots(const Chain& chain, int from, int to) {
-    auto keepRows = [&](Slot s, int finger) {
-        for (int row : {kN, kP}) {
-            if (finger < chain.fingers[row]) continue;
-            s.net[row].reset();
-            s.contacted[row] = false;
-            s.device[row] = -1;
-        }
-        return s;
-    };
-    std::vector<Slot> slots = {keepRows(chain.start, from)};
-    for (int f = from; f < to; ++f) {
-        const bool mirrored = (f - from) % 2 == 1;
-        std::vector<Slot> run = chain.inner;
-        if (mirrored) std::reverse(run.begin(), run.end());
-        for (Slot s : run) {
-            if (s.gate)
-                for (int row : {kN, kP})
-                    if (s.device[row] >= 0) s.width[row] = chain.widths.at(s.device[row])[f];
-            slots.push_back(keepRows(s, f));
-        }
-        slots.push_back(keepRows(mirrored ? chain.start : chain.end, f));
-    }
-    return slots;
-}
-
-std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Subckt& schematic,
-                            const std::vector<Sized>& sizes) {
-    auto fail = [&](const Box& b, const std::string& what) {
-        throw InputError(source.path, 0, source.name + ": strip at " + place(b) + ": " + what);
-    };
-    std::vector<int> nStrips, pStrips;
-    for (std::size_t i = 0; i < rec.strips.size(); ++i)
-        (rec.strips[i].type == DeviceType::N ? nStrips : pStrips).push_back(static_cast<int>(i));
-    std::set<int> pairedP;
-    std::vector<Stack> stacks;
-    for (int ni : nStrips) {
-        const Strip& ns = rec.strips[ni];
-        int match = -1;
-        for (int pi : pStrips) {
-            const Strip& ps = rec.strips[pi];
-            if (ps.gates.size() != ns.gates.size() || pairedP.count(pi)) continue;
-            bool same = true;
-            for (std::size_t g = 0; g < ns.gates.size() && same; ++g) {
-                const Gate& a = rec.gates[ns.gates[g]];
-                const Gate& b = rec.gates[ps.gates[g]];
-                same = a.net == b.net && overlapX(a.box, b.box);
-            }
-            if (same) {
-                match = pi;
-                break;
-            }
-        }
-        if (match < 0) fail(ns.box, "no P strip shares its poly columns (unpaired strips are not built)");
-        pairedP.insert(match);
-        const Strip& ps = rec.strips[match];
-        const Strip* strip[2] = {&ns, &ps};
-
-        // SLOTS as drawn
-        std::vector<Slot> drawn;
-        const std::size_t gates = ns.gates.size();
-        for (std::size_t r = 0; r <= gates; ++r) {
-            Slot region;
-            for (int row : {kN, kP}) {
-                const Diffusion& d = rec.regions[strip[row]->regions[r]];
-                region.net[row] = d.net;
-                region.contacted[row] = d.contacted;
-            }
-            drawn.push_back(region);
-            if (r == gates) break;
-            Slot c;
-            c.gate = true;
-            c.gateNet = rec.gates[ns.gates[r]].net;
-            for (int row : {kN, kP}) {
-                const int dev = rec.gates[strip[row]->gates[r]].device;
-                c.device[row] = dev;
-                c.width[row] = sizes[dev].widths[0];
-                c.model[row] = sizes[dev].model;
-            }
-            if (sizes[c.device[kN]].l != sizes[c.device[kP]].l)
-                fail(rec.gates[ns.gates[r]].box, "devices " + schematic.devices[c.device[kN]].name + " and " +
-                                                   schematic.devices[c.device[kP]].name + " share a poly column but differ in L");
-            c.length = sizes[c.device[kN]].l;
-            drawn.push_back(c);
-        }
-
-        // CHAINS between regions contacted in both rows; a chain of one finger stays in its piece
-        Stack piece;
-        auto close = [&]() {
-            if (piece.slots.size() > 1) stacks.push_back(piece);
-            piece = Stack();
-        };
-        std::size_t from = 0;
-        for (std::size_t i = 2; i < drawn.size(); i += 2) {
-            const bool boundary = i + 1 == drawn.size() || (drawn[i].contacted[kN] && drawn[i].contacted[kP]);
-            if (!boundary) continue;
-            Chain chain;
-            chain.start = drawn[from];
-            chain.end = drawn[i];
-            chain.inner.assign(drawn.begin() + static_cast<long>(from) + 1, drawn.begin() + static_cast<long>(i));
-            for (int row : {kN, kP}) {
-                std::set<int> counts;
-                for (const Slot& s : chain.inner)
-                    if (s.gate) {
-                        counts.insert(sizes[s.device[row]].fingers);
-                        chain.widths[s.device[row]] = sizes[s.device[row]].widths;
-                    } else if (s.net[row]) {
-                        chain.innerNets[row].push_back(*s.net[row]);
-                    }
-                if (counts.size() != 1) {
-                    std::string names;
-                    for (const Slot& s : chain.inner)
-                        if (s.gate) names += " " + schematic.devices[s.device[row]].name;
-                    fail(strip[row]->box, "the devices of one chain (" + names.substr(1) + ") differ in finger count");
-                }
-                chain.fingers[row] = *counts.begin();
-            }
-            if (chain.count() == 1) {
-                if (piece.slots.empty()) piece.slots.push_back(chain.start);
-                piece.slots.insert(piece.slots.end(), chain.inner.begin(), chain.inner.end());
-                piece.slots.push_back(chain.end);
-            } else {
-                for (const Slot* end : {&chain.start, &chain.end})
-                    for (int row : {kN, kP})
-                        if (!end->contacted[row]) fail(strip[row]->box, "a folded chain needs contacts at both ends");
-                close();
-                piece.slots = foldedSlots(chain, 0, chain.count());
-                piece.chain = chain;
-                close();
-            }
-            from = i;
-        }
-        close();
-    }
-    for (int pi : pStrips)
-        if (!pairedP.count(pi)) fail(rec.strips[pi].box, "no N strip shares its poly columns (unpaired strips are not built)");
-    return stacks;
-}
-
-Subckt withChainFingers(const Subckt& schematic, const std::vector<Stack>& stacks) {
-    std::map<int, std::vector<CdlDevice>> fingers;  // device -> its finger lines
-    for (const Stack& stack : stacks) {
-        if (!stack.chain) continue;
-        const Chain& c = *stack.chain;
-        for (int row : {kN, kP}) {
-            std::vector<int> devices;
-            for (const Slot& s : c.inner)
-                if (s.gate) devices.push_back(s.device[row]);
-            if (devices.size() < 2 || c.fingers[row] < 2) continue;
-            for (int d : devices)
-                for (int f = 0; f < c.fingers[row]; ++f) {
-                    CdlDevice finger = schematic.devices[d];
-                    const std::string tag = "_" + std::to_string(f + 1);
-                    finger.name += tag;
-                    finger.w = c.widths.at(d)[f];
-                    for (std::string* node : {&finger.drain, &finger.source})
-                        if (std::find(c.innerNets[row].begin(), c.innerNets[row].end(), *node) != c.innerNets[row].end())
-                            *node += tag;
-                    fingers[d].push_back(finger);
-                }
-        }
-    }
-    Subckt out = schematic;
-    out.devices.clear();
-    for (std::size_t d = 0; d < schematic.devices.size(); ++d) {
-        auto it = fingers.find(static_cast<int>(d));
-        if (it == fingers.end()) out.devices.push_back(schematic.devices[d]);
-        else out.devices.insert(out.devices.end(), it->second.begin(), it->second.end());
-    }
-    return out;
+std::vector<std::vector<Column>> bestRows(const FingerNetlist& netlist, const std::vector<std::string>& ports,
+                                          const Spacing& spacing, std::size_t keep, long& steps) {
+    const Model model(netlist, ports, spacing);
+    RowSearch search(model, keep);
+    return search.run(steps);
 }
 
 // PLANS
 
 namespace {
 
-void place(std::vector<Slot>& slots, long offset) {
-    for (std::size_t i = 0; i < slots.size(); ++i) slots[i].position = offset + static_cast<long>(i);
+struct Placed {
+    std::vector<Slot> slots;
+    std::vector<long> gateSlot;        // slot of each column
+    std::vector<std::int64_t> left;    // estimated x of each column's left edge, nm
+    std::int64_t width = 0;
+};
+
+Slot regionOf(const Model& m, const Column* a, const Column* b) {
+    Slot s;
+    for (int row : {kN, kP}) {
+        const bool fa = a && a->finger[row] >= 0;
+        const bool fb = b && b->finger[row] >= 0;
+        if (!fa && !fb) continue;
+        const std::string& net = fa ? m.right(*a, row) : m.left(*b, row);
+        s.net[row] = net;
+        s.contacted[row] = !(fa && fb && m.uncontacted(net));
+    }
+    return s;
 }
 
-bool sameRegion(const Slot& a, const Slot& b) {
-    for (int row : {kN, kP})
-        if (a.net[row] != b.net[row] || a.contacted[row] != b.contacted[row]) return false;
-    return !a.gate && !b.gate;
-}
+Placed place(const Model& m, const std::vector<Column>& columns) {
+    Placed out;
+    std::vector<Slot>& slots = out.slots;
+    const Column* last = nullptr;
+    std::int64_t x = 0;
+    for (const Column& c : columns) {
+        if (last && m.breaks(*last, c)) {
+            slots.push_back(regionOf(m, last, nullptr));
+            slots.push_back(regionOf(m, nullptr, &c));
+        } else {
+            slots.push_back(regionOf(m, last, &c));
+        }
+        x += m.between(last, &c);
+        out.left.push_back(x);
+        x += m.length(c).nm();
+        Slot g;
+        g.gate = true;
+        g.gateNet = c.gate;
+        for (int row : {kN, kP}) {
+            if (c.finger[row] < 0) continue;
+            const Finger& f = m.fingers()[c.finger[row]];
+            g.device[row] = f.device;
+            g.width[row] = f.width;
+            g.model[row] = f.model;
+            g.length = f.length;
+        }
+        out.gateSlot.push_back(static_cast<long>(slots.size()));
+        slots.push_back(g);
+        last = &c;
+    }
+    slots.push_back(regionOf(m, last, nullptr));
+    out.width = x + m.between(last, nullptr);
 
-// Pieces side by side in one half; two that end and start on the same
-// region share it and their diffusion.
-std::vector<Slot> joined(const std::vector<std::vector<Slot>>& pieces) {
-    std::vector<Slot> out;
-    int strip = -1;
-    for (const std::vector<Slot>& piece : pieces) {
-        if (piece.empty()) continue;
-        const bool shared = !out.empty() && sameRegion(out.back(), piece.front());
-        if (!shared) ++strip;
-        for (std::size_t i = shared ? 1 : 0; i < piece.size(); ++i) {
-            Slot s = piece[i];
-            s.strip = strip;
-            out.push_back(s);
+    // strips: a row's diffusion goes on through a region between two of its gates
+    for (int row : {kN, kP}) {
+        int next = 0;
+        for (std::size_t i = 0; i < slots.size(); ++i) {
+            if (!slots[i].gate || slots[i].device[row] < 0) continue;
+            const bool goesOn = i >= 2 && slots[i - 2].gate && slots[i - 2].device[row] >= 0 && slots[i - 1].net[row];
+            slots[i].strip[row] = goesOn ? slots[i - 2].strip[row] : next++;
+        }
+        for (std::size_t i = 0; i < slots.size(); ++i) {
+            if (slots[i].gate) continue;
+            if (i > 0 && slots[i - 1].gate && slots[i - 1].device[row] >= 0) slots[i].strip[row] = slots[i - 1].strip[row];
+            else if (i + 1 < slots.size() && slots[i + 1].device[row] >= 0) slots[i].strip[row] = slots[i + 1].strip[row];
         }
     }
+    for (std::size_t i = 0; i < slots.size(); ++i) slots[i].position = static_cast<long>(i);
     return out;
 }
 
-// The index in joined(pieces) of the first slot of pieces[k].
-long firstSlot(const std::vector<std::vector<Slot>>& pieces, int k) {
-    long at = 0;
-    for (int i = 0; i <= k; ++i) {
-        const bool shared = i > 0 && !pieces[i - 1].empty() && !pieces[i].empty() && sameRegion(pieces[i - 1].back(), pieces[i].front());
-        if (shared) --at;
-        if (i == k) return at;
-        at += static_cast<long>(pieces[i].size());
-    }
-    return at;
+std::vector<Column> reversed(std::vector<Column> columns) {
+    std::reverse(columns.begin(), columns.end());
+    for (Column& c : columns)
+        for (bool& f : c.flipped) f = !f;
+    return columns;
 }
-
-constexpr std::size_t kFlippedPieces = 3;  // walled pieces tried both ways round, at most
 
 }  // namespace
 
-std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves) {
+std::vector<Plan> candidatePlans(const FingerNetlist& netlist, const std::vector<std::string>& ports,
+                                 const std::vector<std::string>& rails, const std::vector<std::vector<Column>>& rows,
+                                 int halves, const Spacing& spacing) {
+    const Model m(netlist, ports, spacing);
+    const std::set<std::string> supplies(rails.begin(), rails.end());
     std::vector<Plan> plans;
-    std::vector<std::vector<Slot>> pieces;
-    for (const Stack& s : stacks) pieces.push_back(s.slots);
-    if (halves == 1) {
-        Plan p;
-        p.half[0].slots = joined(pieces);
-        place(p.half[0].slots, 0);
-        p.describe = "one row";
-        plans.push_back(p);
-        return plans;
-    }
-    // cuts: between pieces, at a region contacted in both rows inside a piece,
-    // and between the fingers of a folded chain
-    struct Cut {
-        std::vector<std::vector<Slot>> bottom, top;
-        std::string describe;
-        int chain[2] = {-1, -1};  // index of the split chain's fingers in bottom and top
-    };
-    std::vector<Cut> cuts;
-    for (std::size_t s = 0; s <= pieces.size(); ++s) {
-        Cut cut;
-        cut.bottom.assign(pieces.begin(), pieces.begin() + static_cast<long>(s));
-        cut.top.assign(pieces.begin() + static_cast<long>(s), pieces.end());
-        cut.describe = "cut before piece " + std::to_string(s);
-        cuts.push_back(cut);
-    }
-    for (std::size_t s = 0; s < pieces.size(); ++s) {
-        if (stacks[s].chain) {
-            const Chain& c = *stacks[s].chain;
-            std::vector<std::vector<Slot>> others;
-            for (std::size_t o = 0; o < pieces.size(); ++o)
-                if (o != s) others.push_back(pieces[o]);
-            for (int k = 1; k < c.count(); ++k)
-                for (bool first : others.empty() ? std::vector<bool>{false} : std::vector<bool>{false, true})
-                    for (std::size_t j = 0; j <= others.size(); ++j) {
-                        Cut cut;
-                        cut.bottom.assign(others.begin(), others.begin() + static_cast<long>(j));
-                        cut.top.assign(others.begin() + static_cast<long>(j), others.end());
-                        cut.bottom.insert(first ? cut.bottom.begin() : cut.bottom.end(), foldedSlots(c, 0, k));
-                        cut.top.insert(first ? cut.top.begin() : cut.top.end(), foldedSlots(c, k, c.count()));
-                        cut.chain[0] = first ? 0 : static_cast<int>(cut.bottom.size()) - 1;
-                        cut.chain[1] = first ? 0 : static_cast<int>(cut.top.size()) - 1;
-                        cut.describe = "piece " + std::to_string(s) + " split after finger " + std::to_string(k) + " " +
-                                       (first ? "first" : "last") + " in both halves, " + std::to_string(j) +
-                                       " other piece(s) below";
-                        cuts.push_back(cut);
-                    }
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        const std::vector<Column>& row = rows[r];
+        if (halves == 1) {
+            Plan p;
+            const Placed one = place(m, row);
+            p.half[0].slots = one.slots;
+            p.bound = p.estimate = one.width;
+            p.describe = "row " + std::to_string(r) + " in one half";
+            plans.push_back(p);
             continue;
         }
-        for (std::size_t i = 2; i + 2 < pieces[s].size(); i += 2)
-            if (pieces[s][i].contacted[kN] && pieces[s][i].contacted[kP]) {
-                Cut cut;
-                cut.bottom.assign(pieces.begin(), pieces.begin() + static_cast<long>(s));
-                cut.bottom.push_back(std::vector<Slot>(pieces[s].begin(), pieces[s].begin() + static_cast<long>(i) + 1));
-                cut.top.push_back(std::vector<Slot>(pieces[s].begin() + static_cast<long>(i), pieces[s].end()));
-                cut.top.insert(cut.top.end(), pieces.begin() + static_cast<long>(s) + 1, pieces.end());
-                cut.describe = "piece " + std::to_string(s) + " cut at slot " + std::to_string(i);
-                cuts.push_back(cut);
+        for (std::size_t k = 1; k < row.size(); ++k)
+            for (bool turn : {false, true}) {
+                const std::vector<Column> bottomColumns(row.begin(), row.begin() + static_cast<long>(k));
+                std::vector<Column> topColumns(row.begin() + static_cast<long>(k), row.end());
+                if (turn) topColumns = reversed(topColumns);
+                const Placed bottom = place(m, bottomColumns), top = place(m, topColumns);
+
+                // offsets that line up a gate column of one net in both halves, and none
+                std::set<long> offsets = {0};
+                for (std::size_t i = 0; i < bottomColumns.size(); ++i)
+                    for (std::size_t j = 0; j < topColumns.size(); ++j)
+                        if (bottomColumns[i].gate == topColumns[j].gate)
+                            offsets.insert(bottom.gateSlot[i] - top.gateSlot[j]);
+                for (long offset : offsets) {
+                    // columns of one net at one position share a poly column through the middle
+                    std::vector<std::pair<std::size_t, std::size_t>> shared;
+                    for (std::size_t i = 0; i < bottomColumns.size(); ++i)
+                        for (std::size_t j = 0; j < topColumns.size(); ++j)
+                            if (bottomColumns[i].gate == topColumns[j].gate && bottom.gateSlot[i] == top.gateSlot[j] + offset)
+                                shared.push_back({i, j});
+
+                    // a chain in both halves keeps each of its devices one poly column
+                    bool kept = true;
+                    std::map<int, std::set<int>> chainDevices[2];  // chain -> devices, a half
+                    for (int h = 0; h < 2; ++h)
+                        for (const Column& c : h == 0 ? bottomColumns : topColumns)
+                            for (int rw : {kN, kP})
+                                if (c.finger[rw] >= 0 && m.fingers()[c.finger[rw]].chain >= 0)
+                                    chainDevices[h][m.fingers()[c.finger[rw]].chain].insert(m.fingers()[c.finger[rw]].device);
+                    for (const auto& [chain, devices] : chainDevices[0]) {
+                        if (!chainDevices[1].count(chain)) continue;
+                        for (int d : devices) {
+                            bool lined = false;
+                            for (auto [i, j] : shared)
+                                for (int rw : {kN, kP}) {
+                                    const int a = bottomColumns[i].finger[rw], b = topColumns[j].finger[rw];
+                                    lined = lined || (a >= 0 && b >= 0 && m.fingers()[a].device == d && m.fingers()[b].device == d);
+                                }
+                            kept = kept && lined;
+                        }
+                    }
+                    if (!kept) continue;
+
+                    // the bound: both halves' widths, held together at the shared columns
+                    std::int64_t bound = std::max(bottom.width, top.width);
+                    if (!shared.empty()) {
+                        auto [i0, j0] = shared.front();
+                        std::int64_t x = std::max(bottom.left[i0], top.left[j0]);
+                        for (std::size_t s = 1; s < shared.size(); ++s) {
+                            auto [i, j] = shared[s];
+                            auto [pi, pj] = shared[s - 1];
+                            x = std::max(x + bottom.left[i] - bottom.left[pi], x + top.left[j] - top.left[pj]);
+                        }
+                        auto [il, jl] = shared.back();
+                        bound = std::max(x + bottom.width - bottom.left[il], x + top.width - top.left[jl]);
+                    }
+
+                    // nets with terminals in both halves and no shared column
+                    std::set<std::string> present[2];
+                    for (int h = 0; h < 2; ++h)
+                        for (const Slot& s : (h == 0 ? bottom : top).slots) {
+                            if (s.gate) present[h].insert(s.gateNet);
+                            for (int rw : {kN, kP})
+                                if (s.net[rw] && s.contacted[rw]) present[h].insert(*s.net[rw]);
+                        }
+                    std::set<std::string> joined;
+                    for (auto [i, j] : shared) joined.insert(bottomColumns[i].gate);
+                    int crossing = 0;
+                    for (const std::string& net : present[0])
+                        crossing += present[1].count(net) && !joined.count(net) && !supplies.count(net);
+
+                    Plan p;
+                    p.half[0].slots = bottom.slots;
+                    p.half[1].slots = top.slots;
+                    for (Slot& s : p.half[1].slots) s.position += offset;
+                    p.bound = bound;
+                    p.estimate = bound + crossing * spacing.li1Pitch;
+                    p.describe = "row " + std::to_string(r) + " cut after column " + std::to_string(k) +
+                                 (turn ? ", top turned" : "") + ", top offset " + std::to_string(offset);
+                    plans.push_back(p);
+                }
             }
     }
-
-    // a piece with a wall (one net contacted in both rows at one region, which no
-    // channel wire can cross) is tried both ways round in a half of two pieces or more
-    auto walled = [](const std::vector<Slot>& piece) {
-        return std::any_of(piece.begin(), piece.end(), [](const Slot& x) {
-            return !x.gate && x.contacted[kN] && x.contacted[kP] && x.net[kN] == x.net[kP];
-        });
-    };
-    std::vector<Cut> turned;
-    for (const Cut& cut : cuts) {
-        turned.push_back(cut);
-        std::vector<std::pair<int, std::size_t>> flippable;  // (half, piece)
-        for (int h = 0; h < 2; ++h) {
-            const auto& half = h == 0 ? cut.bottom : cut.top;
-            if (half.size() < 2) continue;
-            for (std::size_t k = 0; k < half.size(); ++k)
-                if (static_cast<int>(k) != cut.chain[h] && walled(half[k])) flippable.push_back({h, k});
-        }
-        if (flippable.size() > kFlippedPieces) flippable.resize(kFlippedPieces);
-        for (unsigned mask = 1; mask < (1u << flippable.size()); ++mask) {
-            Cut t = cut;
-            for (std::size_t b = 0; b < flippable.size(); ++b) {
-                if (!(mask & (1u << b))) continue;
-                auto& piece = (flippable[b].first == 0 ? t.bottom : t.top)[flippable[b].second];
-                std::reverse(piece.begin(), piece.end());
-                t.describe += ", " + std::string(flippable[b].first == 0 ? "bottom" : "top") + " piece " +
-                              std::to_string(flippable[b].second) + " turned";
-            }
-            turned.push_back(t);
-        }
-    }
-
-    for (const Cut& cut : turned) {
-        std::vector<Slot> b = joined(cut.bottom), t = joined(cut.top);
-        place(b, 0);
-        // offsets that line up at least one gate column of one net, and zero
-        std::set<long> offsets = {0};
-        for (const Slot& x : b)
-            for (std::size_t j = 0; j < t.size(); ++j)
-                if (x.gate && t[j].gate && x.gateNet == t[j].gateNet) offsets.insert(x.position - static_cast<long>(j));
-        // a split chain is one poly column a gate where its fingers lie one above the other
-        const bool split = cut.chain[0] >= 0;
-        long aligned = 0;
-        if (split) {
-            aligned = firstSlot(cut.bottom, cut.chain[0]) - firstSlot(cut.top, cut.chain[1]);
-            offsets.insert(aligned);
-        }
-        for (long o : offsets) {
-            Plan p;
-            p.half[0].slots = b;
-            p.half[1].slots = t;
-            place(p.half[1].slots, o);
-            p.describe = cut.describe + ", top offset " + std::to_string(o);
-            p.splitsChain = split && o == aligned;
-            if (p.splitsChain) p.describe += " (chain fingers one above the other)";
-            plans.push_back(p);
-        }
-    }
+    std::stable_sort(plans.begin(), plans.end(), [](const Plan& a, const Plan& b) {
+        return std::tie(a.estimate, a.bound) < std::tie(b.estimate, b.bound);
+    });
     return plans;
+}
+
+std::size_t narrowest(const std::vector<std::pair<std::int64_t, int>>& candidates) {
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < candidates.size(); ++i)
+        if (candidates[i] < candidates[best]) best = i;
+    return best;
 }
 
 }  // namespace vr

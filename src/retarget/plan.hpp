@@ -1,9 +1,8 @@
 #pragma once
 
-#include <algorithm>
+#include <cstdint>
 #include <map>
 #include <optional>
-#include <set>
 #include <string>
 #include <vector>
 
@@ -11,7 +10,6 @@
 #include "io/rules.hpp"
 #include "io/table.hpp"
 #include "io/template.hpp"
-#include "recognise/recognise.hpp"
 
 namespace vr {
 
@@ -32,10 +30,37 @@ struct Sized {
     std::vector<Coord> widths;  // one per finger
 };
 
-// PLAN
-
 constexpr int kN = 0;  // row index of N devices
 constexpr int kP = 1;
+
+// FINGERS
+
+// One finger of a device, between its two diffusion nets.
+struct Finger {
+    int row = kN;
+    int device = -1;  // into the schematic's devices
+    int index = 0;    // of the device's fingers
+    std::string gate;
+    std::string net[2];  // drain and source, a folded chain's inner nets renamed a finger each
+    Coord width, length;
+    std::string model;
+    int chain = -1;  // a folded series chain of two devices or more
+};
+
+// The schematic with the table's folding: every finger of a folded series
+// chain is a device of its own with its own inner nets (MPRA_1, p1_1), which
+// is the netlist the re-sized CDL states; a folded device outside a chain
+// keeps one line and its total W.
+struct FingerNetlist {
+    std::vector<Finger> fingers;
+    Subckt schematic;
+};
+
+// Throws InputError naming the schematic and the device line when the
+// devices of one chain differ in finger count.
+FingerNetlist fingerNetlist(const Subckt& schematic, const std::vector<Sized>& sizes);
+
+// PLAN
 
 // One position along a half, left to right: a gate column or the diffusion
 // between columns. A row without diffusion there has no net.
@@ -48,7 +73,7 @@ struct Slot {
     Coord width[2];                     // gate: finger W
     std::string model[2];               // gate: model of the N and P finger
     Coord length;                       // gate: L of the column
-    int strip = 0;                      // diffusion strips end where this changes
+    int strip[2] = {0, 0};              // diffusion of each row, unique in the half
     long position = 0;                  // abstract x, in slots
 };
 
@@ -57,45 +82,56 @@ struct Half {
 };
 
 struct Plan {
-    Half half[2];          // bottom, top (top in its own mirrored frame)
-    std::string describe;  // cut and offset, for messages
-    bool splitsChain = false;  // a folded chain has fingers in both halves
+    Half half[2];              // bottom, top (top in its own mirrored frame)
+    std::string describe;      // row, cut and offset, for messages
+    std::int64_t bound = 0;    // nm: no compacted width of the plan is less
+    std::int64_t estimate = 0; // nm: the bound and a li1 pitch a net crossing the middle
 };
 
-// A run of gate columns between two contacted regions, folded as a whole:
-// its fingers lie side by side, every other one mirrored, and a row whose
-// devices have fewer fingers than the other's ends its diffusion early.
-struct Chain {
-    Slot start, end;            // the contacted regions at its ends
-    std::vector<Slot> inner;    // gates and the uncontacted regions between them, in source order
-    int fingers[2] = {1, 1};    // of the N and of the P devices
-    std::map<int, std::vector<Coord>> widths;  // CDL device -> finger widths
-    std::vector<std::string> innerNets[2];     // uncontacted nets of each row, one copy a finger in the CDL
-    int count() const { return std::max(fingers[0], fingers[1]); }
+// A gate column: one gate net, an N finger, a P finger or both.
+struct Column {
+    std::string gate;
+    int finger[2] = {-1, -1};      // into the fingers
+    bool flipped[2] = {false, false};  // the finger's second net on the left
 };
 
-// The slots of fingers [from, to) of a chain, the first of them unmirrored.
-std::vector<Slot> foldedSlots(const Chain& chain, int from, int to);
+// Widths of the estimate, in nm, from the rule table.
+struct Spacing {
+    std::int64_t contact = 0;      // licon.1
+    std::int64_t enclosure = 0;    // licon.5a: diffusion round a contact
+    std::int64_t extension = 0;    // poly.7, the greatest of its classes
+    std::int64_t uncontacted = 0;  // poly.2: diffusion between two gates without a contact
+    std::int64_t diffSpace = 0;    // diff/tap.3
+    std::int64_t polyDiff = 0;     // poly.4
+    std::int64_t edge = 0;         // diffusion from the cell's side edge: half of diff/tap.3
+    std::int64_t li1Pitch = 0;     // li.1 + li.3
+    std::map<std::string, std::int64_t> toGate;  // licon.11 by device class
 
-// A piece of a stack: N and P strips whose gates share poly columns, in the
-// source's order; a folded chain is a piece of its own.
-struct Stack {
-    std::vector<Slot> slots;
-    std::optional<Chain> chain;
+    // diffusion between two gates with a contact, and a strip past its last gate
+    std::int64_t contacted(const std::string& model) const;
+    std::int64_t end(const std::string& model) const;
 };
 
-std::vector<Stack> stacksOf(const Cell& source, const Recognised& rec, const Subckt& schematic,
-                            const std::vector<Sized>& sizes);
+Spacing spacingOf(const Rules& rules);
 
-// The schematic with every finger of a folded chain of two or more devices
-// as a device of its own, inner nodes renamed a finger each (MPRA_1, p1_1).
-Subckt withChainFingers(const Subckt& schematic, const std::vector<Stack>& stacks);
+// Rows of columns: each a walk of the N and the P diffusion graphs at once,
+// one gate net a column, its N and P fingers paired while walking; a finger
+// with no free partner of its gate net gives a column of one row. The best
+// rows by estimated width, distinct up to reversal and identical fingers;
+// `steps` counts the search.
+std::vector<std::vector<Column>> bestRows(const FingerNetlist& netlist, const std::vector<std::string>& ports,
+                                          const Spacing& spacing, std::size_t keep, long& steps);
 
-// Every plan the halves allow: a cut of the stacks' sequence into a bottom
-// and a top part, and an offset of the top part that lines up gate columns
-// of one net. A folded chain split between the fingers ends both halves, its
-// first fingers in the bottom and the others in the top, with the other
-// pieces in the source's order before them, cut at any piece.
-std::vector<Plan> candidatePlans(const std::vector<Stack>& stacks, int halves);
+// Plans of the rows: in one half, or cut into a bottom part and a top part
+// (the top read either way) at every offset that lines up gate columns of
+// one net, sorted by estimate. A chain whose fingers lie in both halves
+// keeps each of its gates one poly column through the middle.
+std::vector<Plan> candidatePlans(const FingerNetlist& netlist, const std::vector<std::string>& ports,
+                                 const std::vector<std::string>& rails, const std::vector<std::vector<Column>>& rows,
+                                 int halves, const Spacing& spacing);
+
+// The index of the narrowest of (width, met1 wires) pairs, fewer wires among
+// equal widths, the first among equals.
+std::size_t narrowest(const std::vector<std::pair<std::int64_t, int>>& candidates);
 
 }  // namespace vr

@@ -34,6 +34,11 @@ namespace {
 // each path meets a gate column
 const RouteCosts kRouteCosts[] = {{2.0, 4.0, true}, {1.2, 2.0, true}, {2.0, 4.0, false}, {1.2, 2.0, false}};
 
+// rows kept from the row search, and plans routed at most: enough for the
+// best few cuts of the best rows, few enough that a gate retargets in seconds
+constexpr std::size_t kRows = 16;
+constexpr int kPlans = 12;
+
 // the supply rails: ground and power nets of the template's met1 rail pins
 std::pair<std::string, std::string> supplies(const Template& t, int& halves) {
     std::string ground, power;
@@ -155,9 +160,29 @@ RetargetResult retarget(const RetargetOptions& o) {
 
     // RECOGNISE, PLAN, ROUTE
     const Recognised rec = recognise(source, schematic);
-    const std::vector<Stack> stacks = stacksOf(source, rec, schematic, sizes);
-    resized = withChainFingers(resized, stacks);
-    const std::vector<Plan> plans = candidatePlans(stacks, halves);
+    const FingerNetlist netlist = fingerNetlist(resized, sizes);
+    resized = netlist.schematic;
+    const Spacing spacing = spacingOf(rules);
+    long steps = 0;
+    const std::vector<std::vector<Column>> rows = bestRows(netlist, schematic.ports, spacing, kRows, steps);
+    const std::vector<Plan> plans = candidatePlans(netlist, schematic.ports, {ground, power}, rows, halves, spacing);
+    if (o.verbose)
+        std::cerr << o.name << ": " << rows.size() << " rows in " << steps << " search steps, " << plans.size() << " plans\n";
+    if (o.verbose)
+        for (std::size_t r = 0; r < rows.size(); ++r) {
+            std::cerr << "row " << r << ":";
+            for (const Column& c : rows[r]) {
+                std::cerr << " " << c.gate << "(";
+                for (int row : {kN, kP}) {
+                    if (row == kP) std::cerr << "/";
+                    if (c.finger[row] < 0) { std::cerr << "-"; continue; }
+                    const Finger& f = netlist.fingers[c.finger[row]];
+                    std::cerr << f.net[c.flipped[row] ? 1 : 0] << ">" << f.net[c.flipped[row] ? 0 : 1];
+                }
+                std::cerr << ")";
+            }
+            std::cerr << "\n";
+        }
     std::vector<std::string> pins;
     for (const std::string& name : rec.pins)
         for (const LayPin& p : source.pins)
@@ -170,13 +195,18 @@ RetargetResult retarget(const RetargetOptions& o) {
         Layout layout;
     };
     const Heights heights = heightsOf(rules, t, power);
-    std::vector<Candidate> ranked;
+    std::vector<Candidate> routed;
     std::string firstWhy;
     RetargetResult result;
-    for (std::size_t i = 0; i < plans.size(); ++i) {
+    // best estimate first; a plan whose bound is over the narrowest found cannot win
+    for (std::size_t i = 0; i < plans.size() && result.plansTried < kPlans; ++i) {
+        if (!routed.empty()) {
+            std::int64_t best = routed[0].width;
+            for (const Candidate& c : routed) best = std::min(best, c.width);
+            if (plans[i].bound > best) break;
+        }
         std::string why;
         ++result.plansTried;
-        // each plan routed at each cost of met1, the narrowest that compacts in x kept
         std::optional<Layout> layout;
         int metal = 0;
         for (const RouteCosts& costs : kRouteCosts) {
@@ -197,25 +227,27 @@ RetargetResult retarget(const RetargetOptions& o) {
         }
         if (!layout) {
             if (firstWhy.empty()) firstWhy = plans[i].describe + ": " + why;
-            if (o.verbose) std::cerr << plans[i].describe << ": " << why << "\n";
+            if (o.verbose) std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um: " << why << "\n";
             continue;
         }
-        if (o.verbose) std::cerr << plans[i].describe << ": " << formatNmAsUm(layout->width) << " um\n";
-        ranked.push_back({layout->width, metal, i, *layout});
+        if (o.verbose)
+            std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um, estimate "
+                      << formatNmAsUm(plans[i].estimate) << " um, extent " << formatNmAsUm(layout->extent) << " um, width "
+                      << formatNmAsUm(layout->width) << " um\n";
+        routed.push_back({layout->width, metal, i, *layout});
     }
-    if (ranked.empty()) throw InputError(o.lay, 0, o.name + ": no plan routes and compacts; the first: " + firstWhy);
-    // A chain wider than a half is split across both halves, its gates one poly
-    // column through the middle, where a plan allows; this may cost width
-    // against a plan that folds it side by side in one half. Then the narrowest.
-    std::stable_sort(ranked.begin(), ranked.end(), [&](const Candidate& a, const Candidate& b) {
-        return std::make_tuple(!plans[a.index].splitsChain, a.width, a.metal) <
-               std::make_tuple(!plans[b.index].splitsChain, b.width, b.metal);
-    });
+    if (routed.empty())
+        throw InputError(o.lay, 0, o.name + ": none of the first " + std::to_string(result.plansTried) +
+                                       " plans by estimate routes and compacts; the first: " + firstWhy);
 
-    // COMPACT the first plan in that order that compacts in both axes
+    // COMPACT the narrowest that compacts in both axes
     const Layout* done = nullptr;
     std::string why;
-    for (Candidate& c : ranked) {
+    while (!routed.empty()) {
+        std::vector<std::pair<std::int64_t, int>> sizes;
+        for (const Candidate& c : routed) sizes.push_back({c.width, c.metal});
+        const std::size_t k = narrowest(sizes);
+        Candidate& c = routed[k];
         try {
             compact(c.layout, rules, t, false);
             done = &c.layout;
@@ -224,6 +256,7 @@ RetargetResult retarget(const RetargetOptions& o) {
         } catch (const CompactError& e) {
             if (why.empty()) why = plans[c.index].describe + ": " + e.what();
             if (o.verbose) std::cerr << plans[c.index].describe << ": " << e.what() << "\n";
+            routed.erase(routed.begin() + static_cast<long>(k));
         }
     }
     if (!done) throw CompactError(o.name + ": " + why);

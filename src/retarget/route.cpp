@@ -52,7 +52,7 @@ public:
                                                              : std::vector<std::size_t>{i - 1, i + 1};
         std::int64_t height = 0;
         for (std::size_t j : gates)
-            if (j < slots.size() && slots[j].gate && slots[j].strip == slots[i].strip && slots[j].device[kP] >= 0)
+            if (j < slots.size() && slots[j].gate && slots[j].strip[kP] == slots[i].strip[kP] && slots[j].device[kP] >= 0)
                 height = std::max(height, slots[j].width[kP].nm());
         return height;
     }

@@ -12,7 +12,6 @@ LAY = "cells/th34w2/th34w2.lay"
 CDL = "cells/th34w2/th34w2.cdl"
 NAME = "vr_dh__th34w2_1"
 CHAIN = ["MPRA", "MPRB", "MPRC", "MPRD"]  # the reset chain
-SPLIT = "(chain fingers one above the other)"
 DIFF, POLY, PSDM = (65, 20), (66, 20), (94, 20)
 MIDDLE = Decimal("2.72")  # between the halves of dh1
 GRID = Decimal("0.005")
@@ -68,7 +67,7 @@ def cdl_widths(out):
 
 
 def p_gates(out):
-    """Heights and y spans in um of the P gates (poly over diff in psdm) of the written GDS."""
+    """Heights, y spans and x spans in um of the P gates (poly over diff in psdm) of the written GDS."""
     layout = kdb.Layout()
     layout.read(str(out / f"vr_dh/gds/{NAME}.gds"))
     cell = layout.cell(NAME)
@@ -78,7 +77,7 @@ def p_gates(out):
 
     um = Decimal(str(layout.dbu))
     boxes = [p.bbox() for p in (region(POLY) & region(DIFF) & region(PSDM)).each()]
-    return [(b.height() * um, b.bottom * um, b.top * um) for b in boxes]
+    return [(b.height() * um, b.bottom * um, b.top * um, b.left * um, b.right * um) for b in boxes]
 
 
 @pytest.fixture(scope="module")
@@ -98,11 +97,6 @@ def test_split_runs(split):
     assert run.returncode == 0, run.stderr
 
 
-def test_split_plan_puts_fingers_one_above_the_other(split):
-    run, _ = split
-    assert SPLIT in chosen_plan(run)
-
-
 def test_split_fingers_add_up_to_the_table(split):
     run, out = split
     assert run.returncode == 0, run.stderr
@@ -113,15 +107,17 @@ def test_split_fingers_add_up_to_the_table(split):
         assert widths[device + "_1"] + widths[device + "_2"] == fmax_p() + GRID, device
 
 
-def test_split_chain_gates_in_both_halves(split):
+def test_split_chain_in_both_halves_lines_up(split):
+    """A chain with fingers in both halves has each gate one poly column through the middle."""
     run, out = split
     assert run.returncode == 0, run.stderr
     widths = cdl_widths(out)
     finger_w = {widths[d + s] for d in CHAIN for s in ("_1", "_2")}
     chain = [g for g in p_gates(out) if g[0] in finger_w]
-    below = [g for g in chain if g[2] <= MIDDLE]
-    above = [g for g in chain if g[1] >= MIDDLE]
-    assert len(below) == len(CHAIN) and len(above) == len(CHAIN), chain
+    assert len(chain) == 2 * len(CHAIN), chain
+    below = sorted(g[3:] for g in chain if g[2] <= MIDDLE)
+    above = sorted(g[3:] for g in chain if g[1] >= MIDDLE)
+    assert below == above or not below or not above, chain
 
 
 # CHAIN AT FMAX

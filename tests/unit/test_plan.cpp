@@ -1,7 +1,11 @@
 #include <algorithm>
+#include <map>
+#include <set>
 
 #include "check.hpp"
+#include "io/cdl.hpp"
 #include "io/rules.hpp"
+#include "io/table.hpp"
 #include "io/template.hpp"
 #include "retarget/plan.hpp"
 #include "retarget/route.hpp"
@@ -30,122 +34,156 @@ vr::Slot gate(const std::string& net, int n, int p) {
     return s;
 }
 
-// a two-high chain (A then B) in both rows, from the supplies to Y
-vr::Chain chain(int nFingers, int pFingers) {
-    vr::Chain c;
-    c.start = region("VGND", "VPWR", true);
-    c.end = region("Y", "Y", true);
-    c.inner = {gate("A", 0, 2), region("n1", "p1", false), gate("B", 1, 3)};
-    c.fingers[vr::kN] = nFingers;
-    c.fingers[vr::kP] = pFingers;
-    c.widths[0] = c.widths[1] = vr::fingerWidths(um("0.42") + um("0.42"), 1);
-    if (nFingers == 2) c.widths[0] = c.widths[1] = vr::fingerWidths(um("0.905"), 2);
-    c.widths[2] = c.widths[3] = vr::fingerWidths(um("1.005"), pFingers);
-    c.innerNets[vr::kN] = {"n1"};
-    c.innerNets[vr::kP] = {"p1"};
-    return c;
+vr::CdlDevice device(const std::string& name, const std::string& d, const std::string& g, const std::string& s,
+                     const std::string& model, const std::string& w, int line) {
+    vr::CdlDevice x;
+    x.name = name, x.drain = d, x.gate = g, x.source = s, x.body = "B", x.model = model;
+    x.w = um(w), x.l = um("0.15"), x.line = line;
+    return x;
 }
 
-std::string nets(const std::vector<vr::Slot>& slots, int row) {
-    std::string s;
-    for (const vr::Slot& x : slots) s += " " + (x.gate ? (x.device[row] >= 0 ? x.gateNet : "-") : x.net[row].value_or("-"));
-    return s.substr(1);
+vr::Sized sized(const std::string& model, const std::string& w, int fingers) {
+    vr::Sized s;
+    s.model = model;
+    s.w = um(w);
+    s.l = um("0.15");
+    s.fingers = fingers;
+    s.widths = vr::fingerWidths(s.w, fingers);
+    return s;
+}
+
+// a source cell and its vr_dh sizes from the committed table
+struct Source {
+    vr::Subckt schematic;
+    std::vector<vr::Sized> sizes;
+};
+
+Source source(const std::string& src, const std::string& cell, const std::string& table = "/sizing/table.tsv") {
+    Source out;
+    out.schematic = vr::readCdl(src + "/cells/" + cell + "/" + cell + ".cdl");
+    const vr::SizingTable t = vr::readTable(src + table);
+    for (const vr::CdlDevice& d : out.schematic.devices) {
+        const vr::TableRow& r = t.row("vr_dh__" + cell + "_1", d.name);
+        out.sizes.push_back(sized(r.model, r.w.um(), r.fingers));
+    }
+    return out;
+}
+
+// two regions side by side: the diffusion breaks there
+bool broken(const vr::Half& h) {
+    for (std::size_t i = 0; i + 1 < h.slots.size(); ++i)
+        if (!h.slots[i].gate && !h.slots[i + 1].gate) return true;
+    return false;
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
     const std::string src = vrtest::sourceDir(argc, argv);
-    const vr::Heights heights =
-        vr::heightsOf(vr::readRules(src + "/tech/sky130A.rules"), vr::readTemplate(src + "/tech/templates/dh1.tmpl"), "VPWR");
+    const vr::Rules rules = vr::readRules(src + "/tech/sky130A.rules");
+    const vr::Heights heights = vr::heightsOf(rules, vr::readTemplate(src + "/tech/templates/dh1.tmpl"), "VPWR");
+    const vr::Spacing spacing = vr::spacingOf(rules);
+    const std::vector<std::string> rails = {"VGND", "VPWR"};
 
-    // FOLDED CHAIN: every other finger mirrored, the fingers share their end regions
-    const vr::Chain c = chain(2, 2);
-    const std::vector<vr::Slot> both = vr::foldedSlots(c, 0, 2);
-    CHECK(nets(both, vr::kN) == "VGND A n1 B Y B n1 A VGND");
-    CHECK(nets(both, vr::kP) == "VPWR A p1 B Y B p1 A VPWR");
-    // fingers add up to the table's W, each on the grid (0.905 = 0.455 + 0.450)
-    CHECK(both[1].width[vr::kN].um() == "0.455" && both[7].width[vr::kN].um() == "0.450");
-    CHECK(both[1].width[vr::kP].um() == "0.505" && both[7].width[vr::kP].um() == "0.500");
-
-    // a row with fewer fingers ends its diffusion after them
-    const std::vector<vr::Slot> pOnly = vr::foldedSlots(chain(1, 2), 0, 2);
-    CHECK(nets(pOnly, vr::kN) == "VGND A n1 B Y - - - -");
-    CHECK(nets(pOnly, vr::kP) == "VPWR A p1 B Y B p1 A VPWR");
-
-    // SPLIT ACROSS THE HALVES: the gates of both halves are one poly column each
-    vr::Stack stack;
-    stack.slots = both;
-    stack.chain = c;
-    const std::vector<vr::Plan> plans = vr::candidatePlans({stack}, 2);
-    const vr::Plan* split = nullptr;
-    for (const vr::Plan& p : plans)
-        if (p.splitsChain && !split) split = &p;
-    CHECK(split != nullptr);
-    if (split) {
-        CHECK(nets(split->half[0].slots, vr::kP) == "VPWR A p1 B Y");
-        CHECK(nets(split->half[1].slots, vr::kP) == "VPWR A p1 B Y");
-        CHECK(split->half[0].slots[1].width[vr::kP].um() == "0.505");  // finger 1 below
-        CHECK(split->half[1].slots[1].width[vr::kP].um() == "0.500");  // finger 2 above
-        CHECK(split->half[0].slots[1].position == split->half[1].slots[1].position);
-        std::string why;
-        auto routing = vr::route(*split, {"A", "B", "Y"}, "VGND", "VPWR", heights, {}, why);
-        CHECK(routing.has_value());
-        if (routing) {
-            std::vector<std::string> shared = routing->sharedColumns;
-            std::sort(shared.begin(), shared.end());
-            CHECK((shared == std::vector<std::string>{"A", "B"}));
-            // Y joins its halves on li1 under the middle rail
-            bool middle = false;
-            for (const vr::Wire& w : routing->wires)
-                for (int r = w.r1; r <= w.r2; ++r)
-                    middle = middle || (w.net == "Y" && routing->grid.rows[r].kind == vr::RowKind::Middle);
-            CHECK(middle);
-        }
-    }
-    // with another piece beside it, a split chain still has its fingers one above the other
-    {
-        vr::Stack other;
-        other.slots = {region("VGND", "VPWR", true), gate("C", 4, 5), region("Y", "Y", true)};
-        int splits = 0;
-        for (const vr::Plan& p : vr::candidatePlans({other, stack}, 2)) {
-            if (!p.splitsChain) continue;
-            ++splits;
-            std::vector<long> at[2];
-            for (int h = 0; h < 2; ++h)
-                for (const vr::Slot& x : p.half[h].slots)
-                    if (x.gate && x.gateNet != "C") at[h].push_back(x.position);
-            CHECK(at[0] == at[1] && at[0].size() == 2);
-        }
-        CHECK(splits >= 2);  // the other piece below the chain's first finger or above its second
-    }
-    // the same chain kept whole in one half is a candidate too
-    bool whole = false;
-    for (const vr::Plan& p : plans)
-        whole = whole || (p.half[1].slots.empty() && nets(p.half[0].slots, vr::kP) == "VPWR A p1 B Y B p1 A VPWR");
-    CHECK(whole);
-
-    // SCHEMATIC: a folded chain is that many parallel chains, lone devices stay whole
+    // FINGER NETLIST: a folded chain is that many parallel chains with their own inner nets,
+    // a lone device keeps one line
     {
         vr::Subckt sch;
-        sch.name = "vrtest__nand2_1";
-        auto dev = [](const std::string& name, const std::string& d, const std::string& g, const std::string& s,
-                      const std::string& model, const std::string& w) {
-            vr::CdlDevice x;
-            x.name = name, x.drain = d, x.gate = g, x.source = s, x.body = "B", x.model = model;
-            x.w = um(w), x.l = um("0.15");
-            return x;
-        };
-        sch.devices = {dev("MNA", "n1", "A", "VGND", "nfet_01v8_lvt", "0.84"), dev("MNB", "Y", "B", "n1", "nfet_01v8_lvt", "0.84"),
-                       dev("MPA", "p1", "A", "VPWR", "pfet_01v8", "1.005"), dev("MPB", "Y", "B", "p1", "pfet_01v8", "1.005")};
-        vr::Stack folded;
-        folded.chain = chain(1, 2);
-        const vr::Subckt out = vr::withChainFingers(sch, {folded});
+        sch.path = "nor2.cdl";
+        sch.name = "vrtest__nor2_1";
+        sch.ports = {"A", "B", "Y"};
+        sch.devices = {device("MNA", "Y", "A", "VGND", "nfet_01v8_lvt", "0.84", 3),
+                       device("MNB", "Y", "B", "VGND", "nfet_01v8_lvt", "0.84", 4),
+                       device("MPA", "p1", "A", "VPWR", "pfet_01v8", "1.005", 5),
+                       device("MPB", "Y", "B", "p1", "pfet_01v8", "1.005", 6)};
+        const std::vector<vr::Sized> sizes = {sized("nfet_01v8_lvt", "0.84", 1), sized("nfet_01v8_lvt", "0.84", 1),
+                                              sized("pfet_01v8", "1.005", 2), sized("pfet_01v8", "1.005", 2)};
+        const vr::FingerNetlist out = vr::fingerNetlist(sch, sizes);
         std::vector<std::string> lines;
-        for (const vr::CdlDevice& d : out.devices) lines.push_back(d.name + " " + d.drain + " " + d.source + " " + d.w.um());
-        CHECK((lines == std::vector<std::string>{"MNA n1 VGND 0.840", "MNB Y n1 0.840", "MPA_1 p1_1 VPWR 0.505",
+        for (const vr::CdlDevice& d : out.schematic.devices) lines.push_back(d.name + " " + d.drain + " " + d.source + " " + d.w.um());
+        CHECK((lines == std::vector<std::string>{"MNA Y VGND 0.840", "MNB Y VGND 0.840", "MPA_1 p1_1 VPWR 0.505",
                                                  "MPA_2 p1_2 VPWR 0.500", "MPB_1 Y p1_1 0.505", "MPB_2 Y p1_2 0.500"}));
+        CHECK(out.fingers.size() == 6);
+        for (const vr::Finger& f : out.fingers) CHECK((f.row == vr::kP) == (f.chain >= 0));
+
+        // the devices of one chain differ in finger count
+        std::vector<vr::Sized> unequal = sizes;
+        unequal[3] = sized("pfet_01v8", "1.0", 1);
+        CHECK_ERROR(vr::fingerNetlist(sch, unequal), "nor2.cdl:6: ", "MPA and MPB of one series chain differ in finger count (2 and 1)");
     }
+
+    // TH22: the best row walks both rows without a break, so the best plan has none in either half
+    {
+        const Source th22 = source(src, "th22");
+        const vr::FingerNetlist netlist = vr::fingerNetlist(th22.schematic, th22.sizes);
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, th22.schematic.ports, spacing, 16, steps);
+        CHECK(!rows.empty() && steps > 0);
+        const auto plans = vr::candidatePlans(netlist, th22.schematic.ports, rails, rows, 2, spacing);
+        CHECK(!plans.empty());
+        if (!plans.empty()) CHECK(!broken(plans[0].half[0]) && !broken(plans[0].half[1]));
+        for (std::size_t i = 1; i < plans.size(); ++i) CHECK(plans[i - 1].estimate <= plans[i].estimate);
+        for (const vr::Plan& p : plans) CHECK(p.bound <= p.estimate);
+    }
+
+    // TH23W2, its reset chain in two fingers: every gate net takes as many columns as its larger
+    // row, so no finger keeps an empty row beneath it while one of its gate net is free
+    {
+        const Source th23w2 = source(src, "th23w2");
+        const vr::FingerNetlist netlist = vr::fingerNetlist(th23w2.schematic, th23w2.sizes);
+        std::map<std::string, int> count[2];
+        for (const vr::Finger& f : netlist.fingers) ++count[f.row][f.gate];
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, th23w2.schematic.ports, spacing, 16, steps);
+        CHECK(!rows.empty());
+        for (const auto& row : rows) {
+            std::map<std::string, int> columns;
+            for (const vr::Column& c : row) ++columns[c.gate];
+            for (const auto& [g, n] : columns) CHECK(n == std::max(count[0][g], count[1][g]));
+        }
+
+        // a chain in both halves keeps each device one poly column through the middle
+        const auto plans = vr::candidatePlans(netlist, th23w2.schematic.ports, rails, rows, 2, spacing);
+        std::set<int> chain;
+        for (const vr::Finger& f : netlist.fingers)
+            if (f.chain >= 0) chain.insert(f.device);
+        CHECK(chain.size() == 3);
+        int split = 0;
+        for (const vr::Plan& p : plans) {
+            bool both = false;
+            for (int d : chain) {
+                std::set<long> at[2];
+                for (int h = 0; h < 2; ++h)
+                    for (const vr::Slot& s : p.half[h].slots)
+                        if (s.gate && s.device[vr::kP] == d) at[h].insert(s.position);
+                if (at[0].empty() || at[1].empty()) continue;
+                both = true;
+                bool lined = false;
+                for (long x : at[0]) lined = lined || at[1].count(x);
+                CHECK(lined);
+            }
+            split += both;
+        }
+        CHECK(split > 0);
+    }
+
+    // THAND0: chains whose N devices have one finger and P devices two
+    {
+        const Source thand0 = source(src, "thand0");
+        const vr::FingerNetlist netlist = vr::fingerNetlist(thand0.schematic, thand0.sizes);
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, thand0.schematic.ports, spacing, 4, steps);
+        CHECK(rows.size() == 4);
+        CHECK(!vr::candidatePlans(netlist, thand0.schematic.ports, rails, rows, 2, spacing).empty());
+        CHECK(vr::candidatePlans(netlist, thand0.schematic.ports, rails, rows, 1, spacing).size() == 4);
+    }
+
+    // NARROWEST: the narrower in both orders, fewer met1 wires among equal widths
+    CHECK(vr::narrowest({{2760, 1}, {2300, 6}}) == 1);
+    CHECK(vr::narrowest({{2300, 6}, {2760, 1}}) == 0);
+    CHECK(vr::narrowest({{2300, 6}, {2300, 2}}) == 1);
+    CHECK(vr::narrowest({{2300, 2}, {2300, 6}}) == 0);
+    CHECK(vr::narrowest({{2300, 2}, {2300, 2}}) == 0);
 
     auto placed = [](std::vector<vr::Slot> slots) {
         vr::Plan plan;
@@ -222,9 +260,5 @@ int main(int argc, char** argv) {
         CHECK(why == "gate tied to VGND (not built)");
     }
 
-    // ONE FINGER: nothing to split
-    vr::Stack plain;
-    plain.slots = vr::foldedSlots(chain(1, 1), 0, 1);
-    for (const vr::Plan& p : vr::candidatePlans({plain}, 2)) CHECK(p.describe.find("split") == std::string::npos);
     return vrtest::finish("plan");
 }
