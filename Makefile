@@ -11,55 +11,76 @@ export CCACHE_NOHASHDIR := 1
 
 BUILD := build/cmake
 TOOL := $(BUILD)/viaretarget
+RULES := tech/sky130A.rules
+TEMPLATES := $(wildcard tech/templates/*.tmpl)
+TABLE := sizing/table.tsv
 
 # CELLS
 SOURCES := th22 th23w2 th34w2 thand0
 GENERATORS := $(foreach c,$(SOURCES),cells/$(c)/gen_$(c).py) cells/tap/gen_tap.py
-LAYS := $(foreach c,$(SOURCES),cells/$(c)/$(c).lay) cells/tap/tap.lay
-SITES := tech/templates/dh1.tmpl
-# retargeted cells: NAME:TEMPLATE:SOURCE.lay:SOURCE.cdl
-RETARGETS := $(foreach c,$(SOURCES),vr_dh__$(c)_1:dh1:cells/$(c)/$(c).lay:cells/$(c)/$(c).cdl)
-TABLE := sizing/table.tsv
-CELLS := $(foreach c,$(SOURCES),vr_sh/vr_sh__$(c)_1) vr_dh/vr_dh__tap_1 $(foreach r,$(RETARGETS),vr_dh/$(word 1,$(subst :, ,$(r))))
-GDS := $(foreach c,$(CELLS),build/$(dir $(c))gds/$(notdir $(c)).gds)
+SITE_TEMPLATE := tech/templates/dh1.tmpl
+SITE_LEF := build/vr_dh/lef/$(shell sed -n 's/^site \([^ ]*\) .*/\1/p' $(SITE_TEMPLATE)).lef
+WRITTEN := $(foreach c,$(SOURCES),vr_sh/vr_sh__$(c)_1) vr_dh/vr_dh__tap_1
+RETARGETED := $(foreach c,$(SOURCES),vr_dh/vr_dh__$(c)_1)
+gds = $(foreach c,$(1),build/$(dir $(c))gds/$(notdir $(c)).gds)
+GDS := $(call gds,$(WRITTEN) $(RETARGETED))
 
 STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all install tool cells retarget extract pictures test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean
+.PHONY: all install tool cells retarget extract pictures test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean FORCE
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: install tool cells retarget
 
 install:
 	@scripts/install.sh
 
-# A build folder configured under another path (signoff's copy of the project
-# for a fault) is removed on every run: its timestamps say nothing about it.
-tool:
+# TOOL
+# cmake --build runs every time. It relinks the tool only when a source
+# changed, and the cells depend on the tool's time stamp. A build folder
+# configured under another path (signoff's copy of the project for a fault) is
+# removed first, because its time stamps say nothing about this copy.
+tool: $(TOOL)
+
+$(TOOL): FORCE
 	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $(BUILD)/CMakeCache.txt; then \
 	  echo "build: $(BUILD) was configured for another path; removing it"; rm -rf $(BUILD); fi
 	@[ -f $(BUILD)/CMakeCache.txt ] || cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	@$(call STAGE,build) cmake --build $(BUILD) -j $(JOBS) >/dev/null
 
-cells: tool
-	@$(call STAGE,cells) for lay in $(LAYS); do $(TOOL) write $$lay || exit 2; done; \
-	  for t in $(SITES); do $(TOOL) site $$t --out build/vr_dh/lef/$$(sed -n 's/^site \([^ ]*\) .*/\1/p' $$t).lef || exit 2; done; \
-	  echo "cells: wrote $(words $(LAYS)) cell(s)"
+# WRITTEN CELLS
+# The GDS stands for every view of a cell. The tool writes all views under
+# temporary names and renames them only when all are written.
+cells: $(call gds,$(WRITTEN)) $(SITE_LEF)
+
+build/vr_sh/gds/vr_sh__%_1.gds: cells/$$*/$$*.lay $(TOOL) $(RULES) $(TEMPLATES)
+	@$(call STAGE,cells vr_sh__$*_1) $(TOOL) write $<
+
+build/vr_dh/gds/vr_dh__tap_1.gds: cells/tap/tap.lay $(TOOL) $(RULES) $(TEMPLATES)
+	@$(call STAGE,cells vr_dh__tap_1) $(TOOL) write $<
+
+$(SITE_LEF): $(SITE_TEMPLATE) $(TOOL)
+	@$(call STAGE,cells $(notdir $@)) $(TOOL) site $< --out $@
 
 lay:
 	for g in $(GENERATORS); do python3 $$g || exit 2; done
 
-retarget: tool
-	@$(call STAGE,retarget) for r in $(RETARGETS); do set -- $$(echo $$r | tr : ' '); \
-	  $(TOOL) retarget $$3 $$4 --name $$1 --template $$2 --table $(TABLE) || exit 2; done
+# RETARGETED CELLS
+# vr_dh__GATE_1 from cells/GATE/: its .lay, schematic CDL and Verilog model
+retarget: $(call gds,$(RETARGETED))
+
+build/vr_dh/gds/vr_dh__%_1.gds: cells/$$*/$$*.lay cells/$$*/$$*.cdl cells/$$*/vr_sh__$$*_1.v $(TOOL) $(TABLE) $(RULES) $(TEMPLATES)
+	@$(call STAGE,retarget vr_dh__$*_1) $(TOOL) retarget $< cells/$*/$*.cdl --name vr_dh__$*_1 --template dh1 --table $(TABLE)
 
 # the netlists that signoff simulates, for the own benches (char/)
 extract: retarget
-	@$(call STAGE,extract) signoff extract signoff/vr_dh.toml $(foreach r,$(RETARGETS),$(word 1,$(subst :, ,$(r)))) >/dev/null
+	@$(call STAGE,extract) signoff extract signoff/vr_dh.toml $(notdir $(RETARGETED)) >/dev/null
 
 pictures: cells retarget
 	@$(call STAGE,pictures) $(PYTHON) scripts/pictures.py $(GDS)
 
+# CHECKS
 check-template: cells retarget
 	@$(call STAGE,check-template) $(PYTHON) checks/template.py $(GDS)
 

@@ -71,10 +71,14 @@ project's root:
 packages that are missing (compiler, CMake, ccache, Boost, LEMON, Icarus,
 klayout and pytest), then builds the tool, writes every drawn cell and
 retargets every product cell into `build/LIB/{gds,lef,mag,cdl,verilog}/`, with the
-site LEF of `dh1` in `build/vr_dh/lef/`. `make test` runs the C++ unit tests
-(ctest), the Python tests (pytest, under `$PYTHON_EXE` when set),
-`make check-template`, `make check-sizes`, then `signoff run
-signoff/vr_sh.toml` and `signoff run signoff/vr_dh.toml`. `.ci/run` does the
+site LEF of `dh1` in `build/vr_dh/lef/`. A cell is written or retargeted
+again only when its GDS is older than the tool, the rules, the templates, the
+sizing table (retargeted cells) or the source files in its cell folder.
+`make test` runs the C++ unit tests (ctest), the Python tests (pytest, under
+`$PYTHON_EXE` when set), `make check-template`, `make check-sizes`, then
+`signoff run signoff/vr_sh.toml` and `signoff run signoff/vr_dh.toml`. The
+unit tests link a copy of the library built with `-D_GLIBCXX_ASSERTIONS`, in
+which an index out of range aborts the test. `.ci/run` does the
 same and prints each stage's time, the build time of each planted fault and
 the open list.
 
