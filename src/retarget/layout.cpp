@@ -405,9 +405,19 @@ class Arcs {
 public:
     Arcs(const Rules& rules, const Template& t) : rules_(rules), t_(t) {}
 
+    // a rule's value in nm, looked up once: the pairs of a compaction ask the same few rules again and again
+    std::int64_t value(const char* id, RuleKind kind, std::initializer_list<const char*> layers, const std::string& cls = "") const {
+        const auto key = std::make_pair(id, cls);
+        auto it = values_.find(key);
+        if (it != values_.end()) return it->second;
+        const std::int64_t v = rules_.value(id, kind, std::vector<std::string>(layers.begin(), layers.end()), cls).nm();
+        values_.emplace(key, v);
+        return v;
+    }
+
     std::optional<Rule> spacing(const Shape& a, const Shape& b) const {
-        auto rule = [&](const char* id, std::vector<std::string> layers, const std::string& cls = "") {
-            return Rule{rules_.value(id, RuleKind::Spacing, layers, cls).nm(), id};
+        auto rule = [&](const char* id, std::initializer_list<const char*> layers, const std::string& cls = "") {
+            return Rule{value(id, RuleKind::Spacing, layers, cls), id};
         };
         const std::string& la = a.layer;
         const std::string& lb = b.layer;
@@ -456,8 +466,8 @@ public:
 
     // inner within outer: the enclosure all round and the one-direction value
     std::optional<std::pair<Rule, Rule>> enclosure(const Shape& inner, const Shape& outer) const {
-        auto val = [&](const char* id, RuleKind k, std::vector<std::string> layers) {
-            return Rule{rules_.value(id, k, layers).nm(), id};
+        auto val = [&](const char* id, RuleKind k, std::initializer_list<const char*> layers) {
+            return Rule{value(id, k, layers), id};
         };
         const std::string& i = inner.layer;
         const std::string& o = outer.layer;
@@ -482,11 +492,11 @@ public:
 
     std::int64_t width(const Shape& s) const {
         const std::string& l = s.layer;
-        if (l == "diff") return rules_.value("diff/tap.1", RuleKind::Width, {"diff"}).nm();
-        if (l == "poly") return rules_.value("poly.1a", RuleKind::Width, {"poly"}).nm();
-        if (l == "li1") return rules_.value("li.1", RuleKind::Width, {"li1"}).nm();
-        if (l == "met1") return rules_.value("met1.1", RuleKind::Width, {"met1"}).nm();
-        if (l == "npc") return rules_.value("npc.1", RuleKind::Width, {"npc"}).nm();
+        if (l == "diff") return value("diff/tap.1", RuleKind::Width, {"diff"});
+        if (l == "poly") return value("poly.1a", RuleKind::Width, {"poly"});
+        if (l == "li1") return value("li.1", RuleKind::Width, {"li1"});
+        if (l == "met1") return value("met1.1", RuleKind::Width, {"met1"});
+        if (l == "npc") return value("npc.1", RuleKind::Width, {"npc"});
         return 0;
     }
 
@@ -509,7 +519,7 @@ public:
     }
 
     std::int64_t polyExtension(const std::string& cls) const {
-        return rules_.value("poly.8", RuleKind::Extension, {"poly", "gate"}, cls).nm();
+        return value("poly.8", RuleKind::Extension, {"poly", "gate"}, cls);
     }
 
     // diffusion past the gate at a strip's end; Magic's rule names no nfetlvt
@@ -524,6 +534,7 @@ public:
 private:
     const Rules& rules_;
     const Template& t_;
+    mutable std::map<std::pair<const char*, std::string>, std::int64_t> values_;
 };
 
 bool touchOrOverlap(std::int64_t a1, std::int64_t a2, std::int64_t b1, std::int64_t b2) { return a1 <= b2 && b1 <= a2; }
@@ -721,7 +732,7 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                     }
                     continue;
                 }
-                const std::string tag = a.label + " #" + std::to_string(i) + " / " + b.label + " #" + std::to_string(j);
+                auto tag = [&]() { return a.label + " #" + std::to_string(i) + " / " + b.label + " #" + std::to_string(j); };
                 const bool connectA = touchOrOverlap(a.a[lo], a.a[hi], b.a[lo], b.a[hi]);
                 const bool connectB = touchOrOverlap(a.a[1 - axis], a.a[3 - axis], b.a[1 - axis], b.a[3 - axis]);
                 const bool inside = connectA && connectB;
@@ -733,9 +744,9 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                     for (int p = 0; p < 2; ++p)
                         for (int q = 0; q < 2; ++q) {
                             const std::int64_t va = a.a[lo + 2 * p], vb = b.a[lo + 2 * q];
-                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag + " " + why);
-                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag + " " + why);
-                            else ag.g.addEqual(ea[p], eb[q], 0, tag + " " + why);
+                            if (va < vb) ag.g.addArc(ea[p], eb[q], 0, tag() + " " + why);
+                            else if (vb < va) ag.g.addArc(eb[q], ea[p], 0, tag() + " " + why);
+                            else ag.g.addEqual(ea[p], eb[q], 0, tag() + " " + why);
                         }
                 };
                 // diffusion pieces of one strip, parted by gates
@@ -745,7 +756,7 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                 }
                 if (a.layer == b.layer && inside) {
                     if (a.net != b.net)
-                        throw CompactError("short on " + a.layer + " between " + a.net + " and " + b.net + ": " + tag);
+                        throw CompactError("short on " + a.layer + " between " + a.net + " and " + b.net + ": " + tag());
                     keepOrder("connected");
                     continue;
                 }
@@ -767,8 +778,8 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                         const bool alongY = !alongX;
                         const std::int64_t e = ((axis == 0 && alongX) || (axis == 1 && alongY)) ? std::max(all.value, one.value) : all.value;
                         const std::string id = ((axis == 0 && alongX) || (axis == 1 && alongY)) && one.value > all.value ? one.id : all.id;
-                        ag.g.addArc(ag.n1[oi], ag.n1[ii], e, tag + " " + id);
-                        ag.g.addArc(ag.n2[ii], ag.n2[oi], e, tag + " " + id);
+                        ag.g.addArc(ag.n1[oi], ag.n1[ii], e, tag() + " " + id);
+                        ag.g.addArc(ag.n2[ii], ag.n2[oi], e, tag() + " " + id);
                         continue;
                     }
                     // gate: poly over its diffusion
@@ -778,12 +789,12 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                         const int pi = p == &a ? static_cast<int>(i) : static_cast<int>(j);
                         const int di = d == &a ? static_cast<int>(i) : static_cast<int>(j);
                         if (axis == 0) {
-                            ag.g.addEqual(ag.n1[pi], ag.n1[di], 0, tag + " gate");
-                            ag.g.addEqual(ag.n2[pi], ag.n2[di], 0, tag + " gate");
+                            ag.g.addEqual(ag.n1[pi], ag.n1[di], 0, tag() + " gate");
+                            ag.g.addEqual(ag.n2[pi], ag.n2[di], 0, tag() + " gate");
                         } else {
                             const std::int64_t e = arcs.polyExtension(d->cls);
-                            if (!p->fixedY2 || p->a[3] < d->a[3]) ag.g.addArc(ag.n2[di], ag.n2[pi], e, tag + " poly.8");
-                            ag.g.addArc(ag.n1[pi], ag.n1[di], e, tag + " poly.8");
+                            if (!p->fixedY2 || p->a[3] < d->a[3]) ag.g.addArc(ag.n2[di], ag.n2[pi], e, tag() + " poly.8");
+                            ag.g.addArc(ag.n1[pi], ag.n1[di], e, tag() + " poly.8");
                         }
                     }
                     continue;
@@ -792,8 +803,8 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                 if (!rule) continue;
                 if (a.layer == b.layer && !a.net.empty() && a.net == b.net && bridged(i, j, axis)) continue;
                 if (!nearBy(a, b, axis, rule->value, nearMode)) continue;
-                if (a.a[hi] <= b.a[lo]) ag.g.addArc(ag.n2[i], ag.n1[j], rule->value, tag + " " + rule->id);
-                else if (b.a[hi] <= a.a[lo]) ag.g.addArc(ag.n2[j], ag.n1[i], rule->value, tag + " " + rule->id);
+                if (a.a[hi] <= b.a[lo]) ag.g.addArc(ag.n2[i], ag.n1[j], rule->value, tag() + " " + rule->id);
+                else if (b.a[hi] <= a.a[lo]) ag.g.addArc(ag.n2[j], ag.n1[i], rule->value, tag() + " " + rule->id);
             }
         }
         // strip ends: diffusion past the last gate

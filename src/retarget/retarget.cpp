@@ -8,6 +8,7 @@
 #include <optional>
 #include <set>
 #include <iostream>
+#include <limits>
 #include <map>
 
 #include "compact/graph.hpp"
@@ -29,15 +30,18 @@ namespace vr {
 
 namespace {
 
-// met1 dear and cheap (dear keeps the channel on li1, cheap frees it for gate
-// contacts), each with one contact a gate column and with a contact where
-// each path meets a gate column
-const RouteCosts kRouteCosts[] = {{2.0, 4.0, true}, {1.2, 2.0, true}, {2.0, 4.0, false}, {1.2, 2.0, false}};
+// met1 cheap and dear (cheap frees the channel for gate contacts, dear keeps
+// it on li1), each with one contact a gate column and with a contact where
+// each path meets a gate column; a plan takes the first that routes and
+// compacts (met1 cheap with one contact alone gave the narrowest of all four
+// on each first-release gate)
+const RouteCosts kRouteCosts[] = {{1.2, 2.0, true}, {1.2, 2.0, false}, {2.0, 4.0, true}, {2.0, 4.0, false}};
 
-// rows kept from the row search, and plans routed at most: enough for the
-// best few cuts of the best rows, few enough that a gate retargets in seconds
+// rows kept from the row search, and plans routed at most at each cost: enough
+// for the best cuts of the best rows, few enough that a gate retargets in about
+// two seconds
 constexpr std::size_t kRows = 16;
-constexpr int kPlans = 12;
+constexpr int kPlans = 80;
 
 // the supply rails: ground and power nets of the template's met1 rail pins
 std::pair<std::string, std::string> supplies(const Template& t, int& halves) {
@@ -198,47 +202,42 @@ RetargetResult retarget(const RetargetOptions& o) {
     std::vector<Candidate> routed;
     std::string firstWhy;
     RetargetResult result;
-    // best estimate first; a plan whose bound is over the narrowest found cannot win
-    for (std::size_t i = 0; i < plans.size() && result.plansTried < kPlans; ++i) {
-        if (!routed.empty()) {
-            std::int64_t best = routed[0].width;
+    // best estimate first, at each cost of routing in turn until one routes a plan;
+    // a plan whose bound reaches the narrowest found cannot be narrower
+    for (const RouteCosts& costs : kRouteCosts) {
+        int tried = 0;
+        for (std::size_t i = 0; i < plans.size() && tried < kPlans; ++i) {
+            std::int64_t best = std::numeric_limits<std::int64_t>::max();
             for (const Candidate& c : routed) best = std::min(best, c.width);
-            if (plans[i].bound > best) break;
-        }
-        std::string why;
-        ++result.plansTried;
-        std::optional<Layout> layout;
-        int metal = 0;
-        for (const RouteCosts& costs : kRouteCosts) {
-            std::string w;
-            std::optional<Routing> r = route(plans[i], pins, ground, power, heights, costs, w);
+            if (plans[i].bound >= best) continue;
+            ++tried;
+            std::string why;
+            std::optional<Routing> r = route(plans[i], pins, ground, power, heights, costs, why);
             if (r) {
-                Layout l = generate(plans[i], *r, ground, power, rules, t);
+                Layout layout = generate(plans[i], *r, ground, power, rules, t);
                 try {
-                    compact(l, rules, t, true);
-                    int m = 0;
-                    for (const Wire& x : r->wires) m += x.layer == kMet1;
-                    if (!layout || std::make_pair(l.width, m) < std::make_pair(layout->width, metal)) layout = l, metal = m;
+                    compact(layout, rules, t, true);
+                    int metal = 0;
+                    for (const Wire& x : r->wires) metal += x.layer == kMet1;
+                    if (o.verbose)
+                        std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um, estimate "
+                                  << formatNmAsUm(plans[i].estimate) << " um, extent " << formatNmAsUm(layout.extent)
+                                  << " um, width " << formatNmAsUm(layout.width) << " um\n";
+                    routed.push_back({layout.width, metal, i, layout});
+                    continue;
                 } catch (const CompactError& e) {
-                    w = e.what();
+                    why = e.what();
                 }
             }
-            if (why.empty()) why = w;
-        }
-        if (!layout) {
             if (firstWhy.empty()) firstWhy = plans[i].describe + ": " + why;
             if (o.verbose) std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um: " << why << "\n";
-            continue;
         }
-        if (o.verbose)
-            std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um, estimate "
-                      << formatNmAsUm(plans[i].estimate) << " um, extent " << formatNmAsUm(layout->extent) << " um, width "
-                      << formatNmAsUm(layout->width) << " um\n";
-        routed.push_back({layout->width, metal, i, *layout});
+        result.plansTried += tried;
+        if (!routed.empty()) break;
     }
     if (routed.empty())
         throw InputError(o.lay, 0, o.name + ": none of the first " + std::to_string(result.plansTried) +
-                                       " plans by estimate routes and compacts; the first: " + firstWhy);
+                                       " plans by estimate routes and compacts at any cost; the first: " + firstWhy);
 
     // COMPACT the narrowest that compacts in both axes
     const Layout* done = nullptr;

@@ -11,7 +11,7 @@ namespace vr {
 
 namespace {
 
-constexpr int kIterations = 40;   // rounds of negotiated congestion
+constexpr int kIterations = 12;   // rounds of negotiated congestion
 constexpr double kLi1Step = 1.0;
 constexpr double kContactRise = 0.5;  // a gate contact a level further from the N row
 constexpr double kFirstPresent = 0.5, kPresentGrowth = 1.6, kHistory = 1.0;
@@ -110,7 +110,7 @@ public:
         grid_.rows.insert(grid_.rows.end(), top.rbegin(), top.rend());
         rows_ = static_cast<int>(grid_.rows.size());
         const std::size_t n = static_cast<std::size_t>(grid_.right - grid_.left + 1) * rows_ * 2;
-        owner_.assign(n, "");
+        owner_.assign(n, -1);
         blocked_.assign(n, false);
 
         // what the rows allow: li1 under the N row only on a pad, met1 over the P row
@@ -131,10 +131,10 @@ public:
                     const int r = rowOf(h, rowType == kN ? RowKind::N : RowKind::P, 0);
                     const std::size_t li = id(s.position, r, kLi1);
                     blocked_[li] = false;
-                    owner_[li] = net;
+                    owner_[li] = netId(net);
                     if (rowType == kP) {
                         blocked_[id(s.position, r, kMet1)] = false;
-                        owner_[id(s.position, r, kMet1)] = net;
+                        owner_[id(s.position, r, kMet1)] = netId(net);
                     }
                 }
             }
@@ -152,7 +152,7 @@ public:
                 if (!capacity.viaFits(slots, i)) blocked_[id(s.position, rowOf(h, RowKind::P, 0), kMet1)] = true;
                 for (int k = capacity.wireLevels(slots, i, levels_[h]) + 1; k < levels_[h]; ++k) {
                     const std::size_t v = id(s.position, rowOf(h, RowKind::Level, k), kLi1);
-                    owner_[v] = *s.net[kP];
+                    owner_[v] = netId(*s.net[kP]);
                 }
             }
         }
@@ -183,10 +183,13 @@ public:
     }
 
     // usable by `net` at all
-    bool open(std::size_t v, const std::string& net) const {
+    bool open(std::size_t v, int net) const {
         if (blocked_[v]) return false;
-        return owner_[v].empty() || owner_[v] == net;  // the supplies are never routed, so their pads stay shut
+        return owner_[v] < 0 || owner_[v] == net;  // the supplies are never routed, so their pads stay shut
     }
+
+    // a number for each net, pads and routes alike
+    int netId(const std::string& net) const { return ids_.emplace(net, static_cast<int>(ids_.size())).first->second; }
 
     // neighbours with the cost of the step
     template <typename F>
@@ -214,7 +217,8 @@ private:
     int levels_[2] = {0, 0};  // channel levels of each half
     Grid grid_;
     int rows_ = 0;
-    std::vector<std::string> owner_;  // the net of a pad, empty when free
+    std::vector<int> owner_;  // the net of a pad, -1 when free
+    mutable std::map<std::string, int> ids_;
     std::vector<bool> blocked_;
     std::map<std::pair<int, long>, int> contactLevels_;
 };
@@ -282,7 +286,7 @@ private:
     // cheapest paths from the tree; `dist` and `from` over all nodes
     void grow(std::size_t i, const std::set<std::size_t>& tree, double present, std::vector<double>& dist,
               std::vector<std::size_t>& from) const {
-        const std::string& net = nets_[i].net;
+        const int net = g_.netId(nets_[i].net);
         dist.assign(g_.size(), kInfinite);
         from.assign(g_.size(), g_.size());
         using Item = std::pair<double, std::size_t>;
@@ -346,7 +350,7 @@ private:
         auto join = [&](std::size_t k) {
             joined[k] = true;
             for (std::size_t v : n.groups[k])
-                if (g_.open(v, n.net) && (contact[k] == none || contact[k] == v)) tree.insert(v);
+                if (g_.open(v, g_.netId(n.net)) && (contact[k] == none || contact[k] == v)) tree.insert(v);
         };
         // start from a group of one node (a pad, or a gate column with one level for its
         // contact), else from every level of a gate's column
@@ -415,7 +419,7 @@ private:
             for (long d : {-1L, 1L}) {
                 if (c + d < g_.grid().left || c + d > g_.grid().right) continue;
                 const std::size_t u = g_.id(c + d, g_.row(v), kLi1);
-                if (!g_.open(u, net)) continue;
+                if (!g_.open(u, g_.netId(net))) continue;
                 const double total = dist[v] + kLi1Step + cost(u, present);
                 if (total < best) best = total, end = v, next = u;
             }
