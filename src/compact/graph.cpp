@@ -163,4 +163,21 @@ void ConstraintGraph::raise(std::vector<std::int64_t>& position, const std::vect
         }
 }
 
+std::vector<std::string> ConstraintGraph::chain(const std::vector<std::int64_t>& position, int node) const {
+    std::vector<std::string> out;
+    std::vector<bool> seen(names_.size(), false);
+    while (node >= 0 && !fixed_[node] && !seen[node]) {
+        seen[node] = true;
+        const Arc* tight = nullptr;
+        for (const Arc& arc : arcs_)
+            if (arc.to == node && !seen[arc.from] && position[arc.from] + arc.length == position[node] &&
+                (!tight || (tight->length <= 0 && arc.length > 0)))
+                tight = &arc;
+        if (!tight) break;
+        out.push_back(tight->label);
+        node = tight->from;
+    }
+    return out;
+}
+
 }  // namespace vr

@@ -34,6 +34,10 @@ public:
     // follows what it connects to instead of the frame. Arcs stay met.
     void raise(std::vector<std::int64_t>& position, const std::vector<int>& nodes) const;
 
+    // The labels of the arcs that hold `node` where it is, from it back to a
+    // fixed or floored node, each arc met exactly: what a move left would break.
+    std::vector<std::string> chain(const std::vector<std::int64_t>& position, int node) const;
+
 private:
     std::vector<std::string> names_;
     std::vector<bool> fixed_;

@@ -825,6 +825,7 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
             }
         }
         std::vector<std::int64_t> pos = ag.g.solve();
+        if (axis == 0 && rightAt == 0) layout.limit = ag.g.chain(pos, ag.right);
         std::vector<int> low;
         for (std::size_t i = 0; i < n; ++i)
             if (ag.n1[i] >= 0 && (axis == 0 ? shapes[i].w : shapes[i].h) == 0) low.push_back(ag.n1[i]);

@@ -39,6 +39,7 @@ struct Layout {
     std::vector<Shape> shapes;
     std::int64_t width = 0;   // nm, a whole number of sites
     std::int64_t extent = 0;  // nm, the compacted right edge before it rounds up to a site
+    std::vector<std::string> limit;  // the arcs that hold the right edge where it is
 };
 
 // Shapes of a routed plan in abstract coordinates.

@@ -1,6 +1,7 @@
 #include "retarget/plan.hpp"
 
 #include <algorithm>
+#include <array>
 #include <limits>
 #include <map>
 #include <numeric>
@@ -215,6 +216,14 @@ public:
                                              std::max(f[i].net[0], f[i].net[1]), f[i].width.nm(), f[i].length.nm(), f[i].model);
             twin_[i] = classes.emplace(key, static_cast<int>(i)).first->second;
             if (std::find(gates_.begin(), gates_.end(), f[i].gate) == gates_.end()) gates_.push_back(f[i].gate);
+            gate_.push_back(static_cast<int>(std::find(gates_.begin(), gates_.end(), f[i].gate) - gates_.begin()));
+            std::array<int, 2> ends{};
+            for (int e = 0; e < 2; ++e) {
+                auto it = std::find(netNames_.begin(), netNames_.end(), f[i].net[e]);
+                ends[e] = static_cast<int>(it - netNames_.begin());
+                if (it == netNames_.end()) netNames_.push_back(f[i].net[e]);
+            }
+            net_.push_back(ends);
             least_ = std::min(least_, f[i].length.nm());
         }
         const Spacing& s = model.spacing();
@@ -281,45 +290,48 @@ private:
     // needed, and a break for every trail more than one that a row's rest needs
     std::int64_t rest(const State& s) const {
         const std::vector<Finger>& f = model_.fingers();
+        std::vector<int> count(2 * gates_.size(), 0);
+        for (std::size_t i = 0; i < f.size(); ++i)
+            if (!s.used[i]) ++count[2 * gate_[i] + f[i].row];
         std::int64_t columns = 0;
-        for (const std::string& g : gates_) {
-            int n[2] = {0, 0};
-            for (std::size_t i = 0; i < f.size(); ++i)
-                if (!s.used[i] && f[i].gate == g) ++n[f[i].row];
-            columns += std::max(n[0], n[1]);
-        }
+        for (std::size_t g = 0; g < gates_.size(); ++g) columns += std::max(count[2 * g], count[2 * g + 1]);
         int breaks = 0;
+        const int nets = static_cast<int>(netNames_.size());
+        std::vector<int> parent(nets), degree(nets), odd(nets);
+        std::vector<bool> present(nets);
         for (int row : {kN, kP}) {
             // components of the row's free fingers, their odd ends, and the row's open end
-            std::map<std::string, std::string> parent;
-            std::map<std::string, int> degree;
-            auto find = [&](std::string x) {
+            std::iota(parent.begin(), parent.end(), 0);
+            std::fill(degree.begin(), degree.end(), 0);
+            std::fill(odd.begin(), odd.end(), 0);
+            std::fill(present.begin(), present.end(), false);
+            auto find = [&](int x) {
                 while (parent[x] != x) x = parent[x] = parent[parent[x]];
                 return x;
             };
-            auto add = [&](const std::string& x) {
-                if (!parent.count(x)) parent[x] = x;
-            };
+            bool any = false;
             for (std::size_t i = 0; i < f.size(); ++i) {
                 if (s.used[i] || f[i].row != row) continue;
-                add(f[i].net[0]);
-                add(f[i].net[1]);
-                ++degree[f[i].net[0]];
-                ++degree[f[i].net[1]];
-                parent[find(f[i].net[0])] = find(f[i].net[1]);
+                any = true;
+                const int a = net_[i][0], b = net_[i][1];
+                present[a] = present[b] = true;
+                ++degree[a];
+                ++degree[b];
+                parent[find(a)] = find(b);
             }
-            if (parent.empty()) continue;
-            std::string open;
+            if (!any) continue;
+            bool open = false;
             if (!s.columns.empty() && s.columns.back().finger[row] >= 0) {
-                open = model_.right(s.columns.back(), row);
-                if (parent.count(open)) ++degree[open];
-                else open.clear();
+                const Column& c = s.columns.back();
+                const int end = net_[c.finger[row]][c.flipped[row] ? 0 : 1];
+                if (present[end]) ++degree[end], open = true;
             }
-            std::map<std::string, int> odd;
-            for (const auto& [net, d] : degree) odd[find(net)] += d % 2;
+            for (int x = 0; x < nets; ++x)
+                if (present[x]) odd[find(x)] += degree[x] % 2;
             int trails = 0;
-            for (const auto& [root, o] : odd) trails += std::max(1, o / 2);
-            breaks = std::max(breaks, trails - (open.empty() && !s.columns.empty() ? 0 : 1));
+            for (int x = 0; x < nets; ++x)
+                if (present[x] && find(x) == x) trails += std::max(1, odd[x] / 2);
+            breaks = std::max(breaks, trails - (!open && !s.columns.empty() ? 0 : 1));
         }
         return columns * (least_ + model_.spacing().uncontacted) + breaks * breakCost_;
     }
@@ -406,6 +418,9 @@ private:
     long steps_ = 0;
     std::vector<int> twin_;
     std::vector<std::string> gates_;
+    std::vector<int> gate_;                 // of each finger, into gates_
+    std::vector<std::string> netNames_;
+    std::vector<std::array<int, 2>> net_;   // of each finger, into netNames_
     std::int64_t least_ = std::numeric_limits<std::int64_t>::max();
     std::int64_t breakCost_ = 0;
     std::vector<Found> found_;

@@ -251,6 +251,11 @@ RetargetResult retarget(const RetargetOptions& o) {
             compact(c.layout, rules, t, false);
             done = &c.layout;
             result.plan = plans[c.index].describe;
+            if (o.verbose) {
+                std::cerr << o.name << ": the right edge is held by";
+                for (auto it = done->limit.rbegin(); it != done->limit.rend(); ++it) std::cerr << "\n  " << *it;
+                std::cerr << "\n";
+            }
             break;
         } catch (const CompactError& e) {
             if (why.empty()) why = plans[c.index].describe + ": " + e.what();

@@ -283,9 +283,10 @@ private:
         return history_[v] + present * others;
     }
 
-    // cheapest paths from the tree; `dist` and `from` over all nodes
+    // cheapest paths from the tree; `dist` and `from` over all nodes, or, with `targets` (a
+    // node's extra cost as a target, infinite for others), until no target can come cheaper
     void grow(std::size_t i, const std::set<std::size_t>& tree, double present, std::vector<double>& dist,
-              std::vector<std::size_t>& from) const {
+              std::vector<std::size_t>& from, const std::vector<double>* targets = nullptr) const {
         const int net = g_.netId(nets_[i].net);
         dist.assign(g_.size(), kInfinite);
         from.assign(g_.size(), g_.size());
@@ -295,10 +296,14 @@ private:
             dist[v] = 0;
             queue.push({0, v});
         }
+        double best = kInfinite;
+        if (targets)
+            for (std::size_t v : tree) best = std::min(best, (*targets)[v]);
         while (!queue.empty()) {
             auto [d, v] = queue.top();
             queue.pop();
             if (d > dist[v]) continue;
+            if (d >= best) break;
             g_.neighbours(v, [&](std::size_t u, double step) {
                 if (!g_.open(u, net)) return;
                 const double nd = d + step + cost(u, present);
@@ -306,6 +311,7 @@ private:
                     dist[u] = nd;
                     from[u] = v;
                     queue.push({nd, u});
+                    if (targets) best = std::min(best, nd + (*targets)[u]);
                 }
             });
         }
@@ -365,8 +371,13 @@ private:
         if (n.groups[start].size() == 1) r.nodes.insert(n.groups[start][0]);
         std::vector<double> dist;
         std::vector<std::size_t> from;
+        std::vector<double> targets(g_.size(), kInfinite);
+        for (std::size_t k = 0; k < n.groups.size(); ++k)
+            if (!joined[k])
+                for (std::size_t v : n.groups[k])
+                    targets[v] = n.gateNodes.count(v) ? kContactRise * g_.grid().rows[g_.row(v)].level : 0.0;
         for (std::size_t done = 1; done < n.groups.size(); ++done) {
-            grow(i, tree, present, dist, from);
+            grow(i, tree, present, dist, from, &targets);
             double best = kInfinite;
             std::size_t bestNode = 0, bestGroup = 0;
             for (std::size_t k = 0; k < n.groups.size(); ++k) {
@@ -386,6 +397,7 @@ private:
             if (leftGroup != groupOf.end() && (contact[leftGroup->second] == none || !one)) setContact(leftGroup->second, left);
             if (n.gateNodes.count(bestNode)) setContact(bestGroup, bestNode);
             join(bestGroup);
+            for (std::size_t v : n.groups[bestGroup]) targets[v] = kInfinite;
         }
         // a pin on one gate column still gets its contact, on the lowest level
         if (n.groups.size() == 1 && isGate(0)) setContact(0, n.groups[0][0]), r.nodes.insert(n.groups[0][0]);

@@ -263,5 +263,33 @@ int main(int argc, char** argv) {
         CHECK(p[zero] == 0);  // a fixed node stays
     }
 
+    // CHAIN: the tight arcs back from a node, the longer path in both orders
+    for (bool longFirst : {true, false}) {
+        ConstraintGraph g;
+        const int start = g.addFixed("start", 0);
+        const int a = g.addNode("a");
+        const int b = g.addNode("b");
+        const int end = g.addNode("end");
+        if (longFirst) g.addArc(start, b, 300, "start to b");
+        g.addArc(start, a, 100, "start to a");
+        g.addArc(a, end, 100, "a to end");
+        if (!longFirst) g.addArc(start, b, 300, "start to b");
+        g.addArc(b, end, 50, "b to end");
+        const std::vector<std::int64_t> p = g.solve();
+        CHECK((g.chain(p, end) == std::vector<std::string>{"b to end", "start to b"}));
+        CHECK(g.chain(p, start).empty());  // a fixed node is held by nothing
+    }
+    // an equal pair is followed through, and the chain ends at a node nothing pushes
+    {
+        ConstraintGraph g;
+        const int x1 = g.addNode("x1");
+        const int x2 = g.addNode("x2");
+        const int right = g.addNode("right");
+        g.addEqual(x1, x2, 170, "width");
+        g.addArc(x2, right, 85, "from the edge");
+        const std::vector<std::int64_t> p = g.solve();
+        CHECK((g.chain(p, right) == std::vector<std::string>{"from the edge", "width"}));
+    }
+
     return vrtest::finish("graph");
 }
