@@ -76,6 +76,58 @@ bool broken(const vr::Half& h) {
     return false;
 }
 
+// Nets of a routed plan whose terminals (contacted regions off the rails, gate columns)
+// are not all joined by its wires, mcons, gate contacts, poly bars and shared columns.
+std::vector<std::string> openNets(const vr::Plan& plan, const vr::Routing& r, const std::vector<std::string>& rails) {
+    const vr::Grid& g = r.grid;
+    const long columns = g.right - g.left + 1;
+    const int rows = static_cast<int>(g.rows.size());
+    auto node = [&](long c, int row, int layer) { return static_cast<int>(((c - g.left) * rows + row) * 2 + layer); };
+    const int grid = static_cast<int>(columns * rows * 2);
+    std::vector<int> parent(grid + 2 * static_cast<int>(columns) * 3);  // then a node a gate column, a half
+    for (std::size_t i = 0; i < parent.size(); ++i) parent[i] = static_cast<int>(i);
+    auto find = [&](int x) {
+        while (parent[x] != x) x = parent[x] = parent[parent[x]];
+        return x;
+    };
+    auto unite = [&](int a, int b) { parent[find(a)] = find(b); };
+    auto gateNode = [&](int half, long c) { return grid + static_cast<int>((c - g.left) * 2 + half); };
+    auto rowOf = [&](int half, vr::RowKind kind) {
+        for (int i = 0; i < rows; ++i)
+            if (g.rows[i].half == half && g.rows[i].kind == kind) return i;
+        return -1;
+    };
+    for (const vr::Wire& w : r.wires)
+        for (long c = w.c1; c <= w.c2; ++c)
+            for (int row = w.r1; row <= w.r2; ++row) unite(node(w.c1, w.r1, w.layer), node(c, row, w.layer));
+    for (const vr::NetNode& v : r.vias) unite(node(v.column, v.row, vr::kLi1), node(v.column, v.row, vr::kMet1));
+    for (const vr::NetNode& c : r.contacts) unite(node(c.column, c.row, vr::kLi1), gateNode(g.rows[c.row].half, c.column));
+    for (const vr::PolyBar& b : r.bars) unite(gateNode(b.half, b.left), gateNode(b.half, b.right));
+    std::map<std::string, std::vector<int>> terminals;
+    std::map<std::pair<std::string, long>, int> columnsOf;  // net, position -> halves with a gate there
+    for (int h = 0; h < 2; ++h)
+        for (const vr::Slot& s : plan.half[h].slots) {
+            if (s.gate) {
+                terminals[s.gateNet].push_back(gateNode(h, s.position));
+                if (++columnsOf[{s.gateNet, s.position}] == 2) unite(gateNode(0, s.position), gateNode(1, s.position));
+                continue;
+            }
+            for (int row : {vr::kN, vr::kP})
+                if (s.net[row] && s.contacted[row] &&
+                    std::find(rails.begin(), rails.end(), *s.net[row]) == rails.end())
+                    terminals[*s.net[row]].push_back(
+                        node(s.position, rowOf(h, row == vr::kN ? vr::RowKind::N : vr::RowKind::P), vr::kLi1));
+        }
+    std::vector<std::string> open;
+    for (const auto& [net, at] : terminals)
+        for (int t : at)
+            if (find(t) != find(at[0])) {
+                open.push_back(net);
+                break;
+            }
+    return open;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -165,6 +217,45 @@ int main(int argc, char** argv) {
             split += both;
         }
         CHECK(split > 0);
+    }
+
+    // TH23W2 ROUTED: in every plan that routes, each net's terminals are joined, and the
+    // inner net of each chain finger is one region between its two gates
+    {
+        const Source th23w2 = source(src, "th23w2");
+        const vr::FingerNetlist netlist = vr::fingerNetlist(th23w2.schematic, th23w2.sizes);
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, th23w2.schematic.ports, spacing, 16, steps);
+        const auto plans = vr::candidatePlans(netlist, th23w2.schematic.ports, rails, rows, 2, spacing);
+        int routed = 0;
+        for (std::size_t i = 0; i < plans.size() && i < 40; ++i) {
+            std::string why;
+            auto r = vr::route(plans[i], {"A", "B", "C", "Z"}, "VGND", "VPWR", heights, {1.2, 2.0, true}, why);
+            if (!r) continue;
+            ++routed;
+            const std::vector<std::string> open = openNets(plans[i], *r, rails);
+            CHECK(open.empty());
+            for (const std::string& net : open) std::cerr << plans[i].describe << ": net " << net << " is open\n";
+            // a region with no contact is the only region of its net
+            std::map<std::string, int> regions;
+            for (int h = 0; h < 2; ++h)
+                for (const vr::Slot& s : plans[i].half[h].slots)
+                    for (int row : {vr::kN, vr::kP})
+                        if (!s.gate && s.net[row]) ++regions[*s.net[row]];
+            for (int h = 0; h < 2; ++h)
+                for (const vr::Slot& s : plans[i].half[h].slots)
+                    for (int row : {vr::kN, vr::kP})
+                        if (!s.gate && s.net[row] && !s.contacted[row]) CHECK(regions[*s.net[row]] == 1);
+            // the check itself: a routing without the wires of X leaves X open
+            if (routed == 1) {
+                vr::Routing cut = *r;
+                cut.wires.erase(std::remove_if(cut.wires.begin(), cut.wires.end(), [](const vr::Wire& w) { return w.net == "X"; }),
+                                cut.wires.end());
+                const std::vector<std::string> left = openNets(plans[i], cut, rails);
+                CHECK(std::find(left.begin(), left.end(), "X") != left.end());
+            }
+        }
+        CHECK(routed > 0);
     }
 
     // THAND0: chains whose N devices have one finger and P devices two
