@@ -170,8 +170,12 @@ RetargetResult retarget(const RetargetOptions& o) {
     long steps = 0;
     const std::vector<std::vector<Column>> rows = bestRows(netlist, schematic.ports, spacing, kRows, steps);
     const std::vector<Plan> plans = candidatePlans(netlist, schematic.ports, {ground, power}, rows, halves, spacing);
-    if (o.verbose)
-        std::cerr << o.name << ": " << rows.size() << " rows in " << steps << " search steps, " << plans.size() << " plans\n";
+    if (o.verbose) {
+        std::int64_t least = plans.empty() ? 0 : plans[0].bound;
+        for (const Plan& p : plans) least = std::min(least, p.bound);
+        std::cerr << o.name << ": " << rows.size() << " rows in " << steps << " search steps, " << plans.size()
+                  << " plans, the least bound " << formatNmAsUm(least) << " um\n";
+    }
     if (o.verbose)
         for (std::size_t r = 0; r < rows.size(); ++r) {
             std::cerr << "row " << r << ":";
