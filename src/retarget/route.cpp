@@ -45,15 +45,23 @@ public:
         return k;
     }
 
-    // the tallest P diffusion at a slot: a gate's own and that of the regions beside
-    // it (as tall as the gates beyond them), or a region's (as tall as its gates)
+    // the tallest P diffusion at a slot: a gate's own and that of the regions beside it
+    // (as tall as the gates beyond them), also where the gate has no P finger, or a
+    // region's (as tall as its gates)
     static std::int64_t pHeight(const std::vector<Slot>& slots, std::size_t i) {
-        const std::vector<std::size_t> gates = slots[i].gate ? std::vector<std::size_t>{i - 2, i, i + 2}
-                                                             : std::vector<std::size_t>{i - 1, i + 1};
+        auto p = [&](std::size_t j) { return j < slots.size() && slots[j].gate && slots[j].device[kP] >= 0; };
         std::int64_t height = 0;
-        for (std::size_t j : gates)
-            if (j < slots.size() && slots[j].gate && slots[j].strip[kP] == slots[i].strip[kP] && slots[j].device[kP] >= 0)
+        if (!slots[i].gate) {
+            for (std::size_t j : {i - 1, i + 1})
+                if (p(j) && slots[j].strip[kP] == slots[i].strip[kP]) height = std::max(height, slots[j].width[kP].nm());
+            return height;
+        }
+        if (p(i)) height = slots[i].width[kP].nm();
+        for (std::size_t r : {i - 1, i + 1}) {
+            const std::size_t j = r == i - 1 ? i - 2 : i + 2;
+            if (r < slots.size() && !slots[r].gate && slots[r].net[kP] && p(j) && slots[j].strip[kP] == slots[r].strip[kP])
                 height = std::max(height, slots[j].width[kP].nm());
+        }
         return height;
     }
 
