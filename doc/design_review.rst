@@ -1,11 +1,14 @@
 Design reviews of the plan
 ==========================
 
-The plan had two reviews. In the first, before any code, three reviewers
+The plan had three reviews. In the first, before any code, three reviewers
 each hunted one kind of failure (O for ordinary operation, L for limits,
-errors and mode changes, B for budgets) and stopped at five serious faults. O3 and L3 are the same fault and share a row. The first review gave no
+errors and mode changes, B for budgets) and stopped at five serious faults.
+O3 and L3 are the same fault and share a row. The first review gave no
 finer grade than serious. The second review found four cases (1 to 4) by
 reading the plan beside the specification and graded them high or medium.
+The third read the dense placement (rows P1 to P5) and graded three of its
+five findings serious.
 
 Rows F1 onwards are faults found while building, kept in the same form.
 The plan was changed as the fix column says. The last column names the test
@@ -54,9 +57,9 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - Built. ``tests/faults/label_swap.patch`` exchanges the A and B labels
        of ``vr_dh__th23w2_1`` in the GDS writer and
        ``tests/faults/channel_merge.patch`` joins two signal nets of a
-       channel. Both are ``[[fault]]`` entries with ``fails = "lvs"`` in
-       ``signoff/vr_dh.toml``. The channel merge is planted in the plan, not
-       in the compactor (row F3). ``tests/cases/recognise/th23w2_swapped.lay``
+       channel in ``vr_dh__thand0_1``. Both are ``[[fault]]`` entries that
+       must fail ``lvs`` of their cell in ``signoff/vr_dh.toml``. The channel
+       merge is planted in the plans, not in the compactor (row F3). ``tests/cases/recognise/th23w2_swapped.lay``
        is refused by ``recognise``, which names the gate, its place and the
        device its regions fit (``tests/python/test_recognise_cases.py``).
    * - O4
@@ -101,11 +104,12 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        bar joins the gates) and once with its reset chain in two fingers
        folded as a whole. On commit 5ab1986 both cells passed drc, lvs,
        abutment and lef of ``signoff run tests/cases/retarget/folded.toml``,
-       which is not part of CI. A chain wider than a half is split across
-       the halves with its fingers one above the other
-       (``tests/python/test_fold_split.py``: TH34w2 with its reset chain at
-       W = 1.005 in both halves, and at W = 1.0 in one), and the signed-off
-       ``vr_dh__th23w2_1`` has its reset chain split this way.
+       which is not part of CI. A folded chain is that many chains of one
+       finger each, placed like any finger (row P1). In the signed-off cells
+       ``vr_dh__thand0_1`` has its reset chain in both halves, each device one
+       poly column through the middle, and TH23w2 and TH34w2 keep theirs in
+       one half (``tests/python/test_fold_split.py`` retargets TH34w2 with its
+       chain at W = 1.005 and at W = 1.0).
    * - L4
      - Grid points shared a cell name, a file and a deck. Two points overwrite
        one extracted netlist, and one out-of-bin instance in a shared deck
@@ -248,26 +252,28 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        row beside them, and a pin's stripe may grow to its track. Each plan
        is routed four ways (met1 dear or cheap, one contact a gate column or
        one where each path meets it).
-     - Built. ``tests/unit/test_plan.cpp`` routes a split chain, a poly bar,
-       a net round a full-height column with its pin stripe and a gate beside
-       a 1.0 um P row. All four gates pass drc, lvs and abutment in
-       ``signoff run signoff/vr_dh.toml`` (the run under the README's budget
-       table). A plan that splits a folded chain is taken before a narrower
-       one. Without that order TH23w2 came to 4.14 um (against 5.06) and
-       THand0 to 5.98 um (against 7.36), not signed off.
+     - Built. ``tests/unit/test_plan.cpp`` routes a poly bar, a net round a
+       full-height column with its pin stripe, a gate beside a 1.0 um P row
+       and every TH23w2 plan that routes. All four gates pass drc, lvs and
+       abutment in ``signoff run signoff/vr_dh.toml`` (the run under the
+       README's budget table). The order that took a plan splitting a folded
+       chain before a narrower one is gone (row P3).
    * - F3
      - The channel merge planted in the compactor (row O3 / L3) is stopped
        by the compactor's own check of the abstract layout: a wire that takes
        another net's name still touches its own net's wires, which the check
        reports as a short, and a stopped build is no catch.
      - medium
-     - The fault is planted one step earlier, in the plan, where the router,
-       the compactor and the writer all see the same wrong net. The first
-       signal contact in the N row of each half takes the net of the next
-       one, and the router joins both nets in the channel.
-     - Built. ``tests/faults/channel_merge.patch`` fails lvs on
-       ``vr_dh__thand0_1`` when tried on 73a57cf, and is a ``[[fault]]`` of
-       ``signoff/vr_dh.toml``.
+     - The fault is planted one step earlier, in the plans, where the
+       router, the compactor and the writer all see the same wrong net. In
+       ``vr_dh__thand0_1`` the first region contacted to a signal in the N
+       row of each half takes the net of the next such region, and the router
+       joins both nets in the channel. With the dense planner the same bug in
+       every cell left no plan of ``vr_dh__th23w2_1`` that routes, so the
+       build stopped, which is no catch, and the patch now names one cell as
+       the label swap does.
+     - Built. ``tests/faults/channel_merge.patch`` is a ``[[fault]]`` of
+       ``signoff/vr_dh.toml`` that must fail ``lvs:vr_dh__thand0_1``.
    * - F4
      - A diffusion region between gates of two widths took the taller width
        along its whole length, so it met the narrower gate's poly. Magic
@@ -294,3 +300,68 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - medium
      - The selection takes the larger of the edge and the delay imbalance.
      - ``tests/python/test_sizing_study.py``, and the four study reports.
+   * - P1
+     - An Euler path over the source's nets opens folded chains. With
+       TH23w2's reset chain in two fingers, the inner nets p1 and p2 each
+       touch four fingers, a path visits them twice, and one island of p1
+       touches nothing else, so the reset network is open.
+     - serious
+     - Placement works on the finger-level netlist, each finger of a folded
+       chain with its own inner nets, which is also the netlist of the
+       re-sized CDL. A region is left without a contact only where its net's
+       two diffusion ends meet in it. Every other region is contacted, and
+       the router joins all of a net's terminals.
+     - Built. ``tests/unit/test_plan.cpp`` routes the TH23w2 plans with its
+       reset chain in two fingers and finds every net's terminals joined by
+       wires, mcons, gate contacts, poly bars and shared columns, and every
+       region without a contact the only region of its net. A routing with
+       the wires of X taken out is found open. lvs of ``signoff run
+       signoff/vr_dh.toml`` passes on the four gates.
+   * - P2
+     - Pairing N and P before ordering forces breaks. TH22 with MNSA paired
+       to MPHA and MNHA to MPRA has a break in every order.
+     - serious
+     - The N and P finger of a column are paired while walking, one gate net
+       a column. A column has one row only when no finger of its gate net is
+       free in the other row.
+     - Built. ``tests/unit/test_plan.cpp``: the best TH22 plan has no
+       diffusion break in either half, and in every TH23w2 row each gate net
+       takes as many columns as its larger row has fingers.
+   * - P3
+     - The plan search has no count limit and a weak bound. TH34w2 has about
+       10^7 plans, and a diffusion-only bound is far under the routed width.
+     - serious
+     - A beam search keeps the 64 partial rows of least score at each length
+       and 16 whole rows, distinct up to reversal and identical fingers.
+       Each plan has a bound from the rule table, which is a lower bound, and
+       an estimate, the bound and a li1 pitch a net crossing the middle,
+       which ranks the plans but is not a lower bound (TH22: estimate 2.83 um
+       against 2.37 um compacted). At most 80 plans are routed at each cost,
+       best estimate first, a plan whose bound reaches the narrowest found is
+       skipped, and a run in which none routes stops with one line naming
+       the count. The narrowest plan is written, whatever its kind.
+     - Built. ``tests/python/test_plan_bound.py`` holds the bound under the
+       compacted width of every plan routed for the four gates and for TH22
+       with two folded tables, and retargets TH22 into a template where no
+       plan routes. ``tests/unit/test_plan.cpp`` picks the narrower of two
+       candidates given in both orders. The widths of the issue's goals are
+       not met (``brief:dense:width:*`` rows of ``signoff/pending``).
+   * - P4
+     - A split chain's order chosen per half crosses its poly columns.
+     - medium
+     - A plan whose chain has fingers in both halves is kept only where each
+       device of the chain has a gate column of its own in both halves at one
+       position, one poly column through the middle.
+     - Built. ``tests/unit/test_plan.cpp`` checks every TH23w2 plan with its
+       chain in both halves, and ``tests/python/test_fold_split.py`` the
+       written TH34w2 with its chain at W = 1.005. ``vr_dh__thand0_1`` is
+       written with its chain in both halves, lined up.
+   * - P5
+     - Pins snapped either way. A snap to the left is a positive cycle,
+       because longest-path X leaves each node at its least position.
+     - medium
+     - Pins snap up only. The router should put a pin's column where its
+       track point can be reached.
+     - Partly built. Pins snap up only (the existing snap test). The router
+       does not yet look at the track points
+       (``brief:dense:route:pin-tracks``).

@@ -11,12 +11,14 @@ around it.
 What stands today:
 
 - `viaretarget retarget` takes a source cell (`.lay` and schematic CDL), sizes
-  every device from `sizing/table.tsv`, folds and plans the devices into the
-  halves of a template, routes them on a grid of li1 and met1, compacts the
-  shapes in X and then Y on LEMON constraint graphs whose arcs come from
+  every device from `sizing/table.tsv`, folds it into fingers, places the
+  fingers in the halves of a template along common walks of the N and P
+  diffusion, routes them on a grid of li1 and met1, compacts the shapes in X
+  and then Y on LEMON constraint graphs whose arcs come from
   `tech/sky130A.rules`, and writes GDS, `.mag`, LEF, the re-sized CDL and the
   Verilog model. The four first-release gates of `vr_dh` (TH22, TH23w2,
-  TH34w2, THand0) are made this way from their `vr_sh` sources.
+  TH34w2, THand0) are made this way from their `vr_sh` sources, each in one
+  to three seconds.
 - `viaretarget write` draws a cell from its `.lay` as it stands: the four
   `vr_sh` source cells, each drawn by a generator in its cell folder
   (`cells/GATE/gen_GATE.py`), and the well tap `vr_dh__tap_1`.
@@ -30,8 +32,10 @@ What stands today:
 - The sizes of the `vr_dh` gates come from a short ngspice study of each
   plain netlist at 0.5 V that balances the output edges and the delays
   (`sizing/study.py GATE`, reports in `reports/GATE-0v5-study.md`).
-  `char/delay.py` measures the extracted cells (`reports/GATE-extracted-delay.md`)
-  and sets the vector time of the logic check.
+  `char/delay.py` measures the extracted cells (`reports/GATE-extracted-delay.md`),
+  sets the vector time of the logic check and, at tt, sets the extracted
+  delays beside those of the re-sized CDL as a plain netlist (the layout's
+  cost).
 - The four `vr_sh` cells are signed off in `signoff/vr_sh.toml`, and the four
   `vr_dh` gates with `vr_dh__tap_1` in `signoff/vr_dh.toml`, for drc, lvs,
   abutment, lef, original, pex and logic. `faults` catches the four faults
@@ -46,10 +50,10 @@ What stands today:
 | `vr_sh__th23w2_1` | 11 of `unithd` | 13.763 | 16, 1.8 V |
 | `vr_sh__th34w2_1` | 17 of `unithd` | 21.270 | 26, 1.8 V |
 | `vr_sh__thand0_1` | 15 of `unithd` | 18.768 | 22, 1.8 V |
-| `vr_dh__th22_1` | 7 of `vr_dh_site` | 17.517 | 12, 0.5 V |
-| `vr_dh__th23w2_1` | 11 of `vr_dh_site` | 27.526 | 16 (19 fingers), 0.5 V |
+| `vr_dh__th22_1` | 6 of `vr_dh_site` | 15.014 | 12, 0.5 V |
+| `vr_dh__th23w2_1` | 9 of `vr_dh_site` | 22.522 | 16 (19 fingers), 0.5 V |
 | `vr_dh__th34w2_1` | 14 of `vr_dh_site` | 35.034 | 26 (30 fingers), 0.5 V |
-| `vr_dh__thand0_1` | 16 of `vr_dh_site` | 40.038 | 22 (26 fingers), 0.5 V |
+| `vr_dh__thand0_1` | 12 of `vr_dh_site` | 30.029 | 22 (26 fingers), 0.5 V |
 
 Areas are the figures `CELL.area_um2` of `signoff run` at the commit named
 under the budget table. `doc/first_release_cells.rst` sets them beside the
@@ -117,18 +121,25 @@ time.
 |---|---|
 | recognise | gates are poly over diff, typed by the implant under them, and each is matched to one CDL device by type, gate net and source/drain nets; an uncontacted diffusion takes its net from the match |
 | size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
-| fold | n fingers side by side, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a series chain folds as a whole, every other finger mirrored, and may be split across the halves |
-| plan | N and P strips that share poly columns stay together; every cut of their sequence into a lower and an upper half, and every offset that lines up gate columns of one net across the middle (one poly column then serves both), is a candidate; a folded chain may end both halves with its fingers one above the other, and a piece with a column contacted to one net in both rows is also tried the other way round |
-| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns; every plan is routed four ways, met1 dear or cheap and one contact a gate column or one where each path meets it |
+| fold | n fingers, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a folded series chain becomes n chains, each finger with its own inner nets (`MPRA_1`, `p1_1`), which is the netlist of the re-sized CDL |
+| plan | rows of gate columns, each a walk of the N and the P diffusion graphs at once (nets as nodes, fingers as edges), one gate net a column with its N and P fingers paired while walking; a column has one row only when no finger of its gate net is free in the other; a beam search keeps the 16 rows of least estimated width; each row is cut into a lower and an upper half at every column, the upper half read either way and placed at every offset that lines up gate columns of one net (one poly column then serves both halves); a chain with fingers in both halves keeps each of its devices one poly column through the middle |
+| estimate | each plan gets a bound, the least width its diffusion can take by the rule table (gates, contacted and uncontacted regions, breaks, ends), with the halves held together at the shared columns, and an estimate, the bound and one li1 pitch for every net with terminals in both halves and no shared column |
+| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost, 12 rounds at most), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
-A plan that splits a folded chain across the halves is taken before one that
-keeps it in one half; among the rest the narrowest plan that routes and
-compacts is written. A plan that cannot
-be routed or compacted is dropped with its reason; when none is left the run
-stops with the first reason, naming the arcs of a positive cycle or the
-chain that does not fit.
+Plans are routed and compacted in X in the order of their estimate, at most
+80 of them, and a plan whose bound reaches the narrowest width found is
+skipped. They are routed with met1 cheap and one contact a gate column; only
+when none of them routes that way are they routed again with a contact where
+each path meets a gate column, then with met1 dear, in both forms. The
+narrowest plan that compacts in both axes is written, the one with fewer met1
+wires among equal widths. A plan that cannot be routed or compacted is
+dropped with its reason; when none is left the run stops with one line that
+names the count of plans tried and the first reason (the arcs of a positive
+cycle or the chain that does not fit). With `--verbose` the tool prints the
+rows, every plan tried with its bound, estimate and width, and the arcs that
+hold the right edge of the cell it writes.
 
 A `.lay` starts with `cell NAME template TEMPLATE width W [class=welltap]`
 and may not draw the layers a template owns (wells, implants, lvtn, outline).
