@@ -18,14 +18,14 @@ Sizes at 0.5 V come from the short study of each gate (``sizing/study.py``,
 reports ``reports/GATE-0v5-study.md``). The study balances the output edges
 and the delays of DATA and NULL, and it takes a reset chain of two fingers a
 device for TH23w2 (1.6 um), TH34w2 (1.8 um) and THand0 (1.6 um). A P finger
-of ``dh1`` holds at most 1.0 um, so these chains fold as a whole. In
-``vr_dh__th23w2_1`` and ``vr_dh__thand0_1`` the planner puts one finger of
-the chain in each half, one above the other, so that each input of the chain
-is one poly column through the middle rail. ``vr_dh__th34w2_1`` has its
-chain split the same way. The fold asks for this split wherever a chain is
-wider than a half, and the planner takes a plan that splits the chain before
-any narrower plan that folds it side by side in one half (row F2 of the
-design review notes the cost).
+of ``dh1`` holds at most 1.0 um, so each of these chains becomes two chains
+of one finger a device, with their own inner nets. The planner walks the N
+and P diffusion of all fingers at once, pairs the N and P fingers of one gate
+net in a column, cuts the walk into the two halves and writes the narrowest
+plan that routes. ``vr_dh__thand0_1`` has one finger of its chain in each
+half, one above the other, so that each input of the chain is one poly
+column through the middle rail. ``vr_dh__th23w2_1`` and ``vr_dh__th34w2_1``
+have both fingers side by side in one half.
 
 Pictures of every cell are made by ``make pictures`` (KLayout with the kit's
 layer properties, PNG files in ``build/pictures``).
@@ -61,9 +61,9 @@ TH22 (set AB)
      - 12
      - 12
    * - ``vr_dh__th22_1``
-     - 7
-     - 3.22
-     - 17.517
+     - 6
+     - 2.76
+     - 15.014
      - 12
      - 12
    * - kit: ``maj3_1``
@@ -92,11 +92,11 @@ TH23w2 (set A+BC)
      - 16
      - 16
    * - ``vr_dh__th23w2_1``
-     - 11
-     - 5.06
-     - 27.526
+     - 9
+     - 4.14
+     - 22.522
      - 16
-     - 19 (reset chain 3 x 2, split across the halves)
+     - 19 (reset chain 3 x 2, in one half)
    * - kit: ``a21oi_1`` + ``o21ai_1`` + ``nand2_1``
      -
      -
@@ -127,7 +127,7 @@ TH34w2 (set AB+AC+AD+BCD)
      - 6.44
      - 35.034
      - 26
-     - 30 (reset chain 4 x 2, split across the halves)
+     - 30 (reset chain 4 x 2, in one half)
    * - kit: ``a32oi_1`` + ``o32ai_1`` + ``nand2_1``
      -
      -
@@ -154,9 +154,9 @@ THand0 (set AB+BC+AD)
      - 22
      - 22
    * - ``vr_dh__thand0_1``
-     - 16
-     - 7.36
-     - 40.038
+     - 12
+     - 5.52
+     - 30.029
      - 22
      - 26 (reset chain 4 x 2, split across the halves)
    * - kit: two ``o22ai_1`` + ``nand2_1``
@@ -172,14 +172,22 @@ Reading the figures
 - The source cells are 1.0 to 1.3 times the kit builds. The inputs of an NCL
   gate reach three to five gate columns each, and the sources route them on
   met1 tracks across the cell.
-- The retargeted cells are 1.6 to 2.5 times the kit builds and 1.4 to 2.1
-  times their sources. Three things add up. A double-height cell pays two
-  sets of rails and rows for one gate. The 0.5 V reset chains are 3.8 to 4.3
-  times the least width, folded into 2 fingers. The split of those chains
-  across the halves costs width of its own: with the split not preferred, the
-  planner found TH23w2 at 4.14 um and THand0 at 5.98 um (neither signed off).
-  The router of ``viaretarget`` also spends columns where a drawn cell would
-  share them.
+- The retargeted cells are 1.5 to 1.9 times the kit builds and 1.2 to 1.7
+  times their sources. A double-height cell pays two sets of rails and rows
+  for one gate, and the 0.5 V reset chains are 3.8 to 4.3 times the least
+  width, folded into 2 fingers.
+- The rest of the width is routing. The least width the diffusion of any
+  plan can take by the rule table (the least bound that ``viaretarget
+  retarget --verbose`` prints) is 1.81 um for TH22, 3.25 um for TH23w2,
+  4.60 um for TH34w2 and 4.30 um for THand0. The plans that compact
+  narrowest end at 2.37, 4.08, 6.32 and 5.51 um. The arcs that hold the
+  right edge, which ``--verbose`` also prints, run through gate contacts whose
+  poly pads meet those of the next column on one level, li1 risers beside
+  gate contacts, and nets that cross the middle on li1. Most plans of the
+  larger gates do not route at all (69, 60 and 70 of the 80 tried for TH23w2,
+  TH34w2 and THand0). The widths the dense retargeting aims at (5, 8, 11 and
+  10 sites) stay open as ``brief:dense:*`` rows of ``signoff/pending``, each
+  with what limits it.
 - The delays are in ``reports/GATE-extracted-delay.md``, measured on the
   extracted cells. Energy and the comparison with the kit at one supply,
   load and slew wait for the kit comparison study
