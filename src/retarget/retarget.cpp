@@ -236,12 +236,13 @@ RetargetResult retarget(const RetargetOptions& o) {
             if (firstWhy.empty()) firstWhy = plans[i].describe + ": " + why;
             if (o.verbose) std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um: " << why << "\n";
         }
-        result.plansTried += tried;
+        result.plansTried = std::max(result.plansTried, tried);
         if (!routed.empty()) break;
     }
     if (routed.empty())
         throw InputError(o.lay, 0, o.name + ": none of the first " + std::to_string(result.plansTried) +
-                                       " plans by estimate routes and compacts at any cost; the first: " + firstWhy);
+                                       " plans by estimate routes and compacts at any of the " +
+                                       std::to_string(std::size(kRouteCosts)) + " routing costs; the first: " + firstWhy);
 
     // COMPACT the narrowest that compacts in both axes
     const Layout* done = nullptr;
