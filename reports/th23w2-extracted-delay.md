@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th23w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 ef983d9e3652adc5). Its ports are A B C VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 0c58ebd9558b021f). Its ports are A B C VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = 0, from the operating point), DATA (A, B and C rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,21 +19,37 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 5 | 178.8533 | 186.0698 | 313.9913 | 161.8893 | 287.2213 | 402.5522 | 475.8806 |
-| ss_n40C_0v50 | 1000 | 18903.69 | 20825.08 | 34697.12 | 16728.7 | 31041.52 | 44188.28 | 51425.82 |
+| tt_027C_0v50 | 5 | 180.5499 | 215.2917 | 277.0844 | 181.8069 | 305.8604 | 379.0043 | 458.8913 |
+| ss_n40C_0v50 | 500 | 19079.43 | 24231.5 | 29476.85 | 18949.5 | 33188.83 | 40459.38 | 48426.35 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 34697.12 + 16728.7 = 51425.82 ns. A margin of 2 gives 102851.6 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 29476.85 + 18949.5 = 48426.35 ns. A margin of 2 gives 96852.7 ns, rounded up to a whole 10 us:
 
-    step_ns = 110000
+    step_ns = 100000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
+
+## Layout's cost
+
+The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th23w2_1.cdl (SHA-256 69aefe2be4ec28ad) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
+
+Times in ns at tt_027C_0v50.
+
+| figure | extracted | plain | extracted over plain |
+|---|---|---|---|
+| delay rise | 180.5499 | 114.1699 | 1.581 |
+| delay fall | 277.0844 | 153.3078 | 1.807 |
+| slew rise | 215.2917 | 160.9545 | 1.338 |
+| slew fall | 181.8069 | 131.1247 | 1.387 |
+
+The figure of the cell is the greater of the two delay ratios, 1.807 (delay fall). The goal is 1.4 or less, and the figure is above it.
 
 ## Run
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit 68878f0 with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (5.5 and 5.8 s of wall time).
-- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit 68878f0 with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (6.2, 6.0, 5.6 and 5.3 s of wall time).
-- Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
+- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit b97038b with 2 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 5 us (7.0 and 6.8 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (6.3 and 7.4 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit b97038b with 2 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (7.8, 6.3, 6.5 and 6.8 s of wall time).
+- Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.

@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th34w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th34w2_1.spice as `signoff extract` writes it (30 devices and their wiring capacitance, SHA-256 b9bd8be409cecbec). Its ports are A B C D VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th34w2_1.spice as `signoff extract` writes it (30 devices and their wiring capacitance, SHA-256 ae325bf9107fda37). Its ports are A B C D VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = D = 0, from the operating point), DATA (A, B, C and D rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,21 +19,37 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 10 | 218.2572 | 191.4794 | 383.4303 | 170.131 | 329.2175 | 473.9285 | 553.5613 |
-| ss_n40C_0v50 | 1000 | 23210.04 | 21321.62 | 43152.22 | 17454.21 | 35615.48 | 52836.69 | 60606.43 |
+| tt_027C_0v50 | 10 | 218.146 | 204.4748 | 376.127 | 183.3494 | 337.0245 | 475.3807 | 559.4764 |
+| ss_n40C_0v50 | 1000 | 23368.9 | 22772.46 | 41763.16 | 19005.37 | 36626.18 | 52455.46 | 60768.53 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 43152.22 + 17454.21 = 60606.43 ns. A margin of 2 gives 121212.9 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 41763.16 + 19005.37 = 60768.53 ns. A margin of 2 gives 121537.1 ns, rounded up to a whole 10 us:
 
     step_ns = 130000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
 
+## Layout's cost
+
+The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th34w2_1.cdl (SHA-256 c47d89a0672c9e90) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
+
+Times in ns at tt_027C_0v50.
+
+| figure | extracted | plain | extracted over plain |
+|---|---|---|---|
+| delay rise | 218.146 | 133.7245 | 1.631 |
+| delay fall | 376.127 | 193.8671 | 1.940 |
+| slew rise | 204.4748 | 162.3179 | 1.260 |
+| slew fall | 183.3494 | 136.0867 | 1.347 |
+
+The figure of the cell is the greater of the two delay ratios, 1.940 (delay fall). The goal is 1.4 or less, and the figure is above it.
+
 ## Run
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit c212066 with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (5.5 and 5.2 s of wall time).
-- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit c212066 with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (5.6, 5.2, 5.0 and 5.3 s of wall time).
-- Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist of the same sizes and the logic check itself.
+- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit b97038b with 2 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (7.1 and 7.5 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (7.0 and 8.0 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit b97038b with 2 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (8.7, 8.1, 8.1 and 7.0 s of wall time).
+- Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.
