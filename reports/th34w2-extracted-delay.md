@@ -49,7 +49,7 @@ The figure of the cell is the greater of the two delay ratios, 1.940 (delay fall
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit b97038b with 2 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (7.1 and 7.5 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (7.0 and 8.0 s of wall time).
-- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit b97038b with 2 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (8.7, 8.1, 8.1 and 7.0 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit 176581e with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (7.8 and 6.6 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (6.2 and 6.5 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit 176581e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (7.2, 6.0, 5.5 and 6.4 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.
