@@ -181,16 +181,6 @@ public:
         return w;
     }
 
-    std::int64_t width(const std::vector<Column>& columns) const {
-        std::int64_t w = 0;
-        const Column* last = nullptr;
-        for (const Column& c : columns) {
-            w += between(last, &c) + length(c).nm();
-            last = &c;
-        }
-        return w + between(last, nullptr);
-    }
-
 private:
     const std::vector<Finger>& fingers_;
     const Spacing& spacing_;
@@ -388,27 +378,35 @@ private:
         return out;
     }
 
-    // every next column: one gate net, its N and P fingers paired, each either way round
+    // every next column: one gate net, its N and P fingers paired (apart where their L
+    // differs, which one poly column cannot give), each either way round
     std::vector<Column> successors(const State& s) const {
         std::vector<Column> out;
         const std::vector<Finger>& f = model_.fingers();
+        auto add = [&](const std::string& g, int n, int p) {
+            for (int flips = 0; flips < 4; ++flips) {
+                Column c;
+                c.gate = g;
+                c.finger[kN] = n;
+                c.finger[kP] = p;
+                c.flipped[kN] = flips & 1;
+                c.flipped[kP] = flips & 2;
+                if ((c.flipped[kN] && (n < 0 || f[n].net[0] == f[n].net[1])) ||
+                    (c.flipped[kP] && (p < 0 || f[p].net[0] == f[p].net[1])))
+                    continue;
+                out.push_back(c);
+            }
+        };
         for (const std::string& g : gates_)
             for (int n : choices(s, g, kN))
                 for (int p : choices(s, g, kP)) {
                     if (n < 0 && p < 0) continue;
-                    if (n >= 0 && p >= 0 && f[n].length != f[p].length) continue;
-                    for (int flips = 0; flips < 4; ++flips) {
-                        Column c;
-                        c.gate = g;
-                        c.finger[kN] = n;
-                        c.finger[kP] = p;
-                        c.flipped[kN] = flips & 1;
-                        c.flipped[kP] = flips & 2;
-                        if ((c.flipped[kN] && (n < 0 || f[n].net[0] == f[n].net[1])) ||
-                            (c.flipped[kP] && (p < 0 || f[p].net[0] == f[p].net[1])))
-                            continue;
-                        out.push_back(c);
+                    if (n >= 0 && p >= 0 && f[n].length != f[p].length) {
+                        add(g, n, -1);
+                        add(g, -1, p);
+                        continue;
                     }
+                    add(g, n, p);
                 }
         return out;
     }

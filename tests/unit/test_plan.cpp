@@ -164,6 +164,25 @@ int main(int argc, char** argv) {
         CHECK_ERROR(vr::fingerNetlist(sch, unequal), "nor2.cdl:6: ", "MPA and MPB of one series chain differ in finger count (2 and 1)");
     }
 
+    // UNEQUAL L: an N and a P finger of one gate net whose L differ take a column each
+    {
+        vr::Subckt inv;
+        inv.path = "inv.cdl";
+        inv.name = "vrtest__inv_1";
+        inv.ports = {"A", "Y"};
+        inv.devices = {device("MN", "Y", "A", "VGND", "nfet_01v8_lvt", "0.42", 3), device("MP", "Y", "A", "VPWR", "pfet_01v8", "0.42", 4)};
+        std::vector<vr::Sized> sizes = {sized("nfet_01v8_lvt", "0.42", 1), sized("pfet_01v8", "0.42", 1)};
+        sizes[1].l = um("0.18");
+        const vr::FingerNetlist netlist = vr::fingerNetlist(inv, sizes);
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, inv.ports, spacing, 4, steps);
+        CHECK(!rows.empty());
+        for (const auto& row : rows) {
+            CHECK(row.size() == 2);
+            for (const vr::Column& c : row) CHECK((c.finger[vr::kN] < 0) != (c.finger[vr::kP] < 0));
+        }
+    }
+
     // TH22: the best row walks both rows without a break, so the best plan has none in either half
     {
         const Source th22 = source(src, "th22");
