@@ -568,6 +568,22 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
     const std::int64_t middle = height / 2;
     const std::size_t n = shapes.size();
 
+    // a number a layer, and the pairs of layers that a spacing rule may hold apart
+    std::vector<std::string> layers;
+    std::vector<int> code(n);
+    for (std::size_t i = 0; i < n; ++i) {
+        auto it = std::find(layers.begin(), layers.end(), shapes[i].layer);
+        code[i] = static_cast<int>(it - layers.begin());
+        if (it == layers.end()) layers.push_back(shapes[i].layer);
+    }
+    auto mayBeSpaced = [](const std::string& a, const std::string& b) {
+        auto is = [&](const char* x, const char* y) { return (a == x && b == y) || (a == y && b == x); };
+        return a == b || is("poly", "diff") || is("licon1", "diff") || is("licon1", "npc") || is("licon1", "poly");
+    };
+    std::vector<std::vector<bool>> spaced(layers.size(), std::vector<bool>(layers.size()));
+    for (std::size_t x = 0; x < layers.size(); ++x)
+        for (std::size_t y = 0; y < layers.size(); ++y) spaced[x][y] = mayBeSpaced(layers[x], layers[y]);
+
     // near in the other axis: by the solved positions, by the abstract ones, or
     // by abstract slots next to each other for the first pass
     auto nearBy = [&](const Shape& a, const Shape& b, int axis, std::int64_t distance, int mode) {
@@ -749,19 +765,20 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                             else ag.g.addEqual(ea[p], eb[q], 0, tag() + " " + why);
                         }
                 };
+                const bool sameLayer = code[i] == code[j];
                 // diffusion pieces of one strip, parted by gates
-                if (a.layer == "diff" && b.layer == "diff" && a.strip == b.strip) {
+                if (sameLayer && a.kind == Kind::Diff && a.strip == b.strip) {
                     keepOrder("one strip");
                     continue;
                 }
-                if (a.layer == b.layer && inside) {
+                if (sameLayer && inside) {
                     if (a.net != b.net)
                         throw CompactError("short on " + a.layer + " between " + a.net + " and " + b.net + ": " + tag());
                     keepOrder("connected");
                     continue;
                 }
                 const bool crossing = overlap(a.a[0], a.a[2], b.a[0], b.a[2]) && overlap(a.a[1], a.a[3], b.a[1], b.a[3]);
-                if (a.layer != b.layer && crossing) {
+                if (!sameLayer && crossing) {
                     // enclosure, either way round
                     const Shape* in = nullptr;
                     const Shape* out = nullptr;
@@ -799,9 +816,10 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
                     }
                     continue;
                 }
+                if (!spaced[code[i]][code[j]]) continue;
                 auto rule = arcs.spacing(a, b);
                 if (!rule) continue;
-                if (a.layer == b.layer && !a.net.empty() && a.net == b.net && bridged(i, j, axis)) continue;
+                if (sameLayer && !a.net.empty() && a.net == b.net && bridged(i, j, axis)) continue;
                 if (!nearBy(a, b, axis, rule->value, nearMode)) continue;
                 if (a.a[hi] <= b.a[lo]) ag.g.addArc(ag.n2[i], ag.n1[j], rule->value, tag() + " " + rule->id);
                 else if (b.a[hi] <= a.a[lo]) ag.g.addArc(ag.n2[j], ag.n1[i], rule->value, tag() + " " + rule->id);
@@ -825,7 +843,7 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
             }
         }
         std::vector<std::int64_t> pos = ag.g.solve();
-        if (axis == 0 && rightAt == 0) layout.limit = ag.g.chain(pos, ag.right);
+        if (axis == 0 && rightAt == 0 && !xOnly) layout.limit = ag.g.chain(pos, ag.right);
         std::vector<int> low;
         for (std::size_t i = 0; i < n; ++i)
             if (ag.n1[i] >= 0 && (axis == 0 ? shapes[i].w : shapes[i].h) == 0) low.push_back(ag.n1[i]);
