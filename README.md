@@ -18,7 +18,7 @@ What stands today:
   `tech/sky130A.rules`, and writes GDS, `.mag`, LEF, the re-sized CDL and the
   Verilog model. The four first-release gates of `vr_dh` (TH22, TH23w2,
   TH34w2, THand0) are made this way from their `vr_sh` sources, each in one
-  to three seconds.
+  to two seconds (budget table).
 - `viaretarget write` draws a cell from its `.lay` as it stands: the four
   `vr_sh` source cells, each drawn by a generator in its cell folder
   (`cells/GATE/gen_GATE.py`), and the well tap `vr_dh__tap_1`.
@@ -195,25 +195,27 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 
 | stage | seconds |
 |---|---|
-| install (`scripts/install.sh`; every package already present) | 1 |
-| build: the tool and the unit tests, ccache empty | 64 |
+| install (`scripts/install.sh`; every package already present) | 0 |
+| build: the tool, the library twice (plain, and with `_GLIBCXX_ASSERTIONS` for the unit tests) and the unit tests, ccache empty | 113 |
 | cells: write every drawn cell | 0 |
-| retarget the four gates (`make retarget`; the tool printed 1.4 s for TH22, 8.2 s for TH23w2, 33.5 s for TH34w2 and 17.7 s for THand0) | 61 |
-| unit tests (ctest) | 0 |
-| retarget again under `make test`, which depends on `make` | 70 |
-| `make extract` (`signoff extract` of the four gates) | 3 |
-| Python tests (pytest; the fold split retargets TH34w2 twice, the second simulation runs TH22 and TH34w2) | 156 |
+| retarget the four gates (`make retarget`; the tool printed 0.80 s for TH22, 0.80 s for TH23w2, 2.03 s for TH34w2 and 1.45 s for THand0, 5.08 s together) | 5 |
+| unit tests (ctest) | 1 |
+| retarget again under `make test`, which depends on `make` (nothing changed, so nothing is retargeted) | 0 |
+| `make extract` (`signoff extract` of the four gates) | 2 |
+| Python tests (pytest; the plan bound test retargets the four gates and TH22 twice more, the fold split retargets TH34w2 twice, the second simulation runs TH22 and TH34w2) | 172 |
 | `make check-template`, `make check-sizes` | 1 |
-| `signoff run signoff/vr_sh.toml` (drc 5, lvs 2, abutment 10, lef 2, original 1, pex 2, logic 15) | 15 |
-| `signoff run signoff/vr_dh.toml` (drc 5, lvs 2, abutment 7, lef 2, original 1, pex 2, logic 13, faults 188) | 202 |
-| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 6 + 50 |
-| fault `label_swap`: build and retarget in signoff's copy | 4 + 72 |
-| fault `middle_rail_shift`: build and write the cells in signoff's copy | 5 + 0 |
-| fault `poly_diff_arc`: build and retarget in signoff's copy | 7 + 48 |
-| whole `.ci/run` | 574 |
+| `signoff run signoff/vr_sh.toml` (drc 9, lvs 4, abutment 18, lef 3, original 1, pex 4, logic 27) | 29 |
+| `signoff run signoff/vr_dh.toml` (drc 9, lvs 4, abutment 15, lef 3, original 2, pex 4, logic 23, faults 56) | 80 |
+| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 15 + 6 |
+| fault `label_swap`: build and retarget in signoff's copy | 9 + 4 |
+| fault `middle_rail_shift`: build and write the cells in signoff's copy | 12 + 0 |
+| fault `poly_diff_arc`: build and retarget in signoff's copy | 21 + 4 |
+| whole `.ci/run` | 406 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-3e023ce, 2 cores. The sizing studies (`sizing/study.py`, 2 to 17 minutes a
-gate) and the extracted delay bench (`char/delay.py`, about 40 s a gate for
-both corners) are not part of CI; their reports name their own runs. No
-Liberty or block stage exists yet.
+c6cbd33, 2 cores. The checks of one `signoff run` overlap, so their times add
+up to more than the stage. The sizing studies (`sizing/study.py`, 2 to 17
+minutes a gate) and the extracted delay bench (`char/delay.py`, 20 to 27 s a
+corner with eight runs side by side, the plain netlist at tt included) are not
+part of CI; their reports name their own runs. No Liberty or block stage
+exists yet.
