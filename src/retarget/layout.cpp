@@ -4,6 +4,7 @@
 #include <map>
 #include <optional>
 #include <set>
+#include <tuple>
 
 #include "compact/graph.hpp"
 #include "retarget/route.hpp"
@@ -396,18 +397,22 @@ struct Rule {
     std::string id;
 };
 
-std::int64_t halfUp(std::int64_t v) {
-    const std::int64_t step = Coord::kStepNm;
-    return (v / 2 + step - 1 + v % 2) / step * step;
-}
 
 class Arcs {
 public:
-    Arcs(const Rules& rules, const Template& t) : rules_(rules), t_(t) {}
+    Arcs(const Rules& rules, const Template& t) : rules_(rules), t_(t), extension_(diffusionExtension(rules)) {}
 
-    // a rule's value in nm, looked up once: the pairs of a compaction ask the same few rules again and again
+    // layers that a spacing rule may hold apart
+    static bool spacedLayers(const std::string& a, const std::string& b) {
+        auto is = [&](const char* x, const char* y) { return (a == x && b == y) || (a == y && b == x); };
+        return a == b || is("poly", "diff") || is("licon1", "diff") || is("licon1", "npc") || is("licon1", "poly");
+    }
+
+    // rule values, each looked up once
     std::int64_t value(const char* id, RuleKind kind, std::initializer_list<const char*> layers, const std::string& cls = "") const {
-        const auto key = std::make_pair(id, cls);
+        const char* first = layers.size() > 0 ? *layers.begin() : nullptr;
+        const char* second = layers.size() > 1 ? *(layers.begin() + 1) : nullptr;
+        const auto key = std::make_tuple(id, static_cast<int>(kind), first, second, cls);
         auto it = values_.find(key);
         if (it != values_.end()) return it->second;
         const std::int64_t v = rules_.value(id, kind, std::vector<std::string>(layers.begin(), layers.end()), cls).nm();
@@ -421,6 +426,7 @@ public:
         };
         const std::string& la = a.layer;
         const std::string& lb = b.layer;
+        if (!spacedLayers(la, lb)) return std::nullopt;
         auto is = [&](const char* x, const char* y) { return (la == x && lb == y) || (la == y && lb == x); };
         if (la == lb) {
             if (la == "diff") return rule("diff/tap.3", {"diff", "diff"});
@@ -522,19 +528,13 @@ public:
         return value("poly.8", RuleKind::Extension, {"poly", "gate"}, cls);
     }
 
-    // diffusion past the gate at a strip's end; Magic's rule names no nfetlvt
-    // class, so the greatest value of the rule stands for it
-    std::int64_t diffExtension() const {
-        std::int64_t v = 0;
-        for (const RuleRow& r : rules_.rules())
-            if (r.id == "poly.7" && r.kind == RuleKind::Extension) v = std::max(v, r.value.nm());
-        return v;
-    }
+    std::int64_t diffExtension() const { return extension_; }
 
 private:
     const Rules& rules_;
     const Template& t_;
-    mutable std::map<std::pair<const char*, std::string>, std::int64_t> values_;
+    std::int64_t extension_;
+    mutable std::map<std::tuple<const char*, int, const char*, const char*, std::string>, std::int64_t> values_;
 };
 
 bool touchOrOverlap(std::int64_t a1, std::int64_t a2, std::int64_t b1, std::int64_t b2) { return a1 <= b2 && b1 <= a2; }
@@ -576,13 +576,9 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
         code[i] = static_cast<int>(it - layers.begin());
         if (it == layers.end()) layers.push_back(shapes[i].layer);
     }
-    auto mayBeSpaced = [](const std::string& a, const std::string& b) {
-        auto is = [&](const char* x, const char* y) { return (a == x && b == y) || (a == y && b == x); };
-        return a == b || is("poly", "diff") || is("licon1", "diff") || is("licon1", "npc") || is("licon1", "poly");
-    };
     std::vector<std::vector<bool>> spaced(layers.size(), std::vector<bool>(layers.size()));
     for (std::size_t x = 0; x < layers.size(); ++x)
-        for (std::size_t y = 0; y < layers.size(); ++y) spaced[x][y] = mayBeSpaced(layers[x], layers[y]);
+        for (std::size_t y = 0; y < layers.size(); ++y) spaced[x][y] = Arcs::spacedLayers(layers[x], layers[y]);
 
     // near in the other axis: by the solved positions, by the abstract ones, or
     // by abstract slots next to each other for the first pass

@@ -74,7 +74,6 @@ FingerNetlist fingerNetlist(const Subckt& schematic, const std::vector<Sized>& s
             Finger x;
             x.row = isP(i) ? kP : kN;
             x.device = i;
-            x.index = f;
             x.gate = d.gate;
             x.net[0] = d.drain;
             x.net[1] = d.source;
@@ -106,6 +105,18 @@ FingerNetlist fingerNetlist(const Subckt& schematic, const std::vector<Sized>& s
 
 // ESTIMATE
 
+std::int64_t halfUp(std::int64_t v) {
+    const std::int64_t step = Coord::kStepNm;
+    return (v / 2 + step - 1 + v % 2) / step * step;
+}
+
+std::int64_t diffusionExtension(const Rules& rules) {
+    std::int64_t v = 0;
+    for (const RuleRow& r : rules.rules())
+        if (r.id == "poly.7" && r.kind == RuleKind::Extension) v = std::max(v, r.value.nm());
+    return v;
+}
+
 std::int64_t Spacing::contacted(const std::string& model) const { return 2 * toGate.at(deviceClass(model)) + contact; }
 
 std::int64_t Spacing::end(const std::string& model) const {
@@ -116,13 +127,10 @@ Spacing spacingOf(const Rules& rules) {
     Spacing s;
     s.contact = rules.value("licon.1", RuleKind::Size, {"licon1"}).nm();
     s.enclosure = rules.value("licon.5a", RuleKind::Enclosure, {"licon1", "diff"}).nm();
-    for (const RuleRow& r : rules.rules())
-        if (r.id == "poly.7" && r.kind == RuleKind::Extension) s.extension = std::max(s.extension, r.value.nm());
+    s.extension = diffusionExtension(rules);
     s.uncontacted = rules.value("poly.2", RuleKind::Spacing, {"poly", "poly"}).nm();
     s.diffSpace = rules.value("diff/tap.3", RuleKind::Spacing, {"diff", "diff"}).nm();
-    s.polyDiff = rules.value("poly.4", RuleKind::Spacing, {"poly", "diff"}).nm();
-    const std::int64_t step = Coord::kStepNm;
-    s.edge = (s.diffSpace / 2 + step - 1 + s.diffSpace % 2) / step * step;
+    s.edge = halfUp(s.diffSpace);
     s.li1Pitch = rules.value("li.1", RuleKind::Width, {"li1"}).nm() + rules.value("li.3", RuleKind::Spacing, {"li1", "li1"}).nm();
     for (const char* cls : {"nfet", "nfetlvt", "pfet"})
         s.toGate[cls] = rules.value("licon.11", RuleKind::Spacing, {"licon1", "gate"}, cls).nm();
@@ -174,7 +182,7 @@ public:
             if (fa < 0 && fb < 0) continue;
             const std::string& model = fingers_[fa >= 0 ? fa : fb].model;
             if (!a || !b) w = std::max(w, s.edge + s.end(model));
-            else if (fa < 0 || fb < 0) w = std::max(w, s.end(model) + s.polyDiff);
+            else if (fa < 0 || fb < 0) w = std::max(w, s.end(model));  // the other column's poly stays out of this row
             else if (broken) w = std::max(w, s.end(fingers_[fa].model) + s.diffSpace + s.end(fingers_[fb].model));
             else w = std::max(w, uncontacted(right(*a, row)) ? s.uncontacted : s.contacted(model));
         }
@@ -190,11 +198,11 @@ private:
 
 // ROWS
 
-// Rows grow a column at a time; at each length the partial rows of least
-// score (width so far, the least width of the columns still needed, and the
-// breaks that the rest of each row's diffusion graph forces) are kept, and of
-// partial rows that used the same fingers and end on the same nets only the
-// narrowest.
+// Rows grow a column at a time. At each length the partial rows of least
+// score are kept, and of partial rows that used the same fingers and end on
+// the same nets only the narrowest. The score steers the search and is no
+// bound: the width so far, the least width of the columns still needed, and a
+// break's cost for every trail more than one that the rest of a row needs.
 class RowSearch {
 public:
     RowSearch(const Model& model, std::size_t keep) : model_(model), keep_(keep) {
@@ -224,6 +232,7 @@ public:
 
     std::vector<std::vector<Column>> run(long& steps) {
         const std::size_t count = model_.fingers().size();
+        if (count == 0) return {};
         std::vector<State> beam = {State{std::vector<bool>(count, false), {}, 0, 0}};
         while (!beam.empty()) {
             std::map<std::string, State> next;  // by fingers used and end nets
@@ -276,8 +285,7 @@ private:
         std::vector<Column> columns;
     };
 
-    // the least width still to come: a narrow gap and a gate for every column still
-    // needed, and a break for every trail more than one that a row's rest needs
+    // width still to come, as the score counts it
     std::int64_t rest(const State& s) const {
         const std::vector<Finger>& f = model_.fingers();
         std::vector<int> count(2 * gates_.size(), 0);
@@ -459,6 +467,7 @@ Slot regionOf(const Model& m, const Column* a, const Column* b) {
 
 Placed place(const Model& m, const std::vector<Column>& columns) {
     Placed out;
+    if (columns.empty()) return out;
     std::vector<Slot>& slots = out.slots;
     const Column* last = nullptr;
     std::int64_t x = 0;
@@ -534,8 +543,9 @@ std::vector<Plan> candidatePlans(const FingerNetlist& netlist, const std::vector
             plans.push_back(p);
             continue;
         }
-        for (std::size_t k = 1; k < row.size(); ++k)
+        for (std::size_t k = 1; k <= row.size(); ++k)
             for (bool turn : {false, true}) {
+                if (k == row.size() && turn) continue;
                 const std::vector<Column> bottomColumns(row.begin(), row.begin() + static_cast<long>(k));
                 std::vector<Column> topColumns(row.begin() + static_cast<long>(k), row.end());
                 if (turn) topColumns = reversed(topColumns);
@@ -563,8 +573,10 @@ std::vector<Plan> candidatePlans(const FingerNetlist& netlist, const std::vector
                             for (int rw : {kN, kP})
                                 if (c.finger[rw] >= 0 && m.fingers()[c.finger[rw]].chain >= 0)
                                     chainDevices[h][m.fingers()[c.finger[rw]].chain].insert(m.fingers()[c.finger[rw]].device);
-                    for (const auto& [chain, devices] : chainDevices[0]) {
+                    for (const auto& [chain, below] : chainDevices[0]) {
                         if (!chainDevices[1].count(chain)) continue;
+                        std::set<int> devices = below;
+                        devices.insert(chainDevices[1][chain].begin(), chainDevices[1][chain].end());
                         for (int d : devices) {
                             bool lined = false;
                             for (auto [i, j] : shared)
@@ -623,11 +635,6 @@ std::vector<Plan> candidatePlans(const FingerNetlist& netlist, const std::vector
     return plans;
 }
 
-std::size_t narrowest(const std::vector<std::pair<std::int64_t, int>>& candidates) {
-    std::size_t best = 0;
-    for (std::size_t i = 1; i < candidates.size(); ++i)
-        if (candidates[i] < candidates[best]) best = i;
-    return best;
-}
+bool narrower(std::pair<std::int64_t, int> a, std::pair<std::int64_t, int> b) { return a < b; }
 
 }  // namespace vr

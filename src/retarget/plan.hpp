@@ -39,7 +39,6 @@ constexpr int kP = 1;
 struct Finger {
     int row = kN;
     int device = -1;  // into the schematic's devices
-    int index = 0;    // of the device's fingers
     std::string gate;
     std::string net[2];  // drain and source, a folded chain's inner nets renamed a finger each
     Coord width, length;
@@ -59,6 +58,14 @@ struct FingerNetlist {
 // Throws InputError naming the schematic and the device line when the
 // devices of one chain differ in finger count.
 FingerNetlist fingerNetlist(const Subckt& schematic, const std::vector<Sized>& sizes);
+
+// Half of a length, up to the 5 nm grid: what a shape keeps from a cell edge so
+// that a neighbour drawn the same way keeps the whole rule.
+std::int64_t halfUp(std::int64_t v);
+
+// Diffusion past the gate at a strip's end (poly.7), the greatest of its
+// classes: Magic's rule names no nfetlvt class.
+std::int64_t diffusionExtension(const Rules& rules);
 
 // PLAN
 
@@ -99,10 +106,9 @@ struct Column {
 struct Spacing {
     std::int64_t contact = 0;      // licon.1
     std::int64_t enclosure = 0;    // licon.5a: diffusion round a contact
-    std::int64_t extension = 0;    // poly.7, the greatest of its classes
+    std::int64_t extension = 0;    // poly.7
     std::int64_t uncontacted = 0;  // poly.2: diffusion between two gates without a contact
     std::int64_t diffSpace = 0;    // diff/tap.3
-    std::int64_t polyDiff = 0;     // poly.4
     std::int64_t edge = 0;         // diffusion from the cell's side edge: half of diff/tap.3
     std::int64_t li1Pitch = 0;     // li.1 + li.3
     std::map<std::string, std::int64_t> toGate;  // licon.11 by device class
@@ -115,10 +121,10 @@ struct Spacing {
 Spacing spacingOf(const Rules& rules);
 
 // Rows of columns: each a walk of the N and the P diffusion graphs at once,
-// one gate net a column, its N and P fingers paired while walking; a finger
-// with no free partner of its gate net gives a column of one row. The best
-// rows by estimated width, distinct up to reversal and identical fingers;
-// `steps` counts the search.
+// one gate net a column, its N and P fingers paired while walking. A finger
+// with no free partner of its gate net, or one whose partner's L differs,
+// gives a column of one row. The best rows by estimated width, distinct up to
+// reversal and identical fingers; `steps` counts the search.
 std::vector<std::vector<Column>> bestRows(const FingerNetlist& netlist, const std::vector<std::string>& ports,
                                           const Spacing& spacing, std::size_t keep, long& steps);
 
@@ -130,8 +136,7 @@ std::vector<Plan> candidatePlans(const FingerNetlist& netlist, const std::vector
                                  const std::vector<std::string>& rails, const std::vector<std::vector<Column>>& rows,
                                  int halves, const Spacing& spacing);
 
-// The index of the narrowest of (width, met1 wires) pairs, fewer wires among
-// equal widths, the first among equals.
-std::size_t narrowest(const std::vector<std::pair<std::int64_t, int>>& candidates);
+// (width, met1 wires) a is narrower than b, or as wide with fewer wires.
+bool narrower(std::pair<std::int64_t, int> a, std::pair<std::int64_t, int> b);
 
 }  // namespace vr

@@ -30,16 +30,12 @@ namespace vr {
 
 namespace {
 
-// met1 cheap and dear (cheap frees the channel for gate contacts, dear keeps
-// it on li1), each with one contact a gate column and with a contact where
-// each path meets a gate column; a plan takes the first that routes and
-// compacts (met1 cheap with one contact alone gave the narrowest of all four
-// on each first-release gate)
+// met1 cheap or dear, one contact a gate column or one where each path meets it
 const RouteCosts kRouteCosts[] = {{1.2, 2.0, true}, {1.2, 2.0, false}, {2.0, 4.0, true}, {2.0, 4.0, false}};
 
-// rows kept from the row search, and plans routed at most at each cost: enough
+// Rows kept from the row search, and plans routed at most at each cost: enough
 // for the best cuts of the best rows, few enough that a gate retargets in about
-// two seconds
+// two seconds.
 constexpr std::size_t kRows = 16;
 constexpr int kPlans = 80;
 
@@ -170,20 +166,24 @@ RetargetResult retarget(const RetargetOptions& o) {
     long steps = 0;
     const std::vector<std::vector<Column>> rows = bestRows(netlist, schematic.ports, spacing, kRows, steps);
     const std::vector<Plan> plans = candidatePlans(netlist, schematic.ports, {ground, power}, rows, halves, spacing);
+    if (plans.empty())
+        throw InputError(o.lay, 0, o.name + ": no plan of its " + std::to_string(netlist.fingers.size()) + " fingers in " +
+                                       std::to_string(rows.size()) + " rows");
     if (o.verbose) {
-        std::int64_t least = plans.empty() ? 0 : plans[0].bound;
+        std::int64_t least = plans[0].bound;
         for (const Plan& p : plans) least = std::min(least, p.bound);
         std::cerr << o.name << ": " << rows.size() << " rows in " << steps << " search steps, " << plans.size()
                   << " plans, the least bound " << formatNmAsUm(least) << " um\n";
-    }
-    if (o.verbose)
         for (std::size_t r = 0; r < rows.size(); ++r) {
             std::cerr << "row " << r << ":";
             for (const Column& c : rows[r]) {
                 std::cerr << " " << c.gate << "(";
                 for (int row : {kN, kP}) {
                     if (row == kP) std::cerr << "/";
-                    if (c.finger[row] < 0) { std::cerr << "-"; continue; }
+                    if (c.finger[row] < 0) {
+                        std::cerr << "-";
+                        continue;
+                    }
                     const Finger& f = netlist.fingers[c.finger[row]];
                     std::cerr << f.net[c.flipped[row] ? 1 : 0] << ">" << f.net[c.flipped[row] ? 0 : 1];
                 }
@@ -191,6 +191,7 @@ RetargetResult retarget(const RetargetOptions& o) {
             }
             std::cerr << "\n";
         }
+    }
     std::vector<std::string> pins;
     for (const std::string& name : rec.pins)
         for (const LayPin& p : source.pins)
@@ -203,17 +204,15 @@ RetargetResult retarget(const RetargetOptions& o) {
         Layout layout;
     };
     const Heights heights = heightsOf(rules, t, power);
-    std::vector<Candidate> routed;
+    std::optional<Candidate> best;  // compacted in both axes
     std::string firstWhy;
     RetargetResult result;
-    // best estimate first, at each cost of routing in turn until one routes a plan;
-    // a plan whose bound reaches the narrowest found cannot be narrower
+    // BEST ESTIMATE FIRST, at each cost in turn until one gives a cell
     for (const RouteCosts& costs : kRouteCosts) {
         int tried = 0;
         for (std::size_t i = 0; i < plans.size() && tried < kPlans; ++i) {
-            std::int64_t best = std::numeric_limits<std::int64_t>::max();
-            for (const Candidate& c : routed) best = std::min(best, c.width);
-            if (plans[i].bound >= best) continue;
+            // a plan whose bound reaches the cell found cannot be narrower
+            if (best && plans[i].bound >= best->width) continue;
             ++tried;
             std::string why;
             std::optional<Routing> r = route(plans[i], pins, ground, power, heights, costs, why);
@@ -227,7 +226,9 @@ RetargetResult retarget(const RetargetOptions& o) {
                         std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um, estimate "
                                   << formatNmAsUm(plans[i].estimate) << " um, extent " << formatNmAsUm(layout.extent)
                                   << " um, width " << formatNmAsUm(layout.width) << " um\n";
-                    routed.push_back({layout.width, metal, i, layout});
+                    if (best && !narrower({layout.width, metal}, {best->width, best->metal})) continue;
+                    compact(layout, rules, t, false);
+                    best = Candidate{layout.width, metal, i, layout};
                     continue;
                 } catch (const CompactError& e) {
                     why = e.what();
@@ -237,38 +238,19 @@ RetargetResult retarget(const RetargetOptions& o) {
             if (o.verbose) std::cerr << plans[i].describe << ": bound " << formatNmAsUm(plans[i].bound) << " um: " << why << "\n";
         }
         result.plansTried = std::max(result.plansTried, tried);
-        if (!routed.empty()) break;
+        if (best) break;
     }
-    if (routed.empty())
+    if (!best)
         throw InputError(o.lay, 0, o.name + ": none of the first " + std::to_string(result.plansTried) +
                                        " plans by estimate routes and compacts at any of the " +
                                        std::to_string(std::size(kRouteCosts)) + " routing costs; the first: " + firstWhy);
-
-    // COMPACT the narrowest that compacts in both axes
-    const Layout* done = nullptr;
-    std::string why;
-    while (!routed.empty()) {
-        std::vector<std::pair<std::int64_t, int>> sizes;
-        for (const Candidate& c : routed) sizes.push_back({c.width, c.metal});
-        const std::size_t k = narrowest(sizes);
-        Candidate& c = routed[k];
-        try {
-            compact(c.layout, rules, t, false);
-            done = &c.layout;
-            result.plan = plans[c.index].describe;
-            if (o.verbose) {
-                std::cerr << o.name << ": the right edge is held by";
-                for (auto it = done->limit.rbegin(); it != done->limit.rend(); ++it) std::cerr << "\n  " << *it;
-                std::cerr << "\n";
-            }
-            break;
-        } catch (const CompactError& e) {
-            if (why.empty()) why = plans[c.index].describe + ": " + e.what();
-            if (o.verbose) std::cerr << plans[c.index].describe << ": " << e.what() << "\n";
-            routed.erase(routed.begin() + static_cast<long>(k));
-        }
+    const Layout* done = &best->layout;
+    result.plan = plans[best->index].describe;
+    if (o.verbose) {
+        std::cerr << o.name << ": the right edge is held by";
+        for (auto it = done->limit.rbegin(); it != done->limit.rend(); ++it) std::cerr << "\n  " << *it;
+        std::cerr << "\n";
     }
-    if (!done) throw CompactError(o.name + ": " + why);
     result.width = done->width;
 
     // WRITE

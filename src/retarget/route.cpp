@@ -291,8 +291,8 @@ private:
         return history_[v] + present * others;
     }
 
-    // cheapest paths from the tree; `dist` and `from` over all nodes, or, with `targets` (a
-    // node's extra cost as a target, infinite for others), until no target can come cheaper
+    // cheapest paths from the tree; with `targets` (a target's extra cost, infinite elsewhere)
+    // only until no target can come cheaper
     void grow(std::size_t i, const std::set<std::size_t>& tree, double present, std::vector<double>& dist,
               std::vector<std::size_t>& from, const std::vector<double>* targets = nullptr) const {
         const int net = g_.netId(nets_[i].net);

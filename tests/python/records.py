@@ -1,3 +1,4 @@
+import os
 import re
 
 
@@ -17,3 +18,10 @@ def records(path):
         if fields:
             out.append((number, fields))
     return out
+
+
+def written(out):
+    """Files under a folder, relative to it, sorted; none when it does not exist."""
+    if not os.path.exists(out):
+        return []
+    return sorted(os.path.relpath(os.path.join(d, f), out) for d, _, fs in os.walk(out) for f in fs)

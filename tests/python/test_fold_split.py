@@ -1,4 +1,5 @@
 import os
+import pathlib
 import re
 import subprocess
 from decimal import Decimal
@@ -53,24 +54,17 @@ def retarget(folder, chain_w, chain_fingers):
     return run, out
 
 
-def chosen_plan(run):
-    """The plan on the output line: 'NAME: W um wide, N plans tried, PLAN, T s'."""
-    m = re.fullmatch(rf"{NAME}: \S+ um wide, \d+ plans tried, (.*), \S+ s\n", run.stdout)
-    assert m, run.stdout + run.stderr
-    return m.group(1)
-
-
 def cdl_widths(out):
     """W of every device of the written CDL, by name."""
     text = (out / f"vr_dh/cdl/{NAME}.cdl").read_text()
     return {m.group(1): Decimal(m.group(2)) for m in re.finditer(r"^(M\S+) .* w=(\S+) ", text, re.M)}
 
 
-def p_gates(out):
+def p_gates(out, name=NAME):
     """Heights, y spans and x spans in um of the P gates (poly over diff in psdm) of the written GDS."""
     layout = kdb.Layout()
-    layout.read(str(out / f"vr_dh/gds/{NAME}.gds"))
-    cell = layout.cell(NAME)
+    layout.read(str(out / f"vr_dh/gds/{name}.gds"))
+    cell = layout.cell(name)
 
     def region(layer):
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -144,3 +138,18 @@ def test_whole_chain_gates_in_one_half(whole):
     above = [g for g in chain if g[1] >= MIDDLE]
     assert len(chain) == len(CHAIN), chain
     assert not (below and above), chain
+
+
+# THE WRITTEN THAND0
+
+def test_thand0_chain_in_both_halves_lines_up():
+    """vr_dh__thand0_1 as make writes it: a reset chain finger (half the table's W) in both halves is one poly column."""
+    out = pathlib.Path(ROOT) / "build"
+    assert (out / "vr_dh/gds/vr_dh__thand0_1.gds").is_file(), "run make first"
+    table = pathlib.Path(ROOT, "sizing/table.tsv").read_text().splitlines()
+    w = next(Decimal(f[4]) for f in (line.split("\t") for line in table) if f[:3] == ["vr_dh", "vr_dh__thand0_1", "MPRA"])
+    chain = [g for g in p_gates(out, "vr_dh__thand0_1") if g[0] == w / 2]
+    assert len(chain) == 2 * len(CHAIN), chain
+    below = sorted(g[3:] for g in chain if g[2] <= MIDDLE)
+    above = sorted(g[3:] for g in chain if g[1] >= MIDDLE)
+    assert below == above or not below or not above, chain

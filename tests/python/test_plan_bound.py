@@ -6,6 +6,8 @@ from decimal import Decimal
 
 import pytest
 
+from records import written
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TOOL = os.path.join(ROOT, "build", "cmake", "viaretarget")
 CASES = "tests/cases/retarget"
@@ -49,12 +51,6 @@ def routed_plans(stderr):
 
 def over_extent(plans):
     return [p for p in plans if p[1] > p[2]]
-
-
-def written(out):
-    if not os.path.exists(out):
-        return []
-    return sorted(os.path.relpath(os.path.join(d, f), out) for d, _, fs in os.walk(out) for f in fs)
 
 
 # PARSER
@@ -137,28 +133,34 @@ def test_bound_within_extent(run):
 
 # PLAN COUNT
 
-def plan_count():
-    """Plans tried at each routing cost when every plan fails (kPlans), and the routing costs."""
-    text = open(os.path.join(ROOT, "src/retarget/retarget.cpp")).read()
-    plans = re.search(r"constexpr int kPlans = (\d+);", text)
-    costs = re.search(r"const RouteCosts kRouteCosts\[\] = \{(.*?)\};", text, re.S)
-    assert plans and costs, "kPlans or kRouteCosts not found in src/retarget/retarget.cpp"
-    return int(plans.group(1)), costs.group(1).count("{")
+def low_p_row(folder):
+    """tech/templates/dh1.tmpl with its P row 0.4 um lower, so that no gate contact fits between the N and P rows."""
+    text = open(os.path.join(ROOT, "tech/templates/dh1.tmpl")).read()
+    assert "\nrow p 1.485 2.485\n" in text, "tech/templates/dh1.tmpl has no 'row p 1.485 2.485' to lower"
+    (folder / "dh1_low_p_row.tmpl").write_text(text.replace("\nrow p 1.485 2.485\n", "\nrow p 1.085 2.085\n"))
+    shutil.copy(os.path.join(ROOT, "tech/templates/hd1.tmpl"), folder)
+
+
+COUNT = re.compile(r"none of the first (\d+) plans by estimate routes and compacts at any of the (\d+) routing costs")
 
 
 def test_no_plan_routes(tmp_path):
     templates = tmp_path / "templates"
     templates.mkdir()
-    shutil.copy(os.path.join(ROOT, "tech/templates/hd1.tmpl"), templates)
-    shutil.copy(os.path.join(ROOT, CASES, "dh1_low_p_row.tmpl"), templates)
+    low_p_row(templates)
     out = tmp_path / "out"
     r = retarget(out, "th22", template="dh1_low_p_row", templates=str(templates), verbose=False)
     assert r.returncode == 2, r.stderr
     lines = r.stderr.splitlines()
     assert len(lines) == 1, r.stderr
     assert lines[0].startswith("viaretarget: cells/th22/th22.lay: vr_dh__th22_1: none of the first "), lines[0]
-    plans, costs = plan_count()
-    assert f"none of the first {plans} plans by estimate routes and compacts at any of the {costs} routing costs" \
-        in lines[0], lines[0]
+    m = COUNT.search(lines[0])
+    assert m, lines[0]
     assert "has no level for its contact" in lines[0], lines[0]
     assert written(out) == [], "a refused run left files behind"
+
+    # the count is that of the plans tried at each cost: a verbose run prints one failed line a plan and cost
+    plans, costs = int(m.group(1)), int(m.group(2))
+    v = retarget(tmp_path / "verbose", "th22", template="dh1_low_p_row", templates=str(templates))
+    failed = [line for line in v.stderr.splitlines() if re.fullmatch(rf"{PLAN}: bound {UM} um: .+", line)]
+    assert plans > 0 and costs > 0 and len(failed) == plans * costs, (plans, costs, len(failed))

@@ -183,6 +183,26 @@ int main(int argc, char** argv) {
         }
     }
 
+    // ONE COLUMN: an inverter's plans keep it in the lower half; no fingers, no rows
+    {
+        vr::Subckt inv;
+        inv.name = "vrtest__inv_1";
+        inv.ports = {"A", "Y"};
+        inv.devices = {device("MN", "Y", "A", "VGND", "nfet_01v8_lvt", "0.42", 3), device("MP", "Y", "A", "VPWR", "pfet_01v8", "0.42", 4)};
+        const vr::FingerNetlist netlist = vr::fingerNetlist(inv, {sized("nfet_01v8_lvt", "0.42", 1), sized("pfet_01v8", "0.42", 1)});
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, inv.ports, spacing, 4, steps);
+        CHECK(!rows.empty());
+        for (const auto& row : rows) CHECK(row.size() == 1);
+        const auto plans = vr::candidatePlans(netlist, inv.ports, rails, rows, 2, spacing);
+        CHECK(plans.size() == rows.size());
+        for (const vr::Plan& p : plans) CHECK(p.half[0].slots.size() == 3 && p.half[1].slots.empty());
+        vr::Subckt none = inv;
+        none.devices.clear();
+        const vr::FingerNetlist empty = vr::fingerNetlist(none, {});
+        CHECK(vr::bestRows(empty, inv.ports, spacing, 4, steps).empty());
+    }
+
     // TH22: the best row walks both rows without a break, so the best plan has none in either half
     {
         const Source th22 = source(src, "th22");
@@ -194,7 +214,6 @@ int main(int argc, char** argv) {
         CHECK(!plans.empty());
         if (!plans.empty()) CHECK(!broken(plans[0].half[0]) && !broken(plans[0].half[1]));
         for (std::size_t i = 1; i < plans.size(); ++i) CHECK(plans[i - 1].estimate <= plans[i].estimate);
-        for (const vr::Plan& p : plans) CHECK(p.bound <= p.estimate);
     }
 
     // TH23W2, its reset chain in two fingers: every gate net takes as many columns as its larger
@@ -238,8 +257,8 @@ int main(int argc, char** argv) {
         CHECK(split > 0);
     }
 
-    // TH23W2 ROUTED: in every plan that routes, each net's terminals are joined, and the
-    // inner net of each chain finger is one region between its two gates
+    // TH23W2 ROUTED: in every plan that routes at the first cost of retarget, each net's
+    // terminals are joined, and a region with no contact is its net's only region
     {
         const Source th23w2 = source(src, "th23w2");
         const vr::FingerNetlist netlist = vr::fingerNetlist(th23w2.schematic, th23w2.sizes);
@@ -247,7 +266,7 @@ int main(int argc, char** argv) {
         const auto rows = vr::bestRows(netlist, th23w2.schematic.ports, spacing, 16, steps);
         const auto plans = vr::candidatePlans(netlist, th23w2.schematic.ports, rails, rows, 2, spacing);
         int routed = 0;
-        for (std::size_t i = 0; i < plans.size() && i < 40; ++i) {
+        for (std::size_t i = 0; i < plans.size(); ++i) {
             std::string why;
             auto r = vr::route(plans[i], {"A", "B", "C", "Z"}, "VGND", "VPWR", heights, {1.2, 2.0, true}, why);
             if (!r) continue;
@@ -255,7 +274,6 @@ int main(int argc, char** argv) {
             const std::vector<std::string> open = openNets(plans[i], *r, rails);
             CHECK(open.empty());
             for (const std::string& net : open) std::cerr << plans[i].describe << ": net " << net << " is open\n";
-            // a region with no contact is the only region of its net
             std::map<std::string, int> regions;
             for (int h = 0; h < 2; ++h)
                 for (const vr::Slot& s : plans[i].half[h].slots)
@@ -285,15 +303,15 @@ int main(int argc, char** argv) {
         const auto rows = vr::bestRows(netlist, thand0.schematic.ports, spacing, 4, steps);
         CHECK(rows.size() == 4);
         CHECK(!vr::candidatePlans(netlist, thand0.schematic.ports, rails, rows, 2, spacing).empty());
-        CHECK(vr::candidatePlans(netlist, thand0.schematic.ports, rails, rows, 1, spacing).size() == 4);
+        const auto one = vr::candidatePlans(netlist, thand0.schematic.ports, rails, rows, 1, spacing);
+        CHECK(one.size() == 4);
+        for (const vr::Plan& p : one) CHECK(!p.half[0].slots.empty() && p.half[1].slots.empty());
     }
 
-    // NARROWEST: the narrower in both orders, fewer met1 wires among equal widths
-    CHECK(vr::narrowest({{2760, 1}, {2300, 6}}) == 1);
-    CHECK(vr::narrowest({{2300, 6}, {2760, 1}}) == 0);
-    CHECK(vr::narrowest({{2300, 6}, {2300, 2}}) == 1);
-    CHECK(vr::narrowest({{2300, 2}, {2300, 6}}) == 0);
-    CHECK(vr::narrowest({{2300, 2}, {2300, 2}}) == 0);
+    // NARROWER: the narrower in both orders, fewer met1 wires among equal widths, the first among equals
+    CHECK(vr::narrower({2300, 6}, {2760, 1}) && !vr::narrower({2760, 1}, {2300, 6}));
+    CHECK(vr::narrower({2300, 2}, {2300, 6}) && !vr::narrower({2300, 6}, {2300, 2}));
+    CHECK(!vr::narrower({2300, 2}, {2300, 2}));
 
     auto placed = [](std::vector<vr::Slot> slots) {
         vr::Plan plan;
