@@ -106,9 +106,9 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        abutment and lef of ``signoff run tests/cases/retarget/folded.toml``,
        which is not part of CI. A folded chain is that many chains of one
        finger each, placed like any finger (row P1). In the signed-off cells
-       ``vr_dh__thand0_1`` has its reset chain in both halves, each device one
-       poly column through the middle, and TH23w2 and TH34w2 keep theirs in
-       one half (``tests/python/test_fold_split.py`` retargets TH34w2 with its
+       ``vr_dh__th23w2_1`` and ``vr_dh__thand0_1`` have their reset chain in
+       both halves, each device one poly column through the middle, and
+       TH34w2 keeps its chain in one half (``tests/python/test_fold_split.py`` retargets TH34w2 with its
        chain at W = 1.005 and at W = 1.0).
    * - L4
      - Grid points shared a cell name, a file and a deck. Two points overwrite
@@ -249,12 +249,13 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        row, three channel levels, the P row and the level under the middle
        rail, li1 and met1 on every level, nets routed by negotiated
        congestion. Gate contacts only take the levels that fit under the P
-       row beside them, and a pin's stripe may grow to its track. Each plan
-       is routed four ways (met1 dear or cheap, one contact a gate column or
-       one where each path meets it).
+       row beside them, and a pin's stripe may grow to its track. A plan is
+       routed with met1 cheap and one contact a gate column, and the three
+       other costs (met1 dear, a contact where each path meets a gate column)
+       are tried only when no plan routes that way.
      - Built. ``tests/unit/test_plan.cpp`` routes a poly bar, a net round a
        full-height column with its pin stripe, a gate beside a 1.0 um P row
-       and every TH23w2 plan that routes. All four gates pass drc, lvs and
+       and every TH23w2 plan that routes at the first cost. All four gates pass drc, lvs and
        abutment in ``signoff run signoff/vr_dh.toml`` (the run under the
        README's budget table). The order that took a plan splitting a folded
        chain before a narrower one is gone (row P3).
@@ -311,8 +312,8 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        re-sized CDL. A region is left without a contact only where its net's
        two diffusion ends meet in it. Every other region is contacted, and
        the router joins all of a net's terminals.
-     - Built. ``tests/unit/test_plan.cpp`` routes the TH23w2 plans with its
-       reset chain in two fingers and finds every net's terminals joined by
+     - Built. ``tests/unit/test_plan.cpp`` routes every TH23w2 plan with its
+       reset chain in two fingers at the first cost and finds every net's terminals joined by
        wires, mcons, gate contacts, poly bars and shared columns, and every
        region without a contact the only region of its net. A routing with
        the wires of X taken out is found open. lvs of ``signoff run
@@ -323,7 +324,7 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - serious
      - The N and P finger of a column are paired while walking, one gate net
        a column. A column has one row only when no finger of its gate net is
-       free in the other row.
+       free in the other row, or when the free one has another L.
      - Built. ``tests/unit/test_plan.cpp``: the best TH22 plan has no
        diffusion break in either half, and in every TH23w2 row each gate net
        takes as many columns as its larger row has fingers.
@@ -333,13 +334,17 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - serious
      - A beam search keeps the 64 partial rows of least score at each length
        and 16 whole rows, distinct up to reversal and identical fingers.
-       Each plan has a bound from the rule table, which is a lower bound, and
-       an estimate, the bound and a li1 pitch a net crossing the middle,
-       which ranks the plans but is not a lower bound (TH22: estimate 2.83 um
-       against 2.37 um compacted). At most 80 plans are routed at each cost,
-       best estimate first, a plan whose bound reaches the narrowest found is
-       skipped, and a run in which none routes stops with one line naming
-       the count. The narrowest plan is written, whatever its kind.
+       Each plan has a bound, the least width its diffusion can take by the
+       rule table, and an estimate, the bound and a li1 pitch a net crossing
+       the middle. The plan asked for the pitch in the bound, but with it the
+       bound would not hold (TH22: estimate 2.83 um against 2.37 um
+       compacted), so the estimate ranks the plans and the bound prunes them.
+       At most 80 plans are routed at each cost, best estimate first, a plan
+       whose bound reaches the width of the best cell found (compacted in both
+       axes) is skipped, and a run in which none routes stops with one line
+       naming the count. The narrowest plan is written, whatever its kind.
+       The source's own order is not a candidate
+       (``brief:dense:plan:source-order``).
      - Built. ``tests/python/test_plan_bound.py`` holds the bound under the
        compacted width of every plan routed for the four gates and for TH22
        with two folded tables, and retargets TH22 into a template where no
@@ -353,9 +358,10 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        device of the chain has a gate column of its own in both halves at one
        position, one poly column through the middle.
      - Built. ``tests/unit/test_plan.cpp`` checks every TH23w2 plan with its
-       chain in both halves, and ``tests/python/test_fold_split.py`` the
-       written TH34w2 with its chain at W = 1.005. ``vr_dh__thand0_1`` is
-       written with its chain in both halves, lined up.
+       chain in both halves. ``tests/python/test_fold_split.py`` checks the
+       written ``vr_dh__thand0_1``, whose chain is in both halves today, and
+       TH34w2 with its chain at W = 1.005, which stays in one half, so that
+       case checks nothing more.
    * - P5
      - Pins snapped either way. A snap to the left is a positive cycle,
        because longest-path X leaves each node at its least position.

@@ -22,10 +22,10 @@ of ``dh1`` holds at most 1.0 um, so each of these chains becomes two chains
 of one finger a device, with their own inner nets. The planner walks the N
 and P diffusion of all fingers at once, pairs the N and P fingers of one gate
 net in a column, cuts the walk into the two halves and writes the narrowest
-plan that routes. ``vr_dh__thand0_1`` has one finger of its chain in each
-half, one above the other, so that each input of the chain is one poly
-column through the middle rail. ``vr_dh__th23w2_1`` and ``vr_dh__th34w2_1``
-have both fingers side by side in one half.
+plan that routes. ``vr_dh__th23w2_1`` and ``vr_dh__thand0_1`` have one
+finger of their chain in each half, one above the other, so that each input
+of the chain is one poly column through the middle rail. ``vr_dh__th34w2_1``
+has both fingers side by side in one half.
 
 Pictures of every cell are made by ``make pictures`` (KLayout with the kit's
 layer properties, PNG files in ``build/pictures``).
@@ -96,7 +96,7 @@ TH23w2 (set A+BC)
      - 4.14
      - 22.522
      - 16
-     - 19 (reset chain 3 x 2, in one half)
+     - 19 (reset chain 3 x 2, split across the halves)
    * - kit: ``a21oi_1`` + ``o21ai_1`` + ``nand2_1``
      -
      -
@@ -172,22 +172,22 @@ Reading the figures
 - The source cells are 1.0 to 1.3 times the kit builds. The inputs of an NCL
   gate reach three to five gate columns each, and the sources route them on
   met1 tracks across the cell.
-- The retargeted cells are 1.5 to 1.9 times the kit builds and 1.2 to 1.7
+- The retargeted cells are 1.5 to 1.8 times the kit builds and 1.2 to 1.6
   times their sources. A double-height cell pays two sets of rails and rows
   for one gate, and the 0.5 V reset chains are 3.8 to 4.3 times the least
   width, folded into 2 fingers.
-- The rest of the width is routing. The least width the diffusion of any
-  plan can take by the rule table (the least bound that ``viaretarget
-  retarget --verbose`` prints) is 1.81 um for TH22, 3.25 um for TH23w2,
-  4.60 um for TH34w2 and 4.30 um for THand0. The plans that compact
-  narrowest end at 2.37, 4.08, 6.32 and 5.51 um. The arcs that hold the
-  right edge, which ``--verbose`` also prints, run through gate contacts whose
-  poly pads meet those of the next column on one level, li1 risers beside
-  gate contacts, and nets that cross the middle on li1. Most plans of the
-  larger gates do not route at all (69, 60 and 70 of the 80 tried for TH23w2,
-  TH34w2 and THand0). The widths the dense retargeting aims at (5, 8, 11 and
-  10 sites) stay open as ``brief:dense:*`` rows of ``signoff/pending``, each
-  with what limits it.
+- The rest of the width is routing. The least width the diffusion can take
+  by the rule table, over the plans of the 16 rows the search keeps (the
+  least bound that ``viaretarget retarget --verbose`` prints), is 1.81 um for
+  TH22, 3.19 um for TH23w2, 4.68 um for TH34w2 and 4.18 um for THand0. The
+  plans that compact narrowest end at 2.370, 3.685, 6.315 and 5.505 um. The
+  arcs that hold the right edge, which ``--verbose`` also prints, run through
+  gate contacts whose poly pads meet those of the next column on one level,
+  li1 risers beside gate contacts, and nets that cross the middle on li1.
+  Many plans do not route and compact (23, 52, 69 and 70 of the 80 tried).
+  The widths the dense retargeting aims at (5, 8, 11 and 10 sites) stay open
+  as ``brief:dense:*`` rows of ``signoff/pending``, each with what limits it.
+  TH23w2 misses 8 sites by 0.005 um.
 - The delays are in ``reports/GATE-extracted-delay.md``, measured on the
   extracted cells. Energy and the comparison with the kit at one supply,
   load and slew wait for the kit comparison study

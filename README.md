@@ -122,19 +122,20 @@ time.
 | recognise | gates are poly over diff, typed by the implant under them, and each is matched to one CDL device by type, gate net and source/drain nets; an uncontacted diffusion takes its net from the match |
 | size | model, W, L and fingers of every device from the table; a missing row is a one-line error |
 | fold | n fingers, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a folded series chain becomes n chains, each finger with its own inner nets (`MPRA_1`, `p1_1`), which is the netlist of the re-sized CDL |
-| plan | rows of gate columns, each a walk of the N and the P diffusion graphs at once (nets as nodes, fingers as edges), one gate net a column with its N and P fingers paired while walking; a column has one row only when no finger of its gate net is free in the other; a beam search keeps the 16 rows of least estimated width; each row is cut into a lower and an upper half at every column, the upper half read either way and placed at every offset that lines up gate columns of one net (one poly column then serves both halves); a chain with fingers in both halves keeps each of its devices one poly column through the middle |
+| plan | rows of gate columns, each a walk of the N and the P diffusion graphs at once (nets as nodes, fingers as edges), one gate net a column with its N and P fingers paired while walking; a column has one row only when no finger of its gate net is free in the other, or the free one has another L; a beam search keeps the 16 rows of least estimated width; each row is cut into a lower and an upper half at every column (or kept whole in the lower half), the upper half read either way and placed at every offset that lines up gate columns of one net (one poly column then serves both halves); a chain with fingers in both halves keeps each of its devices one poly column through the middle |
 | estimate | each plan gets a bound, the least width its diffusion can take by the rule table (gates, contacted and uncontacted regions, breaks, ends), with the halves held together at the shared columns, and an estimate, the bound and one li1 pitch for every net with terminals in both halves and no shared column |
 | route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost, 12 rounds at most), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
 Plans are routed and compacted in X in the order of their estimate, at most
-80 of them, and a plan whose bound reaches the narrowest width found is
-skipped. They are routed with met1 cheap and one contact a gate column; only
-when none of them routes that way are they routed again with a contact where
-each path meets a gate column, then with met1 dear, in both forms. The
-narrowest plan that compacts in both axes is written, the one with fewer met1
-wires among equal widths. A plan that cannot be routed or compacted is
+80 of them at each cost, and a plan whose bound reaches the width of the best
+cell found is skipped. They are routed with met1 cheap and one contact a gate
+column; only when none of them gives a cell that way are they routed again
+with a contact where each path meets a gate column, then with met1 dear, in
+both forms. A plan narrower than the best cell found, or as wide with fewer
+met1 wires, is compacted in both axes and becomes the best cell when it
+compacts; the best cell is written. A plan that cannot be routed or compacted is
 dropped with its reason; when none is left the run stops with one line that
 names the count of plans tried and the first reason (the arcs of a positive
 cycle or the chain that does not fit). With `--verbose` the tool prints the

@@ -49,7 +49,7 @@ The figure of the cell is the greater of the two delay ratios, 1.618 (delay fall
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th22_1 tt_027C_0v50` on commit 176581e with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (4.9 and 4.9 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (5.1 and 5.0 s of wall time).
-- `python3 char/delay.py vr_dh__th22_1 ss_n40C_0v50` on commit 176581e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (5.1, 5.2, 5.9 and 5.2 s of wall time).
+- `python3 char/delay.py vr_dh__th22_1 tt_027C_0v50` on commit ce4520e with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (9.6 and 9.7 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (10.1 and 8.9 s of wall time).
+- `python3 char/delay.py vr_dh__th22_1 ss_n40C_0v50` on commit ce4520e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (10.6, 11.6, 10.0 and 9.3 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.

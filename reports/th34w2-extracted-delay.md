@@ -49,7 +49,7 @@ The figure of the cell is the greater of the two delay ratios, 1.940 (delay fall
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit 176581e with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (7.8 and 6.6 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (6.2 and 6.5 s of wall time).
-- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit 176581e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (7.2, 6.0, 5.5 and 6.4 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit ce4520e with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (11.7 and 13.0 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (10.7 and 10.4 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit ce4520e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (14.1, 11.6, 12.8 and 11.0 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.
