@@ -47,7 +47,7 @@ $(TOOL): FORCE
 	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $(BUILD)/CMakeCache.txt; then \
 	  echo "build: $(BUILD) was configured for another path; removing it"; rm -rf $(BUILD); fi
 	@[ -f $(BUILD)/CMakeCache.txt ] || cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	@$(call STAGE,build) cmake --build $(BUILD) -j $(JOBS) >/dev/null
+	@$(call STAGE,build) cmake --build $(BUILD) -j $(JOBS) --target viaretarget >/dev/null
 
 # WRITTEN CELLS
 # The GDS stands for every view of a cell. The tool writes all views under
@@ -89,7 +89,9 @@ check-sizes: cells retarget
 
 test: test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh
 
+# the unit tests and the library they link, built with _GLIBCXX_ASSERTIONS
 test-unit: tool
+	@$(call STAGE,build unit tests) cmake --build $(BUILD) -j $(JOBS) >/dev/null
 	@$(call STAGE,unit) ctest --test-dir $(BUILD) --output-on-failure
 
 test-python: all extract
