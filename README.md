@@ -196,25 +196,26 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 
 | stage | seconds |
 |---|---|
-| install (`scripts/install.sh`; every package already present) | 0 |
-| build: the tool, the library twice (plain, and with `_GLIBCXX_ASSERTIONS` for the unit tests) and the unit tests, ccache empty | 113 |
+| install (`scripts/install.sh`; every package already present) | 1 |
+| build: the tool, ccache empty | 50 |
 | cells: write every drawn cell | 0 |
-| retarget the four gates (`make retarget`; the tool printed 0.80 s for TH22, 0.80 s for TH23w2, 2.03 s for TH34w2 and 1.45 s for THand0, 5.08 s together) | 5 |
-| unit tests (ctest) | 1 |
+| retarget the four gates (`make retarget`; the tool printed 0.85 s for TH22, 1.24 s for TH23w2, 1.68 s for TH34w2 and 1.48 s for THand0, 5.25 s together) | 4 |
+| build the unit tests and the library they link, with `_GLIBCXX_ASSERTIONS` | 78 |
+| unit tests (ctest) | 2 |
 | retarget again under `make test`, which depends on `make` (nothing changed, so nothing is retargeted) | 0 |
 | `make extract` (`signoff extract` of the four gates) | 2 |
-| Python tests (pytest; the plan bound test retargets the four gates and TH22 twice more, the fold split retargets TH34w2 twice, the second simulation runs TH22 and TH34w2) | 172 |
+| Python tests (pytest; the plan bound test retargets the four gates and TH22 four times more, the fold split retargets TH34w2 twice, the second simulation runs TH22 and TH34w2) | 169 |
 | `make check-template`, `make check-sizes` | 1 |
-| `signoff run signoff/vr_sh.toml` (drc 9, lvs 4, abutment 18, lef 3, original 1, pex 4, logic 27) | 29 |
-| `signoff run signoff/vr_dh.toml` (drc 9, lvs 4, abutment 15, lef 3, original 2, pex 4, logic 23, faults 56) | 80 |
-| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 15 + 6 |
-| fault `label_swap`: build and retarget in signoff's copy | 9 + 4 |
-| fault `middle_rail_shift`: build and write the cells in signoff's copy | 12 + 0 |
-| fault `poly_diff_arc`: build and retarget in signoff's copy | 21 + 4 |
-| whole `.ci/run` | 406 |
+| `signoff run signoff/vr_sh.toml` (drc 9, lvs 4, abutment 17, lef 3, original 2, pex 4, logic 25) | 26 |
+| `signoff run signoff/vr_dh.toml` (drc 8, lvs 5, abutment 14, lef 3, original 2, pex 5, logic 21, faults 35) | 57 |
+| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 5 + 6 |
+| fault `label_swap`: build and retarget in signoff's copy | 2 + 4 |
+| fault `middle_rail_shift`: build and write the cells in signoff's copy | 4 + 0 |
+| fault `poly_diff_arc`: build and retarget in signoff's copy | 8 + 5 |
+| whole `.ci/run` | 393 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-c6cbd33, 2 cores. The checks of one `signoff run` overlap, so their times add
+ca16db8, 2 cores. The checks of one `signoff run` overlap, so their times add
 up to more than the stage. The sizing studies (`sizing/study.py`, 2 to 17
 minutes a gate) and the extracted delay bench (`char/delay.py`, 20 to 27 s a
 corner with eight runs side by side, the plain netlist at tt included) are not
