@@ -397,7 +397,6 @@ struct Rule {
     std::string id;
 };
 
-
 class Arcs {
 public:
     Arcs(const Rules& rules, const Template& t) : rules_(rules), t_(t), extension_(diffusionExtension(rules)) {}
@@ -520,8 +519,8 @@ public:
         return c;
     }
 
-    Rule rule(const char* id, RuleKind kind, std::vector<std::string> layers, const std::string& cls = "") const {
-        return Rule{rules_.value(id, kind, layers, cls).nm(), id};
+    Rule rule(const char* id, RuleKind kind, std::initializer_list<const char*> layers, const std::string& cls = "") const {
+        return Rule{value(id, kind, layers, cls), id};
     }
 
     std::int64_t polyExtension(const std::string& cls) const {

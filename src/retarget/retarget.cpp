@@ -8,7 +8,7 @@
 #include <optional>
 #include <set>
 #include <iostream>
-#include <limits>
+#include <iterator>
 #include <map>
 
 #include "compact/graph.hpp"

@@ -379,11 +379,12 @@ private:
         if (n.groups[start].size() == 1) r.nodes.insert(n.groups[start][0]);
         std::vector<double> dist;
         std::vector<std::size_t> from;
+        // a node's cost as a target: a gate contact's level, nothing for a pad
+        auto rise = [&](std::size_t v) { return n.gateNodes.count(v) ? kContactRise * g_.grid().rows[g_.row(v)].level : 0.0; };
         std::vector<double> targets(g_.size(), kInfinite);
         for (std::size_t k = 0; k < n.groups.size(); ++k)
             if (!joined[k])
-                for (std::size_t v : n.groups[k])
-                    targets[v] = n.gateNodes.count(v) ? kContactRise * g_.grid().rows[g_.row(v)].level : 0.0;
+                for (std::size_t v : n.groups[k]) targets[v] = rise(v);
         for (std::size_t done = 1; done < n.groups.size(); ++done) {
             grow(i, tree, present, dist, from, &targets);
             double best = kInfinite;
@@ -391,8 +392,7 @@ private:
             for (std::size_t k = 0; k < n.groups.size(); ++k) {
                 if (joined[k]) continue;
                 for (std::size_t v : n.groups[k]) {
-                    double d = dist[v];
-                    if (n.gateNodes.count(v)) d += kContactRise * g_.grid().rows[g_.row(v)].level;
+                    const double d = dist[v] + rise(v);
                     if (d < best) best = d, bestNode = v, bestGroup = k;
                 }
             }
