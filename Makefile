@@ -16,7 +16,7 @@ TEMPLATES := $(wildcard tech/templates/*.tmpl)
 TABLE := sizing/table.tsv
 
 # CELLS
-SOURCES := th22 th23w2 th34w2 thand0
+SOURCES := th22 th23w2 th34w2 thand0 inv
 GENERATORS := $(foreach c,$(SOURCES),cells/$(c)/gen_$(c).py) cells/tap/gen_tap.py
 SITE_TEMPLATE := tech/templates/dh1.tmpl
 SITE_LEF := build/vr_dh/lef/$(shell sed -n 's/^site \([^ ]*\) .*/\1/p' $(SITE_TEMPLATE)).lef
@@ -27,7 +27,7 @@ GDS := $(call gds,$(WRITTEN) $(RETARGETED))
 
 STAGE = start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all install tool cells retarget extract pictures test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean FORCE
+.PHONY: all install tool cells retarget extract sizing sizing-quick pictures test test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh lay clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -77,6 +77,17 @@ build/vr_dh/gds/vr_dh__%_1.gds: cells/$$*/$$*.lay cells/$$*/$$*.cdl cells/$$*/vr
 extract: retarget
 	@$(call STAGE,extract) signoff extract signoff/vr_dh.toml $(notdir $(RETARGETED)) >/dev/null
 
+# SIZING
+# The inverter study at 1.8 V, the 0.5 V grids, sizing/table.tsv and both reports,
+# on extracted grid points (retargeted, then signoff extract). Run on a clean tree.
+sizing: tool
+	@$(call STAGE,sizing) $(PYTHON) sizing/loop.py all -j $(JOBS)
+
+# CI's short form: two points of the 1.8 V study and one the folder cannot build,
+# and the second simulation (tests/cases/sizing/inv_1v8_plain.sp)
+sizing-quick: tool
+	@$(call STAGE,sizing quick) $(PYTHON) sizing/loop.py quick -j $(JOBS)
+
 pictures: cells retarget
 	@$(call STAGE,pictures) $(PYTHON) scripts/pictures.py $(GDS)
 
@@ -87,7 +98,7 @@ check-template: cells retarget
 check-sizes: cells retarget
 	@$(call STAGE,check-sizes) $(PYTHON) checks/sizes.py --table $(TABLE) $(GDS)
 
-test: test-unit test-python check-template check-sizes signoff-vr_sh signoff-vr_dh
+test: test-unit test-python sizing-quick check-template check-sizes signoff-vr_sh signoff-vr_dh
 
 # the unit tests and the library they link, built with _GLIBCXX_ASSERTIONS
 test-unit: tool

@@ -71,9 +71,11 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - Each grid point gets its own cell name and table, and the loop writes
        a generated configuration for it under ``build/sizing/``.
        ``sizing/table.tsv`` stays committed for ``make``.
-     - A loop test on two grid points of INV through extraction, each with
-       its own cell name, table and generated configuration. Not built yet
-       (``brief:study:grid-0v5``).
+     - Built. ``tests/python/test_sizing_loop.py`` takes two grid points of
+       INV through ``retarget`` and ``signoff extract``, each with its own
+       cell name (``vr_dh__inv_1__g01``), table and generated
+       ``build/sizing/SWEEP/points.toml``; ``make sizing-quick`` does the
+       same for the 1.8 V study in CI.
    * - L1
      - lvtn comes too close to the hvtp of the kit's taps and fill.
        ``tapvpwrvgnd_1`` and ``fill_1`` carry hvtp at y 1.25..2.72, and
@@ -117,9 +119,11 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - serious
      - Each point has its own name and table, and extraction copies into the
        worker's folder. A failed shared deck reruns point by point.
-     - A sweep with one unbuildable point, in which the others are measured
-       and that one is out with its reason. Not built yet
-       (``brief:study:grid-0v5``).
+     - Built. The same loop test and ``make sizing-quick`` each hold a
+       point the folder cannot build: the others are measured and that one
+       is out with its reason. A shared deck that fails, a crash, a failed
+       ``meas`` and a point that ``signoff extract`` does not write are
+       tested with stand-ins for ngspice and signoff.
    * - L5
      - The first release could never be cut, because locked vmin rows of
        next-release cells stay pending and no release is cut while the list
@@ -165,9 +169,10 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
      - ``set num_threads=1`` in every ``.spiceinit`` and in
        ``[spice] init``.
      - Built. ``[spice] init = ["set num_threads=1"]`` stands in
-       ``signoff/vr_sh.toml`` and ``signoff/vr_dh.toml``, and the
-       ``.spiceinit`` that the TH22 sizing study writes into each run folder
-       holds it (``tests/python/test_sizing_study.py``).
+       ``signoff/vr_sh.toml`` and ``signoff/vr_dh.toml``, and every
+       ``.spiceinit`` that the sizing loop and the plain study write holds it
+       (``tests/python/test_sizing_loop.py``,
+       ``tests/python/test_sizing_study.py``).
    * - B5
      - The stages added up past the budget.
      - serious
@@ -299,8 +304,26 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        THand0 it took the narrowest reset chain, whose NULL delay was 3.2
        times its DATA delay.
      - medium
-     - The selection takes the larger of the edge and the delay imbalance.
-     - ``tests/python/test_sizing_study.py``, and the four study reports.
+     - The selection takes the larger of the edge and the delay imbalance,
+       in the plain study and in the grid on extracted cells.
+     - ``tests/python/test_sizing_study.py``, and ``reports/grid-0v5.md``.
+   * - F7
+     - No point of the 1.8 V inverter study retargeted into ``hd1``. The
+       generator and compactor took the middle of the site as half its
+       height, as in ``dh1``, which in ``hd1`` lies below the P row; and the
+       poly bar joining two N fingers, drawn under a gate contact, needs 0.92
+       um between the rows where ``hd1`` leaves 0.75.
+     - high
+     - The middle is the centre of the power rail (the top edge in
+       ``hd1``), the router builds one half only, and where a bar has no
+       room under a level-0 gate contact it runs along the pad's lower edge
+       as one polygon with it. ``dh1`` cells come out byte for byte as
+       before.
+     - Built. The one-half block of ``tests/unit/test_plan.cpp``, and the
+       study points of ``make sizing-quick`` pass drc, lvs and lef in a
+       probe run. Beside kit cells, ``hd1`` retargets keep only half of
+       npc.2 from their side edges, so abutment fails
+       (``brief:next:back-to-hd1``).
    * - P1
      - An Euler path over the source's nets opens folded chains. With
        TH23w2's reset chain in two fingers, the inner nets p1 and p2 each

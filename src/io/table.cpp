@@ -25,10 +25,15 @@ std::vector<std::string> splitTabs(const std::string& s) {
     return out;
 }
 
-// LIB__GATE_DRIVE in lower case; returns LIB, or "" when the name has another form
-std::string cellLibrary(const std::string& cell) {
+// LIB__GATE_DRIVE in lower case, or LIB__GATE_DRIVE__gNN for a point of the sizing grid; returns LIB, or ""
+// when the name has another form
+std::string cellLibrary(std::string cell) {
     for (char c : cell)
         if (!((c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_')) return "";
+    const std::size_t point = cell.rfind("__g");
+    if (point != std::string::npos && point > 0 && point + 3 < cell.size() &&
+        cell.find_first_not_of("0123456789", point + 3) == std::string::npos)
+        cell.erase(point);
     std::size_t split = cell.find("__");
     if (split == std::string::npos || split == 0) return "";
     std::string library = cell.substr(0, split);
@@ -88,7 +93,7 @@ SizingTable readTable(const std::string& path) {
 
         // names
         std::string library = cellLibrary(f[1]);
-        if (library.empty()) fail("bad cell name '" + f[1] + "' (expected LIB__GATE_DRIVE in lower case)");
+        if (library.empty()) fail("bad cell name '" + f[1] + "' (expected LIB__GATE_DRIVE or LIB__GATE_DRIVE__gNN in lower case)");
         if (f[0] != library) fail("library '" + f[0] + "' is not the library of cell " + f[1]);
         if (!isName(f[2])) fail("bad device name '" + f[2] + "'");
         if (!isName(f[3])) fail("bad model name '" + f[3] + "'");

@@ -25,6 +25,14 @@ constexpr std::int64_t kMiddle = 300000;  // abstract y of the middle
 
 std::int64_t slotX(long position) { return (position + 2) * kPitch; }
 
+// where the halves meet: the middle of the power rail pin, which is the top
+// edge in a template of one half
+std::int64_t middleOf(const Template& t) {
+    for (const TemplateRail& r : t.rails)
+        if (r.use == "power") return (r.y1.nm() + r.y2.nm()) / 2;
+    return t.siteHeight.nm() / 2;
+}
+
 }  // namespace
 
 // GENERATE
@@ -38,7 +46,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
     const std::int64_t li1 = rules.value("li.1", RuleKind::Width, {"li1"}).nm();
     const std::int64_t half = contact / 2;
     const std::int64_t wire = li1 / 2;
-    const std::int64_t middle = t.siteHeight.nm() / 2;
+    const std::int64_t middle = middleOf(t);
     // the ground li1 rail of the lower edge; the top half's is its mirror
     std::int64_t groundRail = 0;
     for (const TemplateRail& r : t.rails)
@@ -62,6 +70,11 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
     auto add = [&](const Shape& s) { shapes.push_back(s); };
     auto levelY = [](int level) { return kLevel0 + kLevelPitch * level; };
     const std::int64_t poly = rules.value("poly.1a", RuleKind::Width, {"poly"}).nm();
+    // a poly bar under a gate contact of the first level, from the N diffusion up to the P diffusion
+    const std::int64_t padPast = rules.value("licon.8a", RuleKind::Enclosure1, {"licon1", "poly"}).nm();
+    const std::int64_t barUnderContact = rules.value("poly.4", RuleKind::Spacing, {"poly", "diff"}).nm() + poly +
+                                         rules.value("poly.2", RuleKind::Spacing, {"poly", "poly"}).nm() + padPast + contact +
+                                         rules.value("licon.9+psdm.5a", RuleKind::Spacing, {"licon1", "diff"}).nm();
     int stripBase = 0, columnBase = 0;
     auto columnId = [&](long position) { return columnBase + static_cast<int>(position + 1000); };  // unique over both halves
 
@@ -88,7 +101,23 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
         std::map<std::pair<std::string, long>, std::vector<std::int64_t>> gateY;  // (net, position) -> y of its gate contacts
         for (const NetNode& c : routing.contacts)
             if (grid.rows[c.row].half == h) gateY[{c.net, c.column}].push_back(rowY(c.row));
-        const std::int64_t barY = levelY(0) - kLevelPitch / 2;  // poly bars under the channel's first level
+        // A poly bar runs under the channel's first level. Where the rows leave no room for it under a
+        // gate contact of that level, it runs along the lower edge of the contact's pad instead.
+        auto barY = [&](const PolyBar& bar) {
+            std::int64_t n = 0, p = 0;  // tallest N and P gates of the bar and beside it
+            for (const Slot& s : slots)
+                if (s.gate && s.position >= bar.left - 2 && s.position <= bar.right + 2) {
+                    if (s.device[kN] >= 0) n = std::max(n, s.width[kN].nm());
+                    if (s.device[kP] >= 0) p = std::max(p, s.width[kP].nm());
+                }
+            const bool room = t.row("n").y1.nm() + n + barUnderContact <= t.row("p").y2.nm() - p;
+            for (long column : {bar.left, bar.right}) {
+                auto it = gateY.find({bar.net, column});
+                if (!room && it != gateY.end() && std::count(it->second.begin(), it->second.end(), levelY(0)) > 0)
+                    return levelY(0) - half - padPast - poly / 2;
+            }
+            return levelY(0) - kLevelPitch / 2;
+        };
 
         // DIFFUSION
         // strip heights: N aligned at its outer (lower) edge, P at its outer (upper) edge
@@ -216,8 +245,8 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
                 }
             for (const PolyBar& bar : routing.bars)
                 if (bar.half == h && (bar.left == s.position || bar.right == s.position)) {
-                    y1 = std::min(y1, barY - poly / 2);
-                    y2 = std::max(y2, barY + poly / 2);
+                    y1 = std::min(y1, barY(bar) - poly / 2);
+                    y2 = std::max(y2, barY(bar) + poly / 2);
                 }
             bool shared = false;
             for (const Slot& o : plan.half[1 - h].slots)
@@ -251,7 +280,7 @@ Layout generate(const Plan& plan, const Routing& routing, const std::string& gro
         // POLY BARS between the fingers of one device
         for (const PolyBar& bar : routing.bars) {
             if (bar.half != h) continue;
-            const std::int64_t y = barY;
+            const std::int64_t y = barY(bar);
             Shape b = shape(Kind::Poly, bar.net, h, slotX(bar.left) - poly / 2, y - poly / 2, slotX(bar.right) + poly / 2,
                             y + poly / 2, "poly bar " + bar.net);
             b.h = poly;
@@ -564,7 +593,7 @@ void compact(Layout& layout, const Rules& rules, const Template& t, bool xOnly) 
     std::vector<Shape>& shapes = layout.shapes;
     const Arcs arcs(rules, t);
     const std::int64_t height = t.siteHeight.nm();
-    const std::int64_t middle = height / 2;
+    const std::int64_t middle = middleOf(t);
     const std::size_t n = shapes.size();
 
     // a number a layer, and the pairs of layers that a spacing rule may hold apart

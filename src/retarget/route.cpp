@@ -113,9 +113,11 @@ public:
             return rows;
         };
         grid_.rows = half(0);
-        grid_.rows.push_back({2, RowKind::Middle, 0});
-        std::vector<GridRow> top = half(1);
-        grid_.rows.insert(grid_.rows.end(), top.rbegin(), top.rend());
+        if (!heights.oneHalf) {
+            grid_.rows.push_back({2, RowKind::Middle, 0});
+            std::vector<GridRow> top = half(1);
+            grid_.rows.insert(grid_.rows.end(), top.rbegin(), top.rend());
+        }
         rows_ = static_cast<int>(grid_.rows.size());
         const std::size_t n = static_cast<std::size_t>(grid_.right - grid_.left + 1) * rows_ * 2;
         owner_.assign(n, -1);
@@ -480,8 +482,10 @@ Heights heightsOf(const Rules& rules, const Template& t, const std::string& powe
     d.viaInMet1 = rules.value("met1.4", RuleKind::Enclosure, {"mcon", "met1"}).nm();
     d.met1Space = rules.value("met1.2", RuleKind::Spacing, {"met1", "met1"}).nm();
     d.railBottom = t.siteHeight.nm();
-    for (const TemplateRail& rail : t.rails)
+    for (const TemplateRail& rail : t.rails) {
         if (rail.layer == "met1" && rail.net == power) d.railBottom = std::min(d.railBottom, rail.y1.nm());
+        if (rail.use == "power") d.oneHalf = rail.y1.nm() + rail.y2.nm() == 2 * t.siteHeight.nm();
+    }
     return d;
 }
 

@@ -13,7 +13,8 @@ namespace vr {
 
 // The routing grid of a plan: one column a slot over both halves, and rows
 // from the bottom half's N row through its channel levels and P row, the li1
-// level under the middle rail, and the top half's rows in mirror order.
+// level under the middle rail, and the top half's rows in mirror order. A
+// template of one half has the bottom half's rows alone.
 enum class RowKind { N, Level, P, Middle };
 
 struct GridRow {
@@ -73,6 +74,7 @@ struct Heights {
     std::int64_t contactOverLi1 = 0;      // li.5: li1 past a contact, one direction
     std::int64_t contactToN = 0, contactToP = 0;  // licon.14, licon.9 + psdm.5a
     std::int64_t railBottom = 0;          // of the met1 rail over the P rows
+    bool oneHalf = false;                 // the power rail at the top edge: no middle row and no top half
     std::int64_t via = 0, viaInMet1 = 0, met1Space = 0;  // mcon.1, met1.4, met1.2
 };
 

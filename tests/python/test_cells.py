@@ -4,7 +4,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-GENERATED = [(f"cells/{c}/gen_{c}.py", f"cells/{c}/{c}.lay") for c in ("th22", "th23w2", "th34w2", "thand0", "tap")]
+GENERATED = [(f"cells/{c}/gen_{c}.py", f"cells/{c}/{c}.lay") for c in ("th22", "th23w2", "th34w2", "thand0", "inv", "tap")]
 
 
 def test_committed_lay_equals_generator(tmp_path):

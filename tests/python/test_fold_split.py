@@ -147,9 +147,12 @@ def test_thand0_chain_in_both_halves_lines_up():
     out = pathlib.Path(ROOT) / "build"
     assert (out / "vr_dh/gds/vr_dh__thand0_1.gds").is_file(), "run make first"
     table = pathlib.Path(ROOT, "sizing/table.tsv").read_text().splitlines()
-    w = next(Decimal(f[4]) for f in (line.split("\t") for line in table) if f[:3] == ["vr_dh", "vr_dh__thand0_1", "MPRA"])
+    rows = {f[2]: Decimal(f[4]) for f in (line.split("\t") for line in table) if f[:2] == ["vr_dh", "vr_dh__thand0_1"]}
+    w = rows["MPRA"]
+    # the output P device is one finger of its own width, which may be that of a chain finger
     chain = [g for g in p_gates(out, "vr_dh__thand0_1") if g[0] == w / 2]
-    assert len(chain) == 2 * len(CHAIN), chain
+    assert len(chain) == 2 * len(CHAIN) + (rows["MPO"] == w / 2), chain
     below = sorted(g[3:] for g in chain if g[2] <= MIDDLE)
     above = sorted(g[3:] for g in chain if g[1] >= MIDDLE)
-    assert below == above or not below or not above, chain
+    if below and above:
+        assert len(set(below) & set(above)) == len(CHAIN), chain

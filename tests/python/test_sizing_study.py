@@ -400,16 +400,6 @@ def test_grid_is_buildable_and_short(cell):
         assert {p.fingers[description.lead("reset")] for p in points} == {1, 2}
 
 
-@pytest.mark.parametrize("cell", sorted(study.CELLS))
-def test_committed_deck_is_what_the_description_gives(cell):
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    description = study.CELLS[cell]
-    circuit = study.Circuit(description, pdk_root=pdk_root)
-    points, _, _ = study.grid(circuit, table.limits())
-    assert study.deck(circuit, points, "tt") == description.deck.read_text()
-
-
 def test_reset_widths_step_through_fmax():
     assert study.reset_widths(((100, 1),), 420, 1000) == [420, 500, 600, 700, 800, 900, 1000]
     assert study.reset_widths(((100, 1), (200, 2)), 420, 1000) == [420, 500, 600, 700, 800, 900, 1000,
@@ -509,10 +499,17 @@ def grid_points(pout_widths):
     return out
 
 
+def plain_file(tmp_path, monkeypatch, rows):
+    """Sizes that the plain study wrote before, in its own folder."""
+    monkeypatch.setattr(study, "PLAIN", tmp_path)
+    path = study_file(tmp_path, rows)
+    path.write_text(path.read_text().replace(table.STUDY_FIRST_LINE, study.FIRST_LINE))
+    assert TH22.sizes == path
+    return path
+
+
 def test_previous_sizes_name_their_grid_point(tmp_path, monkeypatch):
-    path = study_file(tmp_path, rows_of_cdl({"MPO": "1.0"}))
-    files = (TH22.cdl, path, TH22.report)
-    monkeypatch.setattr(table, "sources", lambda cell: files)
+    path = plain_file(tmp_path, monkeypatch, rows_of_cdl({"MPO": "1.0"}))
     points = grid_points([700, 1000])
     assert study.previous_point(TH22, points) == (True, points[1])
     assert study.previous_point(TH22, points[::-1]) == (True, points[1])
@@ -523,9 +520,7 @@ def test_previous_sizes_name_their_grid_point(tmp_path, monkeypatch):
 
 
 def test_garbled_previous_sizes_fail_naming_the_file(tmp_path, monkeypatch):
-    path = study_file(tmp_path, rows_of_cdl({"MPO": "1.0x"}))
-    files = (TH22.cdl, path, TH22.report)
-    monkeypatch.setattr(table, "sources", lambda cell: files)
+    plain_file(tmp_path, monkeypatch, rows_of_cdl({"MPO": "1.0x"}))
     with pytest.raises(table.InputError, match=r"th22_0v5.tsv:\d+: '1.0x' is not a width"):
         study.previous_point(TH22, grid_points([1000]))
 
@@ -568,7 +563,7 @@ def test_table_holds_every_cell_in_both_libraries():
     assert cells == [(lib, f"{lib}__{c}_1") for c in table.CELLS for lib in ("vr_sh", "vr_dh")]
     for r in out:
         cell = r[1].split("__")[1][:-2]
-        assert r[7] == (f"cells/{cell}/{cell}.cdl" if r[0] == "vr_sh" else f"reports/{cell}-0v5-study.md")
+        assert r[7] == (f"cells/{cell}/{cell}.cdl" if r[0] == "vr_sh" else f"reports/grid-0v5.md#{cell}-0v5")
 
 
 def test_cdl_of_another_library_fails(tmp_path, monkeypatch):

@@ -1,12 +1,15 @@
 #include <algorithm>
 #include <map>
+#include <optional>
 #include <set>
 
 #include "check.hpp"
+#include "compact/graph.hpp"
 #include "io/cdl.hpp"
 #include "io/rules.hpp"
 #include "io/table.hpp"
 #include "io/template.hpp"
+#include "retarget/layout.hpp"
 #include "retarget/plan.hpp"
 #include "retarget/route.hpp"
 
@@ -306,6 +309,49 @@ int main(int argc, char** argv) {
         const auto one = vr::candidatePlans(netlist, thand0.schematic.ports, rails, rows, 1, spacing);
         CHECK(one.size() == 4);
         for (const vr::Plan& p : one) CHECK(!p.half[0].slots.empty() && p.half[1].slots.empty());
+    }
+
+    // ONE HALF: an inverter in hd1, N in two fingers of 0.5 and P in one of 1.0, meets the VPWR
+    // rail at the top edge. Nothing crosses that edge, other li1 keeps li.3 from the li1 rail
+    // there, and the bar between the N fingers runs along the pad of A's gate contact, for
+    // which the rows leave no room under it.
+    {
+        const vr::Template hd1 = vr::readTemplate(src + "/tech/templates/hd1.tmpl");
+        vr::Subckt inv;
+        inv.path = "inv.cdl";
+        inv.name = "vrtest__inv_1";
+        inv.ports = {"A", "Z"};
+        inv.devices = {device("MN", "Z", "A", "VGND", "nfet_01v8", "1.0", 3), device("MP", "Z", "A", "VPWR", "pfet_01v8_hvt", "1.0", 4)};
+        const vr::FingerNetlist netlist = vr::fingerNetlist(inv, {sized("nfet_01v8", "1.0", 2), sized("pfet_01v8_hvt", "1.0", 1)});
+        long steps = 0;
+        const auto rows = vr::bestRows(netlist, inv.ports, spacing, 16, steps);
+        const auto plans = vr::candidatePlans(netlist, inv.ports, rails, rows, 1, spacing);
+        CHECK(!plans.empty());
+        std::string why;
+        std::optional<vr::Routing> r;
+        if (!plans.empty()) r = vr::route(plans[0], {"A", "Z"}, "VGND", "VPWR", vr::heightsOf(rules, hd1, "VPWR"), {1.2, 2.0, true}, why);
+        CHECK(r.has_value());
+        if (r) {
+            for (const vr::GridRow& row : r->grid.rows) CHECK(row.half == 0);
+            vr::Layout layout = vr::generate(plans[0], *r, "VGND", "VPWR", rules, hd1);
+            try {
+                vr::compact(layout, rules, hd1, false);
+            } catch (const vr::CompactError& e) {
+                std::cerr << e.what() << "\n";
+                CHECK(false);
+            }
+            const vr::Shape* bar = nullptr;
+            const vr::Shape* pad = nullptr;
+            for (const vr::Shape& s : layout.shapes) {
+                CHECK(s.half == 0 && s.y1 >= 0 && s.y2 <= 2720);
+                if (s.layer == "poly") CHECK(s.y2 <= 2720 - 105);  // half of poly.2 from the row above
+                if (s.layer == "li1" && s.net != "VPWR") CHECK(s.y2 <= 2635 - 170);
+                if (s.label == "poly bar A") bar = &s;
+                if (s.label == "poly pad A") pad = &s;
+            }
+            CHECK(bar && pad && bar->y2 == pad->y1);
+            CHECK(layout.width == 4 * 460);
+        }
     }
 
     // NARROWER: the narrower in both orders, fewer met1 wires among equal widths, the first among equals

@@ -54,6 +54,10 @@ int main(int argc, char** argv) {
 
     CHECK(vr::readTable(cases + "fingers_least.tsv").rows().front().fingers == 3);
 
+    // a point of the sizing grid
+    const vr::SizingTable grid = vr::readTable(cases + "grid_point.tsv");
+    CHECK(grid.row("vr_dh__inv_1__g07", "MPO").library == "vr_dh" && grid.row("vr_dh__inv_1__g07", "MPO").fingers == 2);
+
     // FINGERS
     CHECK(stepsOf(vr::fingerWidths(wide.w, 2)) == (Steps{189, 188}));
     CHECK(stepsOf(vr::fingerWidths(um("0.84"), 2)) == (Steps{84, 84}));       // n*q
@@ -88,6 +92,8 @@ int main(int argc, char** argv) {
     fails("cell_case.tsv", 3, "bad cell name 'vr_sh__TH22_1'");
     fails("cell_drive.tsv", 3, "bad cell name 'vr_sh__th22'");
     fails("cell_library.tsv", 3, "bad cell name 'vr_sh_th22_1'");
+    fails("cell_point_empty.tsv", 3, "bad cell name 'vr_dh__inv_1__g'");
+    fails("cell_point_drive.tsv", 3, "bad cell name 'vr_dh__inv__g07'");
     fails("device.tsv", 3, "bad device name 'MN SA'");
     fails("model.tsv", 3, "bad model name ''");
     fails("w_off_grid.tsv", 3, "bad w_um: coordinate 0.421 is not a multiple of 0.005");

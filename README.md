@@ -17,11 +17,12 @@ What stands today:
   and then Y on LEMON constraint graphs whose arcs come from
   `tech/sky130A.rules`, and writes GDS, `.mag`, LEF, the re-sized CDL and the
   Verilog model. The four first-release gates of `vr_dh` (TH22, TH23w2,
-  TH34w2, THand0) are made this way from their `vr_sh` sources, each in one
-  to two seconds (budget table).
-- `viaretarget write` draws a cell from its `.lay` as it stands: the four
-  `vr_sh` source cells, each drawn by a generator in its cell folder
-  (`cells/GATE/gen_GATE.py`), and the well tap `vr_dh__tap_1`.
+  TH34w2, THand0) and INV are made this way from their `vr_sh` sources, each
+  in at most a few seconds (budget table). With a one-half template it
+  retargets into `hd1` as well, which the 1.8 V inverter study uses.
+- `viaretarget write` draws a cell from its `.lay` as it stands: the five
+  `vr_sh` source cells (the four gates and INV), each drawn by a generator in
+  its cell folder (`cells/CELL/gen_CELL.py`), and the well tap `vr_dh__tap_1`.
 - `tech/sky130A.rules` holds the kit's GDS layer numbers and the DRC rules the
   compactor uses, each with Magic's device class where the rule has one
   (licon.11 is 0.055 for `nfetlvt` and 0.05 for the standard-cell `scnfet`).
@@ -29,18 +30,27 @@ What stands today:
   files in `tech/templates/`. `checks/template.py` holds every written cell
   to its template (`make check-template`), and `checks/sizes.py` holds the
   gates of every written cell to the sizing table (`make check-sizes`).
-- The sizes of the `vr_dh` gates come from a short ngspice study of each
-  plain netlist at 0.5 V that balances the output edges and the delays
-  (`sizing/study.py GATE`, reports in `reports/GATE-0v5-study.md`).
-  `char/delay.py` measures the extracted cells (`reports/GATE-extracted-delay.md`),
+- The sizing loop (`make sizing`, `sizing/loop.py`) works on extracted
+  cells only. Every grid point is a retarget with its own cell name
+  (`vr_dh__th22_1__g07`) and table, listed in a configuration it writes under
+  `build/sizing/`, extracted by `signoff extract` and simulated with all the
+  points of its sweep in one ngspice deck. It reproduces the 1.8 V inverter
+  study ("Chapter 5: Measuring characteristics") on `vr_sh__inv_1` retargeted
+  into `hd1` beside the published tables (`reports/inverter-1v8.md`), and
+  sweeps INV and the four gates at 0.5 V, picks each point and checks it at
+  ss (`reports/grid-0v5.md`), and writes `sizing/table.tsv`. `sizing/study.py`
+  is the earlier study on plain netlists, kept as the plain-netlist reference
+  of `char/delay.py`.
+  `char/delay.py` measures the extracted gates (`reports/GATE-extracted-delay.md`),
   sets the vector time of the logic check and, at tt, sets the extracted
   delays beside those of the re-sized CDL as a plain netlist (the layout's
   cost).
-- The four `vr_sh` cells are signed off in `signoff/vr_sh.toml`, and the four
-  `vr_dh` gates with `vr_dh__tap_1` in `signoff/vr_dh.toml`, for drc, lvs,
-  abutment, lef, original, pex and logic. `faults` catches the four faults
-  planted in `vr_dh` (the compactor without a poly.4 arc, a channel merge,
-  the A and B labels of TH23w2 exchanged, the middle rail shifted).
+- The five `vr_sh` cells are signed off in `signoff/vr_sh.toml`, and the
+  five `vr_dh` cells retargeted from the table with `vr_dh__tap_1` in
+  `signoff/vr_dh.toml`, for drc, lvs, abutment, lef, original, pex and logic.
+  `faults` catches the four faults planted in `vr_dh` (the compactor without
+  a poly.4 arc, a channel merge, the A and B labels of TH23w2 exchanged, the
+  middle rail shifted).
 - `make pictures` draws every cell with KLayout and the kit's layer
   properties into `build/pictures/`.
 
@@ -50,15 +60,17 @@ What stands today:
 | `vr_sh__th23w2_1` | 11 of `unithd` | 13.763 | 16, 1.8 V |
 | `vr_sh__th34w2_1` | 17 of `unithd` | 21.270 | 26, 1.8 V |
 | `vr_sh__thand0_1` | 15 of `unithd` | 18.768 | 22, 1.8 V |
+| `vr_sh__inv_1` | 3 of `unithd` | 3.754 | 2, 1.8 V |
 | `vr_dh__th22_1` | 6 of `vr_dh_site` | 15.014 | 12, 0.5 V |
 | `vr_dh__th23w2_1` | 9 of `vr_dh_site` | 22.522 | 16 (19 fingers), 0.5 V |
-| `vr_dh__th34w2_1` | 14 of `vr_dh_site` | 35.034 | 26 (30 fingers), 0.5 V |
-| `vr_dh__thand0_1` | 12 of `vr_dh_site` | 30.029 | 22 (26 fingers), 0.5 V |
+| `vr_dh__th34w2_1` | 15 of `vr_dh_site` | 37.536 | 26 (30 fingers), 0.5 V |
+| `vr_dh__thand0_1` | 14 of `vr_dh_site` | 35.034 | 22 (26 fingers), 0.5 V |
+| `vr_dh__inv_1` | 3 of `vr_dh_site` | 7.507 | 2, 0.5 V |
 
 Areas are the figures `CELL.area_um2` of `signoff run` at the commit named
-under the budget table. `doc/first_release_cells.rst` sets them beside the
-smallest build of each function from the kit's cells and says where the area
-goes.
+under the budget table, to three decimals. `doc/first_release_cells.rst` sets
+them beside the smallest build of each function from the kit's cells and says
+where the area goes.
 
 Everything not built yet is a row of `signoff/pending`.
 
@@ -79,19 +91,26 @@ site LEF of `dh1` in `build/vr_dh/lef/`. A cell is written or retargeted
 again only when its GDS is older than the tool, the rules, the templates, the
 sizing table (retargeted cells) or the source files in its cell folder.
 `make test` runs the C++ unit tests (ctest), the Python tests (pytest, under
-`$PYTHON_EXE` when set), `make check-template`, `make check-sizes`, then
-`signoff run signoff/vr_sh.toml` and `signoff run signoff/vr_dh.toml`. The
-unit tests link a copy of the library built with `-D_GLIBCXX_ASSERTIONS`, in
-which an index out of range aborts the test. `.ci/run` does the
+`$PYTHON_EXE` when set), `make sizing-quick`, `make check-template`,
+`make check-sizes`, then `signoff run signoff/vr_sh.toml` and
+`signoff run signoff/vr_dh.toml`. The unit tests link a copy of the library
+built with `-D_GLIBCXX_ASSERTIONS`, in which an index out of range aborts the
+test. `make sizing-quick` is the short form of the sizing loop: two points of
+the 1.8 V study and one that the folder cannot build, through retarget,
+`signoff extract` and ngspice, and the second simulation (the extracted point
+of Wp/Wn 1.0 beside the plain deck `tests/cases/sizing/inv_1v8_plain.sp`,
+which fails the target when a figure leaves its bound). `.ci/run` does the
 same and prints each stage's time, the build time of each planted fault and
 the open list.
 
-Other targets: `make lay` regenerates the committed `.lay` files from their
-generators, `make pictures` draws every cell into `build/pictures/`, and
-`viaretarget retarget ... --verbose` prints every plan tried and what became
-of it. Neither make nor CI runs the studies; each report names its run:
-`python3 sizing/study.py GATE` (then `python3 sizing/table.py`) and, after
-`make extract`, `python3 char/delay.py vr_dh__GATE_1 CORNER`.
+Other targets: `make sizing` runs the whole loop on a clean tree and writes
+`sizing/table.tsv`, `sizing/grid/`, `reports/inverter-1v8.md` and
+`reports/grid-0v5.md` (commit them with the retargeted cells' LEF); `make lay`
+regenerates the committed `.lay` files from their generators, `make pictures`
+draws every cell into `build/pictures/`, and `viaretarget retarget ...
+--verbose` prints every plan tried and what became of it. CI does not run
+`make sizing` or the delay bench; each report names its run: after `make
+extract`, `python3 char/delay.py vr_dh__GATE_1 CORNER`.
 
 ## Templates
 
@@ -124,7 +143,7 @@ time.
 | fold | n fingers, the least n with `Wmin*n <= W <= Fmax*n` (Wmin from diff/tap.2, Fmax the template row); the table's count must agree; a folded series chain becomes n chains, each finger with its own inner nets (`MPRA_1`, `p1_1`), which is the netlist of the re-sized CDL |
 | plan | rows of gate columns, each a walk of the N and the P diffusion graphs at once (nets as nodes, fingers as edges), one gate net a column with its N and P fingers paired while walking; a column has one row only when no finger of its gate net is free in the other, or the free one has another L; a beam search keeps the 16 rows of least estimated width; each row is cut into a lower and an upper half at every column (or kept whole in the lower half), the upper half read either way and placed at every offset that lines up gate columns of one net (one poly column then serves both halves); a chain with fingers in both halves keeps each of its devices one poly column through the middle |
 | estimate | each plan gets a bound, the least width its diffusion can take by the rule table (gates, contacted and uncontacted regions, breaks, ends), with the halves held together at the shared columns, and an estimate, the bound and one li1 pitch for every net with terminals in both halves and no shared column |
-| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail; every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost, 12 rounds at most), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device, and each pin with a li1 stripe over two columns |
+| route | a grid of one column a slot over both halves and rows for the N row, three channel levels and the P row of each half and the li1 level under the middle rail (in a one-half template such as `hd1` the power rail at the top edge stands for the middle, and the grid holds the lower half only); every net is routed on li1 and met1 by negotiated congestion (nets that share a grid node are routed again at rising cost, 12 rounds at most), a gate contact only on levels that fit under the P row beside it, an mcon on a P contact only where its met1 keeps off the middle rail, a poly bar between the gate fingers of one device (along the lower edge of a gate contact's pad, as one polygon with it, where the rows leave no room under it), and each pin with a li1 stripe over two columns |
 | compact | one constraint graph per axis, X first and then Y in each half towards its outer rail; arcs from the rule table, template edges fixed; pins snap up to their tracks, and the right edge rounds up to a whole site |
 | write | GDS, `.mag`, LEF and the source CDL with the table's models and sizes |
 
@@ -171,14 +190,15 @@ and `signoff run` compares them with the lock.
                                  CDL writers, the CLI
     src/recognise/               gates matched to schematic devices
     src/retarget/ src/compact/   fold, plan, route, shapes and compaction (LEMON)
-    sizing/                      the sizing table, its generator and the 0.5 V study
+    sizing/                      the sizing loop (loop.py), the table and its generator, the
+                                 sizes each sweep chose (grid/), the plain-netlist study
     char/                        benches on extracted cells (delay.py: delays and slews at a corner)
     reports/                     study reports, each naming the run that made it
     scripts/install.sh           installs what make and .ci/run need, when missing
     tech/gen_rules.py            generates tech/sky130A.rules from the kit's Magic tech file
     tech/templates/              cell templates (hd1: single height, dh1: double height)
-    cells/GATE/                  th22, th23w2, th34w2, thand0: generator, .lay, schematic CDL,
-                                 Verilog model of the vr_sh source cell
+    cells/CELL/                  th22, th23w2, th34w2, thand0, inv: generator, .lay, schematic
+                                 CDL, Verilog model of the vr_sh source cell
     cells/common/                the .lay writer and the hd1 geometry the generators share
     cells/tap/                   vr_dh__tap_1, the well tap of dh1
     checks/                      own checks (template.py, sizes.py)
