@@ -31,7 +31,9 @@ LIMITS = {"vr_sh": "signoff/vr_sh.limits.toml", "vr_dh": "signoff/vr_dh.limits.t
 LOAD = 10  # fF on Z
 LOW, HIGH, HALF = 0.1, 0.9, 0.5  # of VDD
 TEMPS = {"tt": 27, "ss": -40}  # C
-DC_STEPS = 250  # points of a dc sweep from 0 to VDD, 2 mV at 0.5 V as the study's 2 mV at 1.8 V
+# Points of a dc sweep from 0 to VDD: 5 mV at 0.5 V. A dc point of 14 TH34w2 points side by side takes
+# about 0.5 s (Newton fails and gmin steps at many inputs), so 2 mV cost 4.5 minutes a sweep.
+DC_STEPS = 100
 STUDY_PULSE = "PULSE(0 {vdd} 1n 50p 50p 5n 10n)"  # the inverter study's input
 STUDY_STOP, STUDY_STEPS = 20e-9, 20000  # its tran 1p 20n as a count of steps
 STUDY_DC_STEPS = 900  # its dc VIN 0 1.8 0.002
@@ -412,33 +414,6 @@ def measure_names(sweep, points, corner):
 
 # MEASURES
 
-def read_measures(text, names, source):
-    """Values of the named measures in an ngspice log; None for a measure that failed."""
-    wanted = {n.lower() for n in names}
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        failed = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\s.*\bfailed!", line, re.I)
-        value = re.match(r"\s*(\w+)\s*=\s*(\S*)", line)
-        if failed and failed.group(1).lower() in wanted:
-            name, result = failed.group(1).lower(), None
-        elif value and value.group(1).lower() in wanted:
-            name, text_value = value.group(1).lower(), value.group(2)
-            if not NUMBER.match(text_value):
-                raise study.MeasureError(f"{source}:{number}: measure {name}: '{text_value}' is not a number")
-            result = float(text_value)
-        else:
-            continue
-        if name in found:
-            raise study.MeasureError(f"{source}:{number}: measure {name} given twice")
-        found[name] = result
-    if not found:
-        raise study.MeasureError(f"{source}: no measure of the deck in the log")
-    missing = [n for n in names if n.lower() not in found]
-    if missing:
-        raise study.MeasureError(f"{source}: no result for measure {missing[0]} ({len(missing)} missing)")
-    return found
-
-
 def judge(sweep, point, values, corner):
     """Fill a point from its measures; a failed or unsettled measure puts it out with its reason."""
     names = [n for n in MEASURES[sweep.bench] if corner == "tt" or not n.startswith("vsp")]
@@ -478,18 +453,7 @@ def judge(sweep, point, values, corner):
 
 def run_deck(folder, text, init, netlists):
     """One ngspice batch run in a fresh folder holding its netlists; (exit code, log, seconds)."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(init)
-    for path in netlists.values():
-        shutil.copyfile(path, folder / path.name)
-    (folder / "deck.sp").write_text(text)
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / "ngspice.log").write_text(result.stdout)
-    return result.returncode, result.stdout, time.monotonic() - start
+    return study.ngspice(folder, text, init, netlists.values())
 
 
 def simulate(sweep, points, corner, init, folder, netlists):
@@ -500,7 +464,7 @@ def simulate(sweep, points, corner, init, folder, netlists):
     try:
         if code != 0:
             raise study.MeasureError(f"{source}: ngspice exited with {code}")
-        values = read_measures(log, measure_names(sweep, points, corner), source)
+        values = study.read_measures(log, measure_names(sweep, points, corner), source)
     except study.MeasureError as e:
         if len(points) == 1:
             points[0].reason = f"ngspice run failed ({e})"
@@ -560,7 +524,7 @@ SECOND = {"vsp": ("abs", 0.05), "tr": ("ratio", (0.8, 1.6)), "tf": ("ratio", (0.
 
 
 def plain_figures(log, source):
-    values = read_measures(log, ["vsp", "tr", "tf"], source)
+    values = study.read_measures(log, ["vsp", "tr", "tf"], source)
     missing = [k for k, v in values.items() if v is None]
     if missing:
         raise LoopError(f"{source}: measure {missing[0]} of the plain deck failed")
@@ -832,9 +796,10 @@ def grid_report(runs, meta):
         f"- tt, {TEMPS['tt']} C, VDD 0.5 V, {LOAD} fF on Z, section tt of the kit's combined library. All points "
         "of a sweep sit side by side in one deck, each with its own supply, its own input sources (one a pin, "
         "following one drive waveform) and its own load, so the models load once.",
-        f"- Vsp: `dc` of the tied inputs from 0 to 0.5 V in {DC_STEPS} steps. For INV, the input where Z falls "
-        "through it; for a gate, the input where Z rises through it on the way up (set network) and, in a second "
-        "`dc` from 0.5 V down, where Z falls through it (reset network).",
+        f"- Vsp: `dc` of the tied inputs from 0 to 0.5 V in {DC_STEPS} steps of {500 / DC_STEPS:g} mV. For INV, "
+        "the input where Z falls through it; for a gate, the input where Z rises through it on the way up (set "
+        "network) and, in a second `dc` from 0.5 V down, where Z falls through it (reset network). Where Z jumps "
+        "between two steps, `meas` interpolates across the jump, so a gate's Vsp is known to one step.",
         f"- Then `reset` and `tran` over three phases, NULL, DATA (inputs rise together in {RAMP * 1e9:g} ns) and "
         f"NULL, of {us(PHASES['inv']['tt'])} us for INV and {us(PHASES['gate']['tt'])} us for a gate, "
         f"{PHASE_STEPS} steps a phase (also the largest step), integration by {METHOD} (with the trapezoidal "

@@ -371,7 +371,7 @@ def read_measures(text, names, source):
     wanted = {n.lower() for n in names}
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
-        failed = re.match(r"\s*\.meas\w*\s+\w+\s+(\w+)\s.*\bfailed!", line, re.I)
+        failed = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\s.*\bfailed!", line, re.I)  # .meas in a deck, meas in .control
         value = re.match(r"\s*(\w+)\s*=\s*(\S*)", line)
         if failed and failed.group(1).lower() in wanted:
             name, result = failed.group(1).lower(), None
@@ -469,12 +469,14 @@ def spiceinit(pdk_root):
     return kit.rstrip("\n") + "\nset num_threads=1\n"
 
 
-def ngspice(folder, deck_text, init):
-    """Run one deck in batch mode in a fresh folder; (exit code, log, seconds)."""
+def ngspice(folder, deck_text, init, files=()):
+    """Run one deck in batch mode in a fresh folder, with copies of the files it reads; (exit code, log, seconds)."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(init)
+    for path in files:
+        shutil.copyfile(path, folder / pathlib.Path(path).name)
     (folder / "deck.sp").write_text(deck_text)
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,

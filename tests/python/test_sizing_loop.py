@@ -117,7 +117,7 @@ def test_gate_deck_sweeps_up_then_down(tmp_path):
     p = sweep.points[0]
     text = loop.deck(sweep, [p], "tt", {p.name: netlist(tmp_path, p.name, "A B VGND VNB VPB VPWR Z")})
     dcs = [x for x in text.splitlines() if x.startswith("dc ")]
-    assert dcs == ["dc Vdrive 0 0.5 0.002", "dc Vdrive 0.5 0 -0.002"]
+    assert dcs == ["dc Vdrive 0 0.5 0.005", "dc Vdrive 0.5 0 -0.005"]
     assert "meas dc vspset_g01 when v(z_g01)=v(a_g01) RISE=1" in text
     assert "meas dc vspreset_g01 when v(z_g01)=v(a_g01) FALL=1" in text
 
@@ -140,7 +140,7 @@ def test_deck_on_a_netlist_without_the_point_fails(tmp_path):
 def test_inverter_measures_are_read_and_judged():
     p = inv_point(1)
     sweep = inv_sweep([p])
-    loop.judge(sweep, p, loop.read_measures(inv_log([p]), loop.measure_names(sweep, [p], "tt"), "log"), "tt")
+    loop.judge(sweep, p, study.read_measures(inv_log([p]), loop.measure_names(sweep, [p], "tt"), "log"), "tt")
     assert p.ok and p.vsp() == 0.25 and (p.tr, p.tf, p.dr, p.df) == (3e-8, 2e-8, 2e-8, 1.5e-8)
     assert p.edge_imbalance == pytest.approx(1 / 3)
 
@@ -149,7 +149,7 @@ def test_inverter_measures_are_read_and_judged():
 def test_failed_measure_puts_the_point_out(measure):
     p = inv_point(1)
     sweep = inv_sweep([p])
-    values = loop.read_measures(inv_log([p], failed=(measure,)), loop.measure_names(sweep, [p], "tt"), "log")
+    values = study.read_measures(inv_log([p], failed=(measure,)), loop.measure_names(sweep, [p], "tt"), "log")
     assert values[f"{measure}_g01"] is None
     loop.judge(sweep, p, values, "tt")
     assert not p.ok and f"measure {measure} failed" in p.reason
@@ -159,7 +159,7 @@ def test_inverter_output_of_the_wrong_sense_is_out():
     p = inv_point(1)
     sweep = inv_sweep([p])
     values = dict(INV_GOOD, z0=0.0, zd=0.5, zn=0.0)  # Z follows A: not an inverter
-    loop.judge(sweep, p, loop.read_measures(inv_log([p], values), loop.measure_names(sweep, [p], "tt"), "log"),
+    loop.judge(sweep, p, study.read_measures(inv_log([p], values), loop.measure_names(sweep, [p], "tt"), "log"),
                "tt")
     assert not p.ok and "NULL rail" in p.reason
 
@@ -169,16 +169,16 @@ def test_inverter_output_of_the_wrong_sense_is_out():
 def test_empty_or_garbled_log_fails(log):
     p = inv_point(1)
     with pytest.raises(study.MeasureError):
-        loop.read_measures(log, loop.measure_names(inv_sweep([p]), [p], "tt"), "log")
+        study.read_measures(log, loop.measure_names(inv_sweep([p]), [p], "tt"), "log")
 
 
 def test_selector_never_takes_a_point_whose_vsp_failed():
     good, flagged = inv_point(1), inv_point(2, wp=420)
     sweep = inv_sweep([good, flagged])
-    values = loop.read_measures(inv_log([good]), loop.measure_names(sweep, [good], "tt"), "log")
+    values = study.read_measures(inv_log([good]), loop.measure_names(sweep, [good], "tt"), "log")
     loop.judge(sweep, good, values, "tt")
     balanced = dict(INV_GOOD, tr=2e-8, dr=1.5e-8)  # no imbalance at all, but no Vsp
-    values = loop.read_measures(inv_log([flagged], balanced, failed=("vsp",)),
+    values = study.read_measures(inv_log([flagged], balanced, failed=("vsp",)),
                                 loop.measure_names(sweep, [flagged], "tt"), "log")
     loop.judge(sweep, flagged, values, "tt")
     for order in ([good, flagged], [flagged, good]):
