@@ -319,11 +319,12 @@ built yet keeps its row in ``signoff/pending`` until that test or run exists.
        room under a level-0 gate contact it runs along the pad's lower edge
        as one polygon with it. ``dh1`` cells come out byte for byte as
        before.
-     - Built. The one-half block of ``tests/unit/test_plan.cpp``, and the
-       study points of ``make sizing-quick`` pass drc, lvs and lef in a
-       probe run. Beside kit cells, ``hd1`` retargets keep only half of
-       npc.2 from their side edges, so abutment fails
-       (``brief:next:back-to-hd1``).
+     - Built. The one-half block of ``tests/unit/test_plan.cpp``; the six
+       points of the 1.8 V study passed drc, lvs and lef of ``signoff run``
+       on a configuration written for them (once, outside CI), and
+       ``make sizing-quick`` retargets and extracts two of them in CI.
+       Beside kit cells, ``hd1`` retargets keep only half of npc.2 from
+       their side edges, so abutment fails (``brief:next:back-to-hd1``).
    * - P1
      - An Euler path over the source's nets opens folded chains. With
        TH23w2's reset chain in two fingers, the inner nets p1 and p2 each

@@ -63,6 +63,6 @@ The plain deck tests/cases/sizing/inv_1v8_plain.sp holds the same sizes as vr_sh
 
 ## Run
 
-- Command: `python3 sizing/loop.py study -j 2 --runs /tmp/exp/study` from the project root, with PDK_ROOT set to the kit, on commit f675b79 with 39 changed or untracked files, so the figures may not be those of the commit alone.
+- Command: `python3 sizing/loop.py all -j 2` from the project root, with PDK_ROOT set to the kit, on commit bb436c3 with a clean tree.
 - ngspice-45, batch mode, one thread (`set num_threads=1` and the kit's spinit lines in each run folder's .spiceinit), 2 retargets at a time.
-- inv-1v8: 6 points, retarget and extraction 2.5 s, tt deck 16.0 s, 18.5 s in all.
+- inv-1v8: 6 points, retarget and extraction 4.1 s, tt deck 17.5 s, 21.6 s in all.

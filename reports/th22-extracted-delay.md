@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th22_1 at tt_027C_0v50 and ss_n40C_0v50. T
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th22_1.spice as `signoff extract` writes it (12 devices and their wiring capacitance, SHA-256 5e96e927aafd23df). Its ports are A B VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th22_1.spice as `signoff extract` writes it (12 devices and their wiring capacitance, SHA-256 1899b7239ec0b2bf). Its ports are A B VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = 0, from the operating point), DATA (A and B rise together) and NULL (both fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,37 +19,37 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 5 | 223.1146 | 175.2348 | 257.1137 | 161.8793 | 325.4909 | 347.3492 | 418.993 |
-| ss_n40C_0v50 | 500 | 25510.25 | 21767.07 | 26752.17 | 16801.87 | 38377.62 | 36430.45 | 47277.32 |
+| tt_027C_0v50 | 5 | 261.6717 | 174.7676 | 288.7548 | 158.4641 | 361.1387 | 375.8735 | 447.2189 |
+| ss_n40C_0v50 | 1000 | 30215.68 | 21374.02 | 33774.02 | 16690.86 | 42688.74 | 43206.26 | 51589.7 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the rise at ss_n40C_0v50, 25510.25 + 21767.07 = 47277.32 ns. A margin of 2 gives 94554.64 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the rise at ss_n40C_0v50, 30215.68 + 21374.02 = 51589.7 ns. A margin of 2 gives 103179.4 ns, rounded up to a whole 10 us:
 
-    step_ns = 100000
+    step_ns = 110000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
 
 ## Layout's cost
 
-The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th22_1.cdl (SHA-256 e4e06693bc24ef42) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
+The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th22_1.cdl (SHA-256 5c35fc0697c568d8) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
 
 Times in ns at tt_027C_0v50.
 
 | figure | extracted | plain | extracted over plain |
 |---|---|---|---|
-| delay rise | 223.1146 | 144.0442 | 1.549 |
-| delay fall | 257.1137 | 158.9063 | 1.618 |
-| slew rise | 175.2348 | 147.5138 | 1.188 |
-| slew fall | 161.8793 | 134.1918 | 1.206 |
+| delay rise | 261.6717 | 147.6914 | 1.772 |
+| delay fall | 288.7548 | 156.6644 | 1.843 |
+| slew rise | 174.7676 | 147.7909 | 1.183 |
+| slew fall | 158.4641 | 133.6791 | 1.185 |
 
-The figure of the cell is the greater of the two delay ratios, 1.618 (delay fall). The goal is 1.4 or less, and the figure is above it.
+The figure of the cell is the greater of the two delay ratios, 1.843 (delay fall). The goal is 1.4 or less, and the figure is above it.
 
 ## Run
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th22_1 tt_027C_0v50` on commit ce4520e with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (9.6 and 9.7 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (10.1 and 8.9 s of wall time).
-- `python3 char/delay.py vr_dh__th22_1 ss_n40C_0v50` on commit ce4520e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (10.6, 11.6, 10.0 and 9.3 s of wall time).
+- `python3 char/delay.py vr_dh__th22_1 tt_027C_0v50` on commit bb436c3 with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (12.7 and 10.7 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (9.7 and 9.8 s of wall time).
+- `python3 char/delay.py vr_dh__th22_1 ss_n40C_0v50` on commit bb436c3 with 1 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (12.2, 12.4, 13.0 and 13.1 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.

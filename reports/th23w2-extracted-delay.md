@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th23w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 462ef2000d6c30e6). Its ports are A B C VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th23w2_1.spice as `signoff extract` writes it (19 devices and their wiring capacitance, SHA-256 71a3bca2ef8a4f61). Its ports are A B C VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = 0, from the operating point), DATA (A, B and C rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,37 +19,37 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 5 | 170.6414 | 200.8343 | 269.7383 | 173.6697 | 287.6259 | 366.7752 | 443.408 |
-| ss_n40C_0v50 | 500 | 17904.94 | 22479.83 | 28717.6 | 18150.25 | 31002.97 | 39181.16 | 46867.85 |
+| tt_027C_0v50 | 5 | 159.6091 | 167.2087 | 289.0038 | 161.6733 | 259.3433 | 378.2629 | 450.6771 |
+| ss_n40C_0v50 | 1000 | 17848.4 | 20943.54 | 33500.15 | 16949.73 | 30357.33 | 43151.01 | 50449.88 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 28717.6 + 18150.25 = 46867.85 ns. A margin of 2 gives 93735.7 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 33500.15 + 16949.73 = 50449.88 ns. A margin of 2 gives 100899.8 ns, rounded up to a whole 10 us:
 
-    step_ns = 100000
+    step_ns = 110000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
 
 ## Layout's cost
 
-The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th23w2_1.cdl (SHA-256 df7eeb285d0ae424) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
+The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th23w2_1.cdl (SHA-256 c04634555f12f974) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
 
 Times in ns at tt_027C_0v50.
 
 | figure | extracted | plain | extracted over plain |
 |---|---|---|---|
-| delay rise | 170.6414 | 114.1699 | 1.495 |
-| delay fall | 269.7383 | 153.3078 | 1.759 |
-| slew rise | 200.8343 | 160.9545 | 1.248 |
-| slew fall | 173.6697 | 131.1247 | 1.324 |
+| delay rise | 159.6091 | 105.6509 | 1.511 |
+| delay fall | 289.0038 | 161.7648 | 1.787 |
+| slew rise | 167.2087 | 144.5686 | 1.157 |
+| slew fall | 161.6733 | 132.562 | 1.220 |
 
-The figure of the cell is the greater of the two delay ratios, 1.759 (delay fall). The goal is 1.4 or less, and the figure is above it.
+The figure of the cell is the greater of the two delay ratios, 1.787 (delay fall). The goal is 1.4 or less, and the figure is above it.
 
 ## Run
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit ce4520e with a clean tree, ngspice-45: 2 runs with phases of 1 and 5 us (11.3 and 10.2 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (10.2 and 11.3 s of wall time).
-- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit ce4520e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 500 us (10.8, 14.9, 10.8 and 10.9 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 tt_027C_0v50` on commit bb436c3 with 1 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 5 us (13.3 and 11.8 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (9.8 and 9.6 s of wall time).
+- `python3 char/delay.py vr_dh__th23w2_1 ss_n40C_0v50` on commit bb436c3 with 2 changed or untracked files in the tree, ngspice-45: 5 runs with phases of 1, 10, 100, 500 and 1000 us (10.5, 12.2, 12.3, 11.0 and 9.8 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.

@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__th34w2_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__th34w2_1.spice as `signoff extract` writes it (30 devices and their wiring capacitance, SHA-256 ae325bf9107fda37). Its ports are A B C D VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__th34w2_1.spice as `signoff extract` writes it (30 devices and their wiring capacitance, SHA-256 91c03de2a469cc10). Its ports are A B C D VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = D = 0, from the operating point), DATA (A, B, C and D rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,12 +19,12 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 10 | 218.146 | 204.4748 | 376.127 | 183.3494 | 337.0245 | 475.3807 | 559.4764 |
-| ss_n40C_0v50 | 1000 | 23368.9 | 22772.46 | 41763.16 | 19005.37 | 36626.18 | 52455.46 | 60768.53 |
+| tt_027C_0v50 | 10 | 210.6752 | 178.0323 | 394.5193 | 182.0021 | 316.0328 | 491.9247 | 576.5214 |
+| ss_n40C_0v50 | 1000 | 23834.94 | 22201.63 | 42835.23 | 18839.89 | 37053.77 | 53357.77 | 61675.12 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 41763.16 + 19005.37 = 60768.53 ns. A margin of 2 gives 121537.1 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 42835.23 + 18839.89 = 61675.12 ns. A margin of 2 gives 123350.2 ns, rounded up to a whole 10 us:
 
     step_ns = 130000
 
@@ -32,24 +32,24 @@ The margin leaves room for the input edge and load of the logic check, which thi
 
 ## Layout's cost
 
-The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th34w2_1.cdl (SHA-256 c47d89a0672c9e90) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
+The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__th34w2_1.cdl (SHA-256 f261216709402065) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
 
 Times in ns at tt_027C_0v50.
 
 | figure | extracted | plain | extracted over plain |
 |---|---|---|---|
-| delay rise | 218.146 | 133.7245 | 1.631 |
-| delay fall | 376.127 | 193.8671 | 1.940 |
-| slew rise | 204.4748 | 162.3179 | 1.260 |
-| slew fall | 183.3494 | 136.0867 | 1.347 |
+| delay rise | 210.6752 | 123.4756 | 1.706 |
+| delay fall | 394.5193 | 200.2368 | 1.970 |
+| slew rise | 178.0323 | 145.6406 | 1.222 |
+| slew fall | 182.0021 | 137.6049 | 1.323 |
 
-The figure of the cell is the greater of the two delay ratios, 1.940 (delay fall). The goal is 1.4 or less, and the figure is above it.
+The figure of the cell is the greater of the two delay ratios, 1.970 (delay fall). The goal is 1.4 or less, and the figure is above it.
 
 ## Run
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit ce4520e with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (11.7 and 13.0 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (10.7 and 10.4 s of wall time).
-- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit ce4520e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (14.1, 11.6, 12.8 and 11.0 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 tt_027C_0v50` on commit bb436c3 with 2 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (12.2 and 11.1 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (8.7 and 9.0 s of wall time).
+- `python3 char/delay.py vr_dh__th34w2_1 ss_n40C_0v50` on commit bb436c3 with 3 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (10.2, 11.9, 15.8 and 13.0 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.

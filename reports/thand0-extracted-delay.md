@@ -5,7 +5,7 @@ We measured Z of the extracted vr_dh__thand0_1 at tt_027C_0v50 and ss_n40C_0v50.
 
 ## Bench
 
-- The netlist is build/extracted/vr_dh__thand0_1.spice as `signoff extract` writes it (26 devices and their wiring capacitance, SHA-256 bd850e57c81741f6). Its ports are A B C D VGND VNB VPB VPWR Z.
+- The netlist is build/extracted/vr_dh__thand0_1.spice as `signoff extract` writes it (26 devices and their wiring capacitance, SHA-256 8406d1680f6fc012). Its ports are A B C D VGND VNB VPB VPWR Z.
 - Models come from the section of the kit's combined library (sky130.lib.spice) that the corner's process names, at the corner's temperature. VPWR and VPB are at VDD, VGND and VNB at 0.
 - The waveform has three phases: NULL (A = B = C = D = 0, from the operating point), DATA (A, B, C and D rise together) and NULL (all fall). The input edges are linear ramps of 10 ns, and Z carries 10 fF.
 - The first run has phases of 1 us. While Z does not complete a transition (under 10 % at the end of each NULL, over 90 % at the end of DATA), the phase grows 10 times. Once Z completes, the phase must lie between 10 and 50 times the slowest delay + slew, or the next run takes the 1, 2 or 5 step at or above 10 times. After 6 runs without that, the bench fails.
@@ -19,29 +19,29 @@ Times in ns. The settling times run from 50 % of A to Z at 90 % (rise) and at 10
 
 | corner | phase (us) | delay rise | slew rise | delay fall | slew fall | settling rise | settling fall | slowest delay + slew |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_0v50 | 10 | 194.6037 | 185.6275 | 348.0808 | 167.5593 | 302.5175 | 438.0229 | 515.6401 |
-| ss_n40C_0v50 | 1000 | 20939.8 | 20752.22 | 37753.04 | 17257.96 | 33024.25 | 47426.84 | 55011 |
+| tt_027C_0v50 | 10 | 196.7392 | 169.2612 | 369.4428 | 174.6377 | 297.1083 | 462.5384 | 544.0805 |
+| ss_n40C_0v50 | 1000 | 22400.25 | 21125.02 | 43171.27 | 18410.81 | 34987.11 | 53347.3 | 61582.08 |
 
 ## Vector time
 
-The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 37753.04 + 17257.96 = 55011 ns. A margin of 2 gives 110022 ns, rounded up to a whole 10 us:
+The logic check wants Z within 10 % of a rail at the end of each vector. The slowest ss delay + slew is that of the fall at ss_n40C_0v50, 43171.27 + 18410.81 = 61582.08 ns. A margin of 2 gives 123164.2 ns, rounded up to a whole 10 us:
 
-    step_ns = 120000
+    step_ns = 130000
 
 The margin leaves room for the input edge and load of the logic check, which this bench does not copy. A longer vector only lengthens the transient of the logic check, while a short one makes that check fail.
 
 ## Layout's cost
 
-The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__thand0_1.cdl (SHA-256 0552680c57e189ce) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
+The plain netlist is the re-sized CDL build/vr_dh/cdl/vr_dh__thand0_1.cdl (SHA-256 33aa3dddf95217d1) with each device an instance of the kit's subcircuit at its W and L. It holds the devices and their connections only. It leaves out the junction areas and perimeters of source and drain (ad, as, pd and ps stay at the kit's default of 0) and the wiring capacitance, which the extracted netlist carries. A folded chain is one device a finger in both netlists. It runs on the bench above at tt_027C_0v50.
 
 Times in ns at tt_027C_0v50.
 
 | figure | extracted | plain | extracted over plain |
 |---|---|---|---|
-| delay rise | 194.6037 | 126.8638 | 1.534 |
-| delay fall | 348.0808 | 190.5375 | 1.827 |
-| slew rise | 185.6275 | 161.8794 | 1.147 |
-| slew fall | 167.5593 | 135.584 | 1.236 |
+| delay rise | 196.7392 | 119.8406 | 1.642 |
+| delay fall | 369.4428 | 202.1993 | 1.827 |
+| slew rise | 169.2612 | 145.5958 | 1.163 |
+| slew fall | 174.6377 | 137.6662 | 1.269 |
 
 The figure of the cell is the greater of the two delay ratios, 1.827 (delay fall). The goal is 1.4 or less, and the figure is above it.
 
@@ -49,7 +49,7 @@ The figure of the cell is the greater of the two delay ratios, 1.827 (delay fall
 
 From the project root, with PDK_ROOT set to the kit, in batch mode with one thread:
 
-- `python3 char/delay.py vr_dh__thand0_1 tt_027C_0v50` on commit ce4520e with a clean tree, ngspice-45: 2 runs with phases of 1 and 10 us (14.7 and 11.0 s of wall time).
-- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (11.0 and 9.4 s of wall time).
-- `python3 char/delay.py vr_dh__thand0_1 ss_n40C_0v50` on commit ce4520e with a clean tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (11.6, 16.9, 12.5 and 10.4 s of wall time).
+- `python3 char/delay.py vr_dh__thand0_1 tt_027C_0v50` on commit bb436c3 with 3 changed or untracked files in the tree, ngspice-45: 2 runs with phases of 1 and 10 us (10.5 and 13.0 s of wall time).
+- The same command ran the plain netlist at tt_027C_0v50: 2 runs with phases of 1 and 5 us (10.9 and 12.3 s of wall time).
+- `python3 char/delay.py vr_dh__thand0_1 ss_n40C_0v50` on commit bb436c3 with 4 changed or untracked files in the tree, ngspice-45: 4 runs with phases of 1, 10, 100 and 1000 us (12.3, 14.1, 12.5 and 13.4 s of wall time).
 - Not run: other supplies, loads or input edges, one input switching alone, mismatch, the plain netlist at corners other than tt_027C_0v50 and the logic check itself.
