@@ -217,27 +217,43 @@ budget for the whole run is 60 minutes on 2 cores, CI stops at 120).
 | stage | seconds |
 |---|---|
 | install (`scripts/install.sh`; every package already present) | 1 |
-| build: the tool, ccache empty | 50 |
+| build: the tool, ccache empty | 72 |
 | cells: write every drawn cell | 0 |
-| retarget the four gates (`make retarget`; the tool printed 0.85 s for TH22, 1.24 s for TH23w2, 1.68 s for TH34w2 and 1.48 s for THand0, 5.25 s together) | 4 |
-| build the unit tests and the library they link, with `_GLIBCXX_ASSERTIONS` | 78 |
-| unit tests (ctest) | 2 |
+| retarget the four gates and INV (`make retarget`; 2, 2, 4, 2 and 0 s) | 10 |
+| build the unit tests and the library they link, with `_GLIBCXX_ASSERTIONS` | 103 |
+| unit tests (ctest) | 4 |
 | retarget again under `make test`, which depends on `make` (nothing changed, so nothing is retargeted) | 0 |
-| `make extract` (`signoff extract` of the four gates) | 2 |
-| Python tests (pytest; the plan bound test retargets the four gates and TH22 four times more, the fold split retargets TH34w2 twice, the second simulation runs TH22 and TH34w2) | 169 |
+| `make extract` (`signoff extract` of the four gates and INV) | 5 |
+| Python tests (pytest; the plan bound test retargets the four gates and TH22 four times more, the fold split retargets TH34w2 twice, the second simulation of the delay bench runs TH22 and TH34w2, the sizing loop test takes two INV points of the 0.5 V grid and one it cannot build through retarget, `signoff extract` and one deck, 11 s in a run outside CI) | 211 |
+| `make sizing-quick` (two points of the 1.8 V study and one it cannot build, through retarget, `signoff extract` and one deck, and the plain deck of the second simulation) | 17 |
 | `make check-template`, `make check-sizes` | 1 |
-| `signoff run signoff/vr_sh.toml` (drc 9, lvs 4, abutment 17, lef 3, original 2, pex 4, logic 25) | 26 |
-| `signoff run signoff/vr_dh.toml` (drc 8, lvs 5, abutment 14, lef 3, original 2, pex 5, logic 21, faults 35) | 57 |
-| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 5 + 6 |
-| fault `label_swap`: build and retarget in signoff's copy | 2 + 4 |
-| fault `middle_rail_shift`: build and write the cells in signoff's copy | 4 + 0 |
-| fault `poly_diff_arc`: build and retarget in signoff's copy | 8 + 5 |
-| whole `.ci/run` | 393 |
+| `signoff run signoff/vr_sh.toml` (drc 9, lvs 4, abutment 18, lef 2, original 2, pex 4, logic 31) | 33 |
+| `signoff run signoff/vr_dh.toml` (drc 12, lvs 7, abutment 23, lef 6, original 4, pex 7, logic 32, faults 53) | 86 |
+| fault `channel_merge`: build and retarget in signoff's copy (ccache) | 10 + 9 |
+| fault `label_swap`: build and retarget in signoff's copy | 3 + 7 |
+| fault `middle_rail_shift`: build and write the cells in signoff's copy | 6 + 0 |
+| fault `poly_diff_arc`: build and retarget in signoff's copy | 10 + 8 |
+| whole `.ci/run` | 545 |
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 .ci/run` on a fresh clone of commit
-ca16db8, 2 cores. The checks of one `signoff run` overlap, so their times add
-up to more than the stage. The sizing studies (`sizing/study.py`, 2 to 17
-minutes a gate) and the extracted delay bench (`char/delay.py`, 20 to 27 s a
-corner with eight runs side by side, the plain netlist at tt included) are not
-part of CI; their reports name their own runs. No Liberty or block stage
-exists yet.
+c514f5e, 2 cores. The checks of one `signoff run` overlap, so their times add
+up to more than the stage.
+
+The whole sizing loop is not part of CI. `make sizing` took 597 s on 2 cores
+(`taskset -c 0,1 make sizing JOBS=2` on a fresh clone of commit bb436c3; the
+reports name the run):
+
+| sweep | points | retarget and extraction (s) | tt deck (s) | ss check (s) | in all (s) |
+|---|---|---|---|---|---|
+| inv-1v8 (the 1.8 V study, and the plain deck) | 6 | 4.1 | 17.5 | - | 21.6 |
+| inv-0v5 | 16 | 9.5 | 11.8 | 7.9 | 29.3 |
+| th22-0v5 | 10 | 13.8 | 19.9 | 10.2 | 43.9 |
+| th23w2-0v5 | 14 | 20.6 | 52.4 | 9.1 | 82.0 |
+| th34w2-0v5 | 14 | 25.3 | 196.6 | 9.4 | 231.3 |
+| thand0-0v5 | 14 | 26.0 | 143.0 | 8.0 | 177.0 |
+
+The slowest gate, TH34w2, takes 3.9 minutes against the goal of 5; most of
+its tt deck is the two `dc` sweeps of 14 points side by side. The extracted
+delay bench (`char/delay.py`, about a minute a gate and corner with the plain
+netlist at tt) is not part of CI either; its reports name their own runs. No
+Liberty or block stage exists yet.
