@@ -13,6 +13,7 @@ import time
 
 import study
 import table
+from study import seconds, volts
 from table import InputError, shown, um
 
 PROG = "loop.py"
@@ -73,7 +74,6 @@ class Point(study.Point):
     index: str = None  # g01
     models: dict = None  # device -> model
     values: dict = None  # measure -> value, None where it failed
-    seconds: float = 0.0  # retarget
     width_um: str = None  # of the cell drawn
 
     @property
@@ -220,19 +220,20 @@ def retarget(sweep, point, folder):
     command = [str(TOOL), "retarget", relative(cell / f"{sweep.cell}.lay"), relative(cell / f"{sweep.cell}.cdl"),
                "--name", point.name, "--template", sweep.template, "--table", relative(path),
                "--out", relative(folder / "cells"), "--templates", relative(sweep.templates)]
-    start = time.monotonic()
     try:
         result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                 errors="replace")
     except OSError as e:
         raise LoopError(f"{shown(TOOL)} cannot be run ({e.strerror})")
-    point.seconds = time.monotonic() - start
     if result.returncode != 0:
         last = [x for x in result.stdout.splitlines() if x.strip()][-1:] or [f"exit {result.returncode}"]
         point.reason = f"not retargeted: {last[0]}"
         return
-    found = re.search(r"(\d+\.\d+) um wide", result.stdout)
-    point.width_um = found.group(1) if found else None
+    found = re.search(r"^\S+: (\d+\.\d+) um wide", result.stdout, re.M)
+    if not found:
+        point.reason = "not retargeted: the tool printed no width"
+        return
+    point.width_um = found.group(1)
 
 
 def extract(sweep, points, folder):
@@ -298,14 +299,6 @@ def ports_of(netlist, cell):
         if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
             return f[2:]
     raise InputError(shown(netlist), 0, f"no subcircuit {cell}")
-
-
-def volts(value):
-    return f"{value:.9g}"
-
-
-def seconds(value):
-    return f"{value:.9g}"
 
 
 def drive(sweep, corner):

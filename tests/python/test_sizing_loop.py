@@ -277,6 +277,18 @@ def test_point_the_tool_refuses_is_out_with_its_message(monkeypatch, tmp_path):
     assert (tmp_path / "tables" / "vr_dh__inv_1__g01.tsv").is_file()
 
 
+def test_point_whose_width_the_tool_does_not_print_is_out(monkeypatch, tmp_path):
+    p = inv_point(1)
+    monkeypatch.setattr(loop.subprocess, "run", lambda command, **k: subprocess.CompletedProcess(command, 0, "\n"))
+    loop.retarget(inv_sweep([p]), p, tmp_path)
+    assert p.reason == "not retargeted: the tool printed no width"
+    good = inv_point(2)
+    line = "vr_dh__inv_1__g02: 1.380 um wide, 2 plans tried, row 0 cut after column 1, top offset 0, 0.006 s\n"
+    monkeypatch.setattr(loop.subprocess, "run", lambda command, **k: subprocess.CompletedProcess(command, 0, line))
+    loop.retarget(inv_sweep([good]), good, tmp_path)
+    assert good.reason is None and good.width_um == "1.380"
+
+
 # SECOND SIMULATION
 
 PLAIN = {"vsp": 0.836, "tr": 152e-12, "tf": 46.5e-12, "imbalance": study.spread(152e-12, 46.5e-12)}
