@@ -667,9 +667,9 @@ def report_text(run):
         "",
         f"{dh_cell} is the circuit of {c.cell} (the source schematic, {len(c.devices)} devices) "
         f"re-sized for a {VDD:g} V supply, with {n_model} for every N device and {p_model} for every P "
-        f"device, L {c.devices[0].l} um. This study picks the widths of its first layout from a short "
-        "grid of buildable points at tt and checks the choice at ss. The ss figures stand in for the "
-        "cell until the extracted cell is measured.",
+        f"device, L {c.devices[0].l} um. This study runs a short grid of buildable points on the plain "
+        "netlist at tt and checks its choice at ss. The sizes of the cell come from the grid on extracted "
+        "cells (reports/grid-0v5.md); this study is the plain-netlist reference beside it.",
         "",
         "## Buildable widths",
         "",
@@ -800,8 +800,7 @@ def report_text(run):
         "",
         f"The chosen point was simulated alone at ss, {CORNERS['ss']} C, VDD {VDD:g} V (section ss of the same "
         f"library) with phases of {us(PHASE['ss'])} us and the same input ramps, steps and checks. Every "
-        "transition completes. The ss delays and slews stand in for the cell until the extracted cell is "
-        "measured.",
+        "transition completes.",
         "",
         "| corner | tr (ns) | delay rise (ns) | tf (ns) | delay fall (ns) | edge (%) | delay (%) | imbalance (%) |",
         "|---|---|---|---|---|---|---|---|",

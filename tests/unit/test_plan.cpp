@@ -45,6 +45,16 @@ vr::CdlDevice device(const std::string& name, const std::string& d, const std::s
     return x;
 }
 
+// an inverter A -> OUT of one N and one P device
+vr::Subckt inverter(const std::string& out, const std::string& n, const std::string& p, const std::string& w) {
+    vr::Subckt inv;
+    inv.path = "inv.cdl";
+    inv.name = "vrtest__inv_1";
+    inv.ports = {"A", out};
+    inv.devices = {device("MN", out, "A", "VGND", n, w, 3), device("MP", out, "A", "VPWR", p, w, 4)};
+    return inv;
+}
+
 vr::Sized sized(const std::string& model, const std::string& w, int fingers) {
     vr::Sized s;
     s.model = model;
@@ -169,11 +179,7 @@ int main(int argc, char** argv) {
 
     // UNEQUAL L: an N and a P finger of one gate net whose L differ take a column each
     {
-        vr::Subckt inv;
-        inv.path = "inv.cdl";
-        inv.name = "vrtest__inv_1";
-        inv.ports = {"A", "Y"};
-        inv.devices = {device("MN", "Y", "A", "VGND", "nfet_01v8_lvt", "0.42", 3), device("MP", "Y", "A", "VPWR", "pfet_01v8", "0.42", 4)};
+        const vr::Subckt inv = inverter("Y", "nfet_01v8_lvt", "pfet_01v8", "0.42");
         std::vector<vr::Sized> sizes = {sized("nfet_01v8_lvt", "0.42", 1), sized("pfet_01v8", "0.42", 1)};
         sizes[1].l = um("0.18");
         const vr::FingerNetlist netlist = vr::fingerNetlist(inv, sizes);
@@ -188,10 +194,7 @@ int main(int argc, char** argv) {
 
     // ONE COLUMN: an inverter's plans keep it in the lower half; no fingers, no rows
     {
-        vr::Subckt inv;
-        inv.name = "vrtest__inv_1";
-        inv.ports = {"A", "Y"};
-        inv.devices = {device("MN", "Y", "A", "VGND", "nfet_01v8_lvt", "0.42", 3), device("MP", "Y", "A", "VPWR", "pfet_01v8", "0.42", 4)};
+        const vr::Subckt inv = inverter("Y", "nfet_01v8_lvt", "pfet_01v8", "0.42");
         const vr::FingerNetlist netlist = vr::fingerNetlist(inv, {sized("nfet_01v8_lvt", "0.42", 1), sized("pfet_01v8", "0.42", 1)});
         long steps = 0;
         const auto rows = vr::bestRows(netlist, inv.ports, spacing, 4, steps);
@@ -317,11 +320,7 @@ int main(int argc, char** argv) {
     // which the rows leave no room under it.
     {
         const vr::Template hd1 = vr::readTemplate(src + "/tech/templates/hd1.tmpl");
-        vr::Subckt inv;
-        inv.path = "inv.cdl";
-        inv.name = "vrtest__inv_1";
-        inv.ports = {"A", "Z"};
-        inv.devices = {device("MN", "Z", "A", "VGND", "nfet_01v8", "1.0", 3), device("MP", "Z", "A", "VPWR", "pfet_01v8_hvt", "1.0", 4)};
+        const vr::Subckt inv = inverter("Z", "nfet_01v8", "pfet_01v8_hvt", "1.0");
         const vr::FingerNetlist netlist = vr::fingerNetlist(inv, {sized("nfet_01v8", "1.0", 2), sized("pfet_01v8_hvt", "1.0", 1)});
         long steps = 0;
         const auto rows = vr::bestRows(netlist, inv.ports, spacing, 16, steps);
